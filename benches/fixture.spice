@@ -61,7 +61,7 @@ ipg VSS pgm dc 0 ac 0
 
 * A start that conducts: the operating point's first guess at the levels of X = Y = 0, typical
 * corner (from the schematic's operating point). With npn13G2 self-heating on, ngspice's gmin and
-* source stepping from an all-off guess failed on 6 of 30 mismatch samples (docs/design-notes.md);
+* source stepping from an all-off guess failed on 6 of 30 mismatch samples (doc/design-notes.md);
 * these guesses are released after the first solution and do not move it. The fixture expects the
 * DUT as xdut (tutquad, or tqb_open) and its environment as xenv.
 .nodeset v(out)=1.5 v(vmid)=1.5 v(xdut.vd)=3.04 v(xdut.pg)=2.6 v(xdut.xtop.da)=2.33 v(xdut.xtop.db)=2.33 v(xdut.xtop.op)=2.48

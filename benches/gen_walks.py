@@ -4,7 +4,7 @@ headroom.sp, each a pwl of the path parameter s through (X, Y) in 125 mV steps.
 usage: python3 benches/gen_walks.py    (rewrites those two lines in each deck, nothing else)
 
 A walk is a list of waypoints; between two waypoints one input moves in 125 mV steps while the
-other stays, so each point starts from its neighbour's solution (docs/design-notes.md, item 16).
+other stays, so each point starts from its neighbour's solution (doc/design-notes.md, item 16).
 """
 import re
 from pathlib import Path

@@ -2,7 +2,7 @@
 * of a path parameter s walks the 81 grid points in 125 mV steps, row by row of Y, X alternating in
 * direction, from (0, -0.5), where OUT = 1.5 V and every stage is balanced (the only point solved
 * from the start); every other point starts from its neighbour's solution (a cold operating point
-* at OUT = 0.5 or 2.5 V is not reliably found with npn13G2 self-heating on, docs/design-notes.md).
+* at OUT = 0.5 or 2.5 V is not reliably found with npn13G2 self-heating on, doc/design-notes.md).
 * post/grid.py prints the worst VCE and VBC of each npn13G2 group over the grid (design-review R6).
 * The bxd and byd lines (the walk) are typed out by benches/gen_walks.py; the rest is hand-written.
 .include ../ip/tq_conv.spice

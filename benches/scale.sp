@@ -3,10 +3,10 @@
 * and every stage is balanced (the only point solved from the start), through (+,+), (+,-), (-,-)
 * and (-,+); every other point starts from its neighbour's solution. A cold operating point at
 * OUT = 0.5 or 2.5 V is not reliably found by ngspice with npn13G2 self-heating on
-* (docs/design-notes.md). The B sources are the bench's signal generator.
+* (doc/design-notes.md). The B sources are the bench's signal generator.
 * gmin = 100 pS (ngspice's default is 1 pS): with 1 pS the walk at slow_cold fell into gmin stepping
 * and ran over 20 minutes; with 100 pS (at most 0.36 nA a junction against a 25 uA smallest bias)
-* it takes about a minute at each corner, K within 0.002 /V of the 1 pS runs (docs/design-notes.md).
+* it takes about a minute at each corner, K within 0.002 /V of the 1 pS runs (doc/design-notes.md).
 * The bxd and byd lines (the walk) are typed out by benches/gen_walks.py; the rest is hand-written.
 .include ../ip/tq_conv.spice
 .include ../ip/tq_bias.spice

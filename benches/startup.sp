@@ -3,16 +3,16 @@
 * the inputs driven (VDD held at 0 V for 5 us, then ramped), and a forced-zero start: from the
 * same point, where every bias node sits at 0 V (the zero-current state of every bias loop), VDD
 * steps to its level in 10 ns. (uic starts and .ic-held bias nodes were tried: ngspice lost the
-* time step or the initial point in the next stage's X pair; docs/design-notes.md.) Targets: OUT and I(VDD) of the operating point at the same corner, which must be the
+* time step or the initial point in the next stage's X pair; doc/design-notes.md.) Targets: OUT and I(VDD) of the operating point at the same corner, which must be the
 * live state, OUT near 0.5 V (post/startup.py checks): a core with IX or IY missing gives OUT = VMID.
 * OUT = 0.5 V is as far from VMID as 2.5 V and keeps the next stage's X pair out of saturation,
-* where ngspice lost its time step with self-heating on (docs/design-notes.md). Settled = both within 1 % of
+* where ngspice lost its time step with self-heating on (doc/design-notes.md). Settled = both within 1 % of
 * their targets to the end of the record; the figure is the worst time after VDD reaches its level.
 * Each ramp also records the reverse base-emitter voltages of the npn13G2 groups (design-review R11)
 * and every group's VCE and VBC, from VDD = 0 to the end (second review C3: VDD ramps).
 * Trapezoidal integration in this deck: with gear, the 100 us ramp stopped at 42.7 us (VDD = 1.41 V)
 * with 'timestep too small' in an X-pair unit, at any maximum step; trap ran through (tt,
-* docs/design-notes.md). gmin = 100 pS (ngspice's default is 1 pS) across the junctions: with 1 pS
+* doc/design-notes.md). gmin = 100 pS (ngspice's default is 1 pS) across the junctions: with 1 pS
 * the 100 us ramp at slow_cold stopped at 52 us in the next stage's X pair; 100 pS draws at most
 * 0.36 nA at 3.6 V against the smallest bias current of 25 uA, and the run goes through. The
 * 100 us ramp's maximum step is 0.2 us: at 0.5 us it stopped at 48.5 us at -40 C with 3.6 V, in

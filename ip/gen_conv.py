@@ -29,7 +29,7 @@ def main():
     w("* 2.40 V (3.6 V), moving +-0.16 V at full scale.")
     w("* G sets K = 4 RL RF/((RC + RL) IX RX RY): 39/16 (not the first cut's 29/12) centres K between")
     w("* slow_cold (4.104/V with 29/12) and fast_hot (3.827/V), +0.86 %: the 4VT*m loss of both pairs")
-    w("* drifts with temperature (signoff sim scale, schematic; docs/design-notes.md).")
+    w("* drifts with temperature (signoff sim scale, schematic; doc/design-notes.md).")
     w("* Ru = rsil w=1u l=70u (~490 Ohm tt). RC = 13 Ru, RF = 39 Ru, each a string of separate")
     w("* unit instances: the gain rests on the unit ratio, not on the sheet resistance.")
     w("* FB is RF1's far end, brought out as its own port: tutquad.spice joins FB to OUT at the load")

@@ -130,7 +130,7 @@ xnb NB NB VSS VSS sg13_hv_nmos w=10u l=2u ng=2
 * 68/48*VREF = 1.70 V, six segments of 10 Ru and one of 8 Ru (8*70 um + 9 um for the 14 heads a
 * single piece leaves out; not ratio-critical: a bias level). 1.70 V, not 1.75 V: the X pair's
 * VCE at -40 C, 3.6 V falls from 1.391 V to 1.343 V (BVCEO 1.4 V minimum) while its VBC rises
-* to +0.11 V at most (headroom and grid benches, docs/design-notes.md)
+* to +0.11 V at most (headroom and grid benches, doc/design-notes.md)
 xmv VCX PG VDD VDD sg13_hv_pmos w=80u l=2u ng=8
 xnv VCX VCX xs VSS sg13_hv_nmos w=20u l=1u ng=2
 xrv1 xs v1 VSS rsil w=1u l=710u

@@ -72,7 +72,7 @@ ramps of the start-up bench.
 
 Verdict of that run: SIGNOFF OPEN (exit 0). 20 of 23 items passed; the three that failed stand
 on signoff/pending: model_dc (the Verilog-A model is not built yet) and npn_vce_ramp /
-npn_vce_ramp_cold_high (the quad's VCE during the 1 µs VDD ramp, docs/design-notes.md note 25).
+npn_vce_ramp_cold_high (the quad's VCE during the 1 µs VDD ramp, doc/design-notes.md note 25).
 Every other locked row is met at every corner, start-up included.
 
 Simulation seconds per bench in that run (single-threaded ngspice runs, the sum over corners and
@@ -119,5 +119,5 @@ off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, w
   printed by .ci/run) and results_table.py (the table above, from a run's values.csv).
 - sizing/: the gm/ID and fT table builder (`make tables`, output under build/tables/).
 - signoff/: the configuration, the locked limits (a copy) and signoff/pending.
-- docs/: design-review.md (the review table), design-notes.md (each failure met, its cause and
+- doc/: design-review.md (the review table), design-notes.md (each failure met, its cause and
   fix).

@@ -26,6 +26,6 @@ are plain ngspice decks under benches/blocks/, run outside CI.
 | id | case | status |
 |---|---|---|
 | C1 | OUT and VMID cannot drive the next multiplier's input directly: OUT = 1.0 V puts the next X1 at 1.0 V, below the input window, and full scale gives X = −1 V | held for the plan: every bench drives the DUT balanced and uses the next stage only as a load. Not built yet: a balanced link VMID ± (OUT − VMID)/4 and a two-cell product bench; on signoff/pending |
-| C2 | the start-up figure could pass a circuit that never starts | held for the plan; fixed: the startup bench ramps with X = +0.5 V, Y = −0.5 V and VREF present, times settling to OUT and I(VDD) of the corner's operating point (reached from X = Y = 0), checks that this OUT is within 0.25 V of 0.5 V (a core with IX or IY missing gives VMID), and fails when a record ends unsettled (pytest: a start still 10 % off at the end fails). OUT = 0.5 V rather than 2.5 V keeps the next stage's X pair out of saturation, where ngspice lost its time step (docs/design-notes.md, 19); the bench runs at every corner since gmin = 100 pS in its deck (note 22) |
-| C3 | quad VCE can pass the 1.4 V rule at −40 °C, 3.6 V, and no bench read it | held for the plan. Over the input grid, fixed: the grid bench prints each group's worst VCE and VBC at every corner (rows npn_vce ≤ 1.4 V, npn_vbc ≤ +0.3 V), the headroom bench at −40 °C/3.6 V and 105 °C/3.3 V (npn_*_cold_high, npn_*_hot_low); the X collectors moved from 1.75 V to 1.70 V for margin (worst 1.349 V, Y pair, −40 °C/3.6 V). Over the VDD ramps, still open and listed: the startup bench reads every group's VCE (rows npn_vce_ramp, npn_vce_ramp_cold_high) and finds the quad at 2.27–2.61 V in the 1 µs ramp, while VD droops as the tails come on (docs/design-notes.md, 25); both rows are on signoff/pending. The forward VBC over the ramps is printed, not judged (the inputs precede VDD) |
+| C2 | the start-up figure could pass a circuit that never starts | held for the plan; fixed: the startup bench ramps with X = +0.5 V, Y = −0.5 V and VREF present, times settling to OUT and I(VDD) of the corner's operating point (reached from X = Y = 0), checks that this OUT is within 0.25 V of 0.5 V (a core with IX or IY missing gives VMID), and fails when a record ends unsettled (pytest: a start still 10 % off at the end fails). OUT = 0.5 V rather than 2.5 V keeps the next stage's X pair out of saturation, where ngspice lost its time step (doc/design-notes.md, 19); the bench runs at every corner since gmin = 100 pS in its deck (note 22) |
+| C3 | quad VCE can pass the 1.4 V rule at −40 °C, 3.6 V, and no bench read it | held for the plan. Over the input grid, fixed: the grid bench prints each group's worst VCE and VBC at every corner (rows npn_vce ≤ 1.4 V, npn_vbc ≤ +0.3 V), the headroom bench at −40 °C/3.6 V and 105 °C/3.3 V (npn_*_cold_high, npn_*_hot_low); the X collectors moved from 1.75 V to 1.70 V for margin (worst 1.349 V, Y pair, −40 °C/3.6 V). Over the VDD ramps, still open and listed: the startup bench reads every group's VCE (rows npn_vce_ramp, npn_vce_ramp_cold_high) and finds the quad at 2.27–2.61 V in the 1 µs ramp, while VD droops as the tails come on (doc/design-notes.md, 25); both rows are on signoff/pending. The forward VBC over the ramps is printed, not judged (the inputs precede VDD) |
 | C4 | converter phase margin was measured at one output level | held for the plan; fixed: loop_conv measures OUT = 0.5, 1.5 and 2.5 V, set by X and Y with the real load, and reports the lowest |
