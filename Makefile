@@ -12,7 +12,7 @@ venv: $(VENV)/.done     ## Python environment for the measurements and tests
 $(VENV)/.done:
 	python3 -m venv $(VENV)
 	$(PYV) -m pip install -q --upgrade pip
-	$(PYV) -m pip install -q numpy scipy matplotlib pytest
+	$(PYV) -m pip install -q numpy scipy matplotlib pytest gdstk
 	touch $@
 
 tables:            ## gm/ID and fT tables under build/tables/
