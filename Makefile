@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PY ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: venv tables blocks test pytest signoff product units walks clean
+.PHONY: venv tables blocks test pytest signoff product units walks mismatch clean
 VENV := .venv
 PYV := $(VENV)/bin/python
 
@@ -35,6 +35,12 @@ signoff: venv
 	export PATH="$$PWD/$(VENV)/bin:$$PATH"; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run $$c || exit 1; done
 
 test: pytest signoff
+
+MISMATCH_CORNERS := slow_cold fast_hot
+mismatch: venv     ## offset and feedthrough, 30 samples at slow_cold and fast_hot (outside CI)
+	export PATH="$$PWD/$(VENV)/bin:$$PATH"; for c in $(MISMATCH_CORNERS); do for b in offset feedthrough; do \
+	  signoff sim signoff/tutquad.toml $$b --corner $$c --samples 30 > build/mismatch_$${b}_$$c.log 2>&1 || exit 1; \
+	  cp build/signoff/tutquad.sim.$$b/spec/values.csv build/mismatch_$${b}_$$c.csv; tail -n 3 build/mismatch_$${b}_$$c.log; done; done
 
 product: venv      ## the whole circuit at typical: product bench, then its table
 	export PATH="$$PWD/$(VENV)/bin:$$PATH"; signoff sim signoff/tutquad.toml product --corner tt

@@ -22,6 +22,7 @@ dc vs 0 84 1
 let err = abs(v(out) - 1.5 - 4 * v(xd) * v(yd))
 let err_mv = 1000 * vecmax(err)
 print err_mv
-wrdata grid.txt v(out) v(xd) v(yd) v(xdut.xtop.op) v(xdut.xtop.on) v(xdut.xtop.da) v(xdut.xtop.db) v(xdut.xtop.xca) v(xdut.xtop.xcb) v(xdut.xtop.xea) v(xdut.xtop.xeb) v(xdut.xtop.xcore.yca) v(xdut.xtop.xcore.ycb) v(xdut.xtop.yea) v(xdut.xtop.yeb) v(xdut.vd) v(x1) v(x2) v(y1) v(y2)
+write grid.raw
+shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

@@ -27,6 +27,7 @@ xenv xd yd vdd vref x1 x2 y1 y2 out vmid 0 tqb_env
 xdut vdd 0 vref x1 x2 y1 y2 out vmid tutquad
 .control
 dc vs 0 36 1
-wrdata headroom.txt v(out) v(xd) v(yd) v(xdut.xtop.op) v(xdut.xtop.on) v(xdut.xtop.da) v(xdut.xtop.db) v(xdut.xtop.xca) v(xdut.xtop.xcb) v(xdut.xtop.xea) v(xdut.xtop.xeb) v(xdut.xtop.xcore.yca) v(xdut.xtop.xcore.ycb) v(xdut.xtop.yea) v(xdut.xtop.yeb) v(xdut.vd) v(x1) v(x2) v(y1) v(y2)
+write headroom.raw
+shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

@@ -73,5 +73,6 @@ alter i.xdut.ipd acmag = 0
 compose pms values ac2.pm_vi_deg ac4.pm_vmid_deg pm_vd_deg
 let pm_min_deg = vecmin(pms)
 print pm_min_deg
+shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

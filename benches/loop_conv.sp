@@ -85,5 +85,6 @@ alter i.xdut.ipc acmag = 0
 compose pms values ac2.pm_lo_deg ac4.pm_mid_deg pm_hi_deg
 let pm_deg = vecmin(pms)
 print pm_deg
+shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

@@ -16,5 +16,6 @@ let offset_mv = 1000 * abs(v(out) - 1.5)
 let vmid_err_mv = 1000 * (v(vmid) - 1.5)
 let out_minus_vmid_mv = 1000 * (v(out) - v(vmid))
 print offset_mv vmid_err_mv out_minus_vmid_mv
+shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

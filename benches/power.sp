@@ -17,5 +17,6 @@ meas tran pavg avg pw from=1u to=5u
 let power_mw = 1000 * pavg
 let idd_ma = power_mw / v(vdd)[0]
 print power_mw idd_ma
+shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

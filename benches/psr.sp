@@ -1,27 +1,39 @@
-* tutquad supply rejection: 10 mV tones at 100 kHz and 1 MHz on VDD in a transient, at X = Y = 0 and
-* at X = Y = +0.5 V; one 10 us coherent window after 5 us (post/psr.py takes the worse point). Both
-* tones start with the run, from the operating point; the loops settle in about 1 us (start-up
-* bench). Maximum step 20 ns: 50 points a period of the 1 MHz tone (the post script resamples both
-* VDD and OUT on the same grid, so the interpolation loss cancels in the ratio). At tt this gave
-* 54.96 dB and 35.57 dB, where 10 us of settling at a 10 ns step gave 54.96 dB and 35.62 dB.
+* tutquad supply rejection: small-signal response of OUT to VDD at 100 kHz and 1 MHz, at X = Y = 0 and at X = Y = +0.5 V
 .include ../ip/tq_conv.spice
 .include ../ip/tq_bias.spice
 .include ../ip/tq_vd.spice
 .include ../ip/tq_top.spice
 .include ../ip/tutquad.spice
 .include fixture.spice
-vdd vdd 0 dc {vdd} sin({vdd} 10m 100k)
-vrip vdd2 vdd dc 0 sin(0 10m 1meg)
+vdd vdd 0 dc {vdd} ac 1
 vxd xd 0 0
 vyd yd 0 0
-xenv xd yd vdd2 vref x1 x2 y1 y2 out vmid 0 tqb_env
-xdut vdd2 0 vref x1 x2 y1 y2 out vmid tutquad
+xenv xd yd vdd vref x1 x2 y1 y2 out vmid 0 tqb_env
+xdut vdd 0 vref x1 x2 y1 y2 out vmid tutquad
 .control
-tran 5n 15u 0 20n
-wrdata psr_zero.txt v(vdd2) v(out)
+* the next stage's supply copies VDD, so it ripples with the DUT as on the chip
+ac lin 10 100k 1meg
+let psr_100k_zero_db = -db(v(out)[0])
+let psr_1m_zero_db = -db(v(out)[9])
 alter vxd dc = 0.5
 alter vyd dc = 0.5
-tran 5n 15u 0 20n
-wrdata psr_full.txt v(vdd2) v(out)
+op
+let out_full_v = v(out)
+ac lin 10 100k 1meg
+let psr_100k_full_db = -db(v(out)[0])
+let psr_1m_full_db = -db(v(out)[9])
+let psr_100k_zero_db = ac1.psr_100k_zero_db
+let psr_1m_zero_db = ac1.psr_1m_zero_db
+let out_full_v = op1.out_full_v
+let psr_100k_db = psr_100k_zero_db
+if psr_100k_full_db < psr_100k_zero_db
+  let psr_100k_db = psr_100k_full_db
+end
+let psr_1m_db = psr_1m_zero_db
+if psr_1m_full_db < psr_1m_zero_db
+  let psr_1m_db = psr_1m_full_db
+end
+print out_full_v psr_100k_zero_db psr_1m_zero_db psr_100k_full_db psr_1m_full_db psr_100k_db psr_1m_db
+shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

@@ -26,5 +26,6 @@ dc vs 0 28 1
 let w = v(out)
 let k_per_v = (w[4] - w[12] - w[28] + w[20]) / (4 * 0.5 * 0.5)
 print k_per_v
+shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

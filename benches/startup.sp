@@ -8,8 +8,8 @@
 * OUT = 0.5 V is as far from VMID as 2.5 V and keeps the next stage's X pair out of saturation,
 * where ngspice lost its time step with self-heating on (doc/design-notes.md). Settled = both within 1 % of
 * their targets to the end of the record; the figure is the worst time after VDD reaches its level.
-* Each ramp also records the reverse base-emitter voltages of the npn13G2 groups (design-review R11)
-* and every group's VCE and VBC, from VDD = 0 to the end (second review C3: VDD ramps).
+* Each ramp also writes every node to a raw file, from which the post script reads the reverse
+* base-emitter voltage, VCE and VBC of every npn13G2 under the DUT, from VDD = 0 to the end.
 * Trapezoidal integration in this deck: with gear, the 100 us ramp stopped at 42.7 us (VDD = 1.41 V)
 * with 'timestep too small' in an X-pair unit, at any maximum step; trap ran through (tt,
 * doc/design-notes.md). gmin = 100 pS (ngspice's default is 1 pS) across the junctions: with 1 pS
@@ -44,12 +44,15 @@ alter vs dc = 8
 set vlevel = $&vl
 echo "target $&out_op_v $&idd_op_ma $vlevel"
 tran 20n 106u 0 0.2u
-wrdata startup_ramp1.txt v(vdd) v(out) i(vdd) v(xdut.xtop.xcore.yca) v(xdut.xtop.xcore.ycb) v(xdut.xtop.da) v(xdut.xtop.db) v(xdut.vd) v(x1) v(x2) v(xdut.xtop.xea) v(xdut.xtop.xeb) v(y1) v(y2) v(xdut.xtop.yea) v(xdut.xtop.yeb) v(xdut.xtop.op) v(xdut.xtop.on) v(xdut.xtop.xca) v(xdut.xtop.xcb)
+wrdata startup_ramp1.txt v(vdd) v(out) i(vdd)
+write startup_ramp1.raw
 alter @vdd[pwl] = [ 0 0 5u 0 105u $vlevel ]
 tran 20n 205u 0 0.2u
-wrdata startup_ramp100.txt v(vdd) v(out) i(vdd) v(xdut.xtop.xcore.yca) v(xdut.xtop.xcore.ycb) v(xdut.xtop.da) v(xdut.xtop.db) v(xdut.vd) v(x1) v(x2) v(xdut.xtop.xea) v(xdut.xtop.xeb) v(y1) v(y2) v(xdut.xtop.yea) v(xdut.xtop.yeb) v(xdut.xtop.op) v(xdut.xtop.on) v(xdut.xtop.xca) v(xdut.xtop.xcb)
+wrdata startup_ramp100.txt v(vdd) v(out) i(vdd)
+write startup_ramp100.raw
 alter @vdd[pwl] = [ 0 0 10n $vlevel ]
 tran 20n 100u 0 0.2u
 wrdata startup_zero.txt v(vdd) v(out) i(vdd)
+shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

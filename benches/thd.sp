@@ -14,5 +14,6 @@ xdut vdd 0 vref x1 x2 y1 y2 out vmid tutquad
 .control
 tran 0.1u 200u 0 0.2u
 wrdata thd.txt v(out)
+shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

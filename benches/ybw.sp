@@ -18,5 +18,6 @@ let f3db_mhz = f3 / 1e6
 let gain_lf = abs(v(out)[0])
 let peak_db = vecmax(g)
 print f3db_mhz gain_lf peak_db
+shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

@@ -1,5 +1,4 @@
-"""Measurements of tutquad's waveforms: tone amplitude, THD, rejection, product error, settling,
-and the npn13G2 groups' terminal voltages.
+"""Measurements of tutquad's waveforms: tone amplitude, THD, rejection, product error, settling.
 
 Product code, called by the benches' post scripts (benches/post/). Every function refuses input it
 cannot measure honestly: a missing or empty file, an unparsed line, non-finite values, a waveform
@@ -166,41 +165,3 @@ def settle_time(t, y, target: float, tol: float, t_from: float) -> float:
     after = np.nonzero(t > last_out)[0]
     t_in = t[after[0]] if idx.size else t[0]
     return max(0.0, t_in - t_from)
-
-
-# The npn13G2 groups of tutquad and their (collector, base, emitter) nets, by the names the benches'
-# records use: X pair (XCA, X1, XEA), (XCB, X2, XEB); diodes (VD, VD, DA), (VD, VD, DB); quad Q1
-# (OP, DA, YCA), Q2 (ON, DB, YCA), Q3 (OP, DB, YCB), Q4 (ON, DA, YCB); Y pair (YCA, Y1, YEA),
-# (YCB, Y2, YEB). Base nets X1..Y2 are the DUT's pins, after the 1 kOhm drives.
-NPN_GROUPS = {
-    "x_pair": [("xca", "x1", "xea"), ("xcb", "x2", "xeb")],
-    "diodes": [("vd", "vd", "da"), ("vd", "vd", "db")],
-    "quad": [("op", "da", "yca"), ("on", "db", "yca"), ("op", "db", "ycb"), ("on", "da", "ycb")],
-    "y_pair": [("yca", "y1", "yea"), ("ycb", "y2", "yeb")],
-}
-
-
-def npn_extremes(v: dict) -> dict:
-    """Per group: (worst VCE, lowest VCE, worst forward VBC, worst reverse VBE) over every sample.
-
-    v maps each net name of NPN_GROUPS to an array of equal length; a missing net, a length
-    mismatch or a non-finite sample raises MeasError.
-    """
-    nets = {n for devs in NPN_GROUPS.values() for dev in devs for n in dev}
-    missing = sorted(nets - set(v))
-    if missing:
-        raise MeasError(f"nets missing from the record: {', '.join(missing)}")
-    arr = {n: np.asarray(v[n], dtype=float) for n in nets}
-    sizes = {a.shape for a in arr.values()}
-    if len(sizes) != 1 or arr["vd"].size == 0:
-        raise MeasError("the nets differ in length or are empty")
-    if not all(np.all(np.isfinite(a)) for a in arr.values()):
-        raise MeasError("non-finite samples")
-    out = {}
-    for grp, devs in NPN_GROUPS.items():
-        vce = [arr[c] - arr[e] for c, b, e in devs]
-        vbc = [arr[b] - arr[c] for c, b, e in devs]
-        veb = [arr[e] - arr[b] for c, b, e in devs]
-        out[grp] = (max(float(x.max()) for x in vce), min(float(x.min()) for x in vce),
-                    max(float(x.max()) for x in vbc), max(float(x.max()) for x in veb))
-    return out

@@ -1,21 +1,52 @@
 #!/usr/bin/env python3
-"""Prints each bench's simulation seconds from a signoff run folder (default build/signoff/tutquad).
+"""Prints each bench's ngspice CPU seconds from a signoff run folder (default build/signoff/tutquad).
 
-For every run folder under spec/BENCH/, the time from the deck's writing (run.sp) to the last write
-of its log (run.log): one single-threaded ngspice run, so close to its CPU seconds. A report, not a
-check: it judges nothing.
+Every deck ends by printing `cpu_s = N`, the CPU seconds of its own ngspice process as the kernel
+counts them (sim/cpu_seconds.sh), so a loaded machine does not inflate the figure. For each bench:
+its runs, their sum and the longest; then the total and the longest single run. A run whose log
+holds no such line is counted apart and named. A report, not a check: it judges nothing.
 """
+import re
 import sys
 from pathlib import Path
 
-root = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/tutquad") / "spec"
-if not root.is_dir():
-    sys.exit(f"bench_times: no run folder {root}")
-total = 0.0
-for bench in sorted(p for p in root.iterdir() if p.is_dir()):
-    runs = [r for r in bench.iterdir() if (r / "run.sp").is_file() and (r / "run.log").is_file()]
-    secs = sum(max(0.0, (r / "run.log").stat().st_mtime - (r / "run.sp").stat().st_mtime)
-               for r in runs)
-    total += secs
-    print(f"{bench.name:12s} {len(runs):3d} runs {secs:8.0f} s")
-print(f"{'all':12s} {'':3s}      {total:8.0f} s")
+CPU = re.compile(r"^cpu_s = ([0-9.]+)\s*$", re.M)
+
+
+def collect(root: Path) -> dict:
+    """{bench: [(run, seconds or None)]} for every run folder under root/spec/BENCH/."""
+    spec = root / "spec"
+    if not spec.is_dir():
+        raise FileNotFoundError(f"no run folder {spec}")
+    out = {}
+    for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
+        runs = []
+        for run in sorted(r for r in bench.iterdir() if (r / "run.log").is_file()):
+            found = CPU.findall((run / "run.log").read_text(errors="replace"))
+            runs.append((run.name, float(found[-1]) if found else None))
+        out[bench.name] = runs
+    return out
+
+
+def report(benches: dict) -> list:
+    lines, total, longest, missing = [], 0.0, (0.0, ""), []
+    for bench, runs in benches.items():
+        secs = [(s, r) for r, s in runs if s is not None]
+        missing += [f"{bench}/{r}" for r, s in runs if s is None]
+        cpu = sum(s for s, _ in secs)
+        top = max(secs, default=(0.0, "-"))
+        total += cpu
+        if top[0] > longest[0]:
+            longest = (top[0], f"{bench}/{top[1]}")
+        lines.append(f"{bench:12s} {len(runs):3d} runs {cpu:8.0f} s   longest {top[0]:6.0f} s ({top[1]})")
+    lines.append(f"{'all':12s}          {total:8.0f} s   longest {longest[0]:6.0f} s ({longest[1]})")
+    if missing:
+        lines.append(f"no CPU figure in {len(missing)} run(s): {', '.join(missing)}")
+    return lines
+
+
+if __name__ == "__main__":
+    try:
+        print("\n".join(report(collect(Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/tutquad")))))
+    except FileNotFoundError as exc:
+        sys.exit(f"bench_times: {exc}")

@@ -8,6 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tests.rawfile import write_deck, write_raw
+
 ROOT = Path(__file__).resolve().parent.parent
 POST = ROOT / "benches" / "post"
 
@@ -51,20 +53,7 @@ def test_feedthrough_known(tmp_path):
     assert figures(r.stdout)["xft_db"] == pytest.approx(-40.0, abs=0.1)
 
 
-def test_psr_takes_the_worse_point(tmp_path):
-    t = np.linspace(0, 20e-6, 8001)
-    vdd = 3.3 + 0.01 * (np.sin(2 * np.pi * 1e5 * t) + np.sin(2 * np.pi * 1e6 * t))
-    for name, a in (("zero", 1e-4), ("full", 2e-4)):                # 40 dB and 34 dB
-        out = 1.5 + a * np.sin(2 * np.pi * 1e5 * t) + a * np.sin(2 * np.pi * 1e6 * t)
-        write(tmp_path / f"psr_{name}.txt", t, vdd, out)
-    r = run("psr.py", tmp_path)
-    assert r.returncode == 0, r.stderr
-    f = figures(r.stdout)
-    assert f["psr_100k_db"] == pytest.approx(20 * math.log10(0.01 / 2e-4), abs=0.1)
-    assert f["psr_100k_zero_db"] == pytest.approx(40.0, abs=0.1)
-
-
-@pytest.mark.parametrize("script", ["thd.py", "feedthrough.py", "psr.py", "startup.py", "grid.py"])
+@pytest.mark.parametrize("script", ["thd.py", "feedthrough.py", "startup.py", "grid.py"])
 def test_missing_record_fails(tmp_path, script):
     (tmp_path / "run.log").write_text("target 0.5 2.3 3.3\n")
     r = run(script, tmp_path)
@@ -84,76 +73,79 @@ def test_startup_dead_operating_point_fails(tmp_path):
     assert r.returncode != 0 and "not the live state" in r.stderr
 
 
-GRID_NAMES = ["out", "xd", "yd", "op", "on", "da", "db", "xca", "xcb", "xea", "xeb", "yca", "ycb",
-              "yea", "yeb", "vd", "x1", "x2", "y1", "y2"]
-
-
-def grid_record(path, n, bump_at=None, bump=0.0):
-    """n points of plausible levels (X pair VCE 1.0 V, quad VCE 0.8 V); bump raises XCA at one point."""
-    lv = dict(out=1.5, xd=0.0, yd=0.0, op=2.5, on=2.5, da=2.35, db=2.35, xca=1.75, xcb=1.75,
-              xea=0.75, xeb=0.75, yca=1.6, ycb=1.6, yea=0.72, yeb=0.72, vd=3.1, x1=1.5, x2=1.5,
-              y1=1.5, y2=1.5)
-    cols = [np.full(n, lv[k]) for k in GRID_NAMES]
+def grid_record(folder, name, n, bump_at=None, bump=0.0):
+    """The test deck's DUT over n points (X pair VCE 0.95 V, quad VCE 1.55 V); bump raises XCB."""
+    write_deck(folder)
+    lv = {"v(xdut.xca)": 1.7, "v(xdut.xcb)": 1.7, "v(x1)": 1.5, "v(x2)": 1.5, "v(xdut.xe)": 0.75,
+          "v(vdd)": 3.3, "v(out)": 2.5, "v(xdut.xcore.ycx)": 0.95}
+    v = {"v(v-sweep)": np.arange(n, dtype=float), **{k: np.full(n, x) for k, x in lv.items()}}
     if bump_at is not None:
-        cols[GRID_NAMES.index("xca")][bump_at] += bump
-    write(path, np.arange(n, dtype=float), *cols)
+        v["v(xdut.xcb)"][bump_at] += bump
+    write_raw(folder / name, v, scale="v(v-sweep)")
 
 
 def test_grid_known_vce_and_vbc(tmp_path):
-    grid_record(tmp_path / "grid.txt", 85, bump_at=40, bump=0.3)     # X pair VCE 1.0 -> 1.3 V
+    grid_record(tmp_path, "grid.raw", 85, bump_at=40, bump=-0.3)    # X pair B VCE 0.95 -> 0.65 V
     r = run("grid.py", tmp_path)
     assert r.returncode == 0, r.stderr
     f = figures(r.stdout)
-    assert f["vce_max_x_pair_v"] == pytest.approx(1.3, abs=1e-3)
-    assert f["vce_max_quad_v"] == pytest.approx(0.9, abs=1e-3)       # OP 2.5 - YCA 1.6
-    assert f["vce_max_v"] == pytest.approx(1.3, abs=1e-3)
-    assert f["vbc_max_y_pair_v"] == pytest.approx(-0.1, abs=1e-3)    # Y1 1.5 - YCA 1.6
-    assert f["vbc_max_v"] == pytest.approx(0.0, abs=1e-3)            # diodes: base = collector
+    assert f["vce_max_xcore_op_da_ycx_v"] == pytest.approx(1.55, abs=1e-3)   # OUT 2.5 - 0.95
+    assert f["vce_min_xgm_xcb_x2_xe_v"] == pytest.approx(0.65, abs=1e-3)
+    assert f["vce_max_v"] == pytest.approx(1.55, abs=1e-3)
+    assert f["vbc_max_xgm_xcb_x2_xe_v"] == pytest.approx(0.1, abs=1e-3)      # X2 1.5 - XCB 1.4
+    assert f["vbc_max_v"] == pytest.approx(0.1, abs=1e-3)
+    assert f["vbe_rev_max_v"] == pytest.approx(-0.75, abs=1e-3)              # XE 0.75 - X1 1.5
+    assert f["npn_count"] == 6
 
 
 @pytest.mark.parametrize("first", [True, False])
 def test_grid_worst_in_either_order(tmp_path, first):
     # the highest VCE stands first or last in the record: both give the same worst
-    grid_record(tmp_path / "headroom.txt", 37, bump_at=0 if first else 36, bump=0.45)
-    r = subprocess.run([sys.executable, str(POST / "grid.py"), "headroom.txt", "37"],
+    grid_record(tmp_path, "headroom.raw", 37, bump_at=0 if first else 36, bump=0.9)
+    r = subprocess.run([sys.executable, str(POST / "grid.py"), "headroom.raw", "37"],
                        capture_output=True, text=True, cwd=ROOT, timeout=60,
                        env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)))
     assert r.returncode == 0, r.stderr
-    assert figures(r.stdout)["vce_max_v"] == pytest.approx(1.45, abs=1e-3)
+    assert figures(r.stdout)["vce_max_v"] == pytest.approx(1.85, abs=1e-3)
 
 
 def test_grid_short_record_fails(tmp_path):
-    grid_record(tmp_path / "grid.txt", 60)
+    grid_record(tmp_path, "grid.raw", 60)
     r = run("grid.py", tmp_path)
     assert r.returncode != 0 and "60 points" in r.stderr
 
 
-STARTUP_NAMES = ["vdd", "out", "ivdd", "yca", "ycb", "da", "db", "vd", "x1", "x2", "xea", "xeb",
-                 "y1", "y2", "yea", "yeb", "op", "on", "xca", "xcb"]
+def test_grid_without_deck_fails(tmp_path):
+    grid_record(tmp_path, "grid.raw", 85)
+    (tmp_path / "run.sp").unlink()
+    r = run("grid.py", tmp_path)
+    assert r.returncode != 0 and "no such file" in r.stderr
 
 
 def startup_records(folder, tau=0.5e-6, vce_bump=0.0, vbe_rev_bump=0.0):
     """Three starts whose OUT settles exponentially to 0.5 V with time constant tau after VDD
-    reaches its level; I(VDD) steps to 2.3 mA. Levels of an operating chip otherwise (X pair VCE
-    1.0 V); vce_bump raises XCA in the 100 us ramp, vbe_rev_bump raises YEA over Y1 in the 1 us
-    ramp, each at one sample."""
+    reaches its level; I(VDD) steps to 2.3 mA. The test deck's DUT at fixed levels in the ramps'
+    raw files; vce_bump raises the quad's collector (OUT) in the 100 us ramp, vbe_rev_bump lifts
+    the X pair's emitter above X1 in the 1 us ramp, each at one sample."""
     (folder / "run.log").write_text("target 0.5 2.3 3.3\n")
-    lv = dict(yca=1.6, ycb=1.6, da=2.35, db=2.35, vd=3.1, x1=1.5, x2=1.5, xea=0.75, xeb=0.75,
-              y1=1.5, y2=1.5, yea=0.72, yeb=0.72, op=2.5, on=2.5, xca=1.75, xcb=1.75)
-    for name, t_level, t_end, ncols in (("ramp1", 6e-6, 106e-6, 20), ("ramp100", 105e-6, 205e-6, 20),
-                                        ("zero", 10e-9, 100e-6, 3)):
+    write_deck(folder)
+    lv = {"v(xdut.xca)": 1.7, "v(xdut.xcb)": 1.7, "v(x1)": 1.5, "v(x2)": 1.5, "v(xdut.xe)": 0.75,
+          "v(vdd)": 3.3, "v(xdut.xcore.ycx)": 0.95}
+    for name, t_level, t_end in (("ramp1", 6e-6, 106e-6), ("ramp100", 105e-6, 205e-6),
+                                 ("zero", 10e-9, 100e-6)):
         t = np.arange(0, t_end + 1e-12, 10e-9)
         after = t >= t_level
         out = np.where(after, 0.5 + 0.1 * np.exp(-(t - t_level) / tau), 1.2)
         ivdd = np.where(after, -2.3e-3, -1.0e-3)
-        cols = {"vdd": np.where(after, 3.3, 3.3 * t / t_level), "out": out, "ivdd": ivdd}
-        for k, v in lv.items():
-            cols[k] = np.full(t.size, v)
+        write(folder / f"startup_{name}.txt", t, np.where(after, 3.3, 3.3 * t / t_level), out, ivdd)
+        if name == "zero":
+            continue
+        v = {"time": t, "v(out)": np.full(t.size, 2.0), **{k: np.full(t.size, x) for k, x in lv.items()}}
         if name == "ramp100":
-            cols["xca"][t.size // 2] += vce_bump
+            v["v(out)"][t.size // 2] += vce_bump
         if name == "ramp1":
-            cols["yea"][t.size // 3] = 1.5 + vbe_rev_bump
-        write(folder / f"startup_{name}.txt", t, *[cols[n] for n in STARTUP_NAMES[:ncols]])
+            v["v(xdut.xe)"][t.size // 3] = 1.5 + vbe_rev_bump
+        write_raw(folder / f"startup_{name}.raw", v)
 
 
 def test_startup_known(tmp_path):
@@ -163,10 +155,11 @@ def test_startup_known(tmp_path):
     f = figures(r.stdout)
     # 0.1 exp(-t/tau) < 1 % of 0.5 V after tau ln 20 = 1.498 us
     assert f["settle_us"] == pytest.approx(0.5 * math.log(20), abs=0.02)
-    assert f["vce_max_x_pair_v"] == pytest.approx(1.35, abs=1e-3)
-    assert f["vce_max_v"] == pytest.approx(1.35, abs=1e-3)
-    assert f["vbe_rev_y_pair_v"] == pytest.approx(0.6, abs=1e-3)
+    assert f["vce_max_xcore_op_da_ycx_v"] == pytest.approx(1.4, abs=1e-3)   # 2.0 + 0.35 - 0.95
+    assert f["vce_max_v"] == pytest.approx(1.4, abs=1e-3)
+    assert f["vbe_rev_xgm_xca_x1_xe_v"] == pytest.approx(0.6, abs=1e-3)
     assert f["vbe_rev_max_v"] == pytest.approx(0.6, abs=1e-3)
+    assert f["npn_count"] == 6
 
 
 def test_startup_slower_start_is_worse(tmp_path):

@@ -1,38 +1,36 @@
-"""Post script of benches/grid.sp and benches/headroom.sp: worst VCE and VBC of each npn13G2 group.
+"""Post script of benches/grid.sp and benches/headroom.sp: worst VCE and VBC of every npn13G2.
 
-Arguments: the deck's data file and its number of points (default grid.txt, 85: the 9 by 9 grid and
-the walk to its first row; benches/headroom.sp writes headroom.txt, 37 points).
-Rules (architecture, headroom and breakdown): every npn13G2 VCE <= 1.4 V, VBC <= +0.3 V. The groups
-and their nets are meas.tqmeas.NPN_GROUPS.
+Arguments: the deck's raw file and its number of points (default grid.raw, 85: the 9 by 9 grid and
+the walk to its first row; benches/headroom.sp writes headroom.raw, 37 points). Every npn13G2
+instance under the DUT is read, found from the deck that ran (meas.netlist); a group is a block's
+devices on the same three nets. Rules (architecture, headroom and breakdown): VCE <= 1.4 V,
+VBC <= +0.3 V, reverse VBE <= 1.0 V (the power-up clamps sit reverse-biased by a quad VBE).
 """
 import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from meas.tqmeas import MeasError, npn_extremes, read_columns  # noqa: E402
-
-NAMES = ["out", "xd", "yd", "op", "on", "da", "db", "xca", "xcb", "xea", "xeb", "yca", "ycb",
-         "yea", "yeb", "vd", "x1", "x2", "y1", "y2"]
+from meas.netlist import npn_report, read_raw  # noqa: E402
+from meas.tqmeas import MeasError  # noqa: E402
 
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
-    name, count = (sys.argv[1], int(sys.argv[2])) if len(sys.argv) == 3 else ("grid.txt", 85)
-    d = read_columns(run / name, len(NAMES))[:, 1:]
-    if len(d) != count:
-        raise MeasError(f"{name}: {len(d)} points where the sweep has {count}")
-    v = {n: d[:, i] for i, n in enumerate(NAMES)}
-    worst_vce, worst_vbc = -np.inf, -np.inf
-    for grp, (vce, vce_min, vbc, _) in npn_extremes(v).items():
+    name, count = (sys.argv[1], int(sys.argv[2])) if len(sys.argv) == 3 else ("grid.raw", 85)
+    points = len(next(iter(read_raw(run / name).values())))
+    if points != count:
+        raise MeasError(f"{name}: {points} points where the sweep has {count}")
+    devices, groups = npn_report(run, [name])
+    for grp, (vce, vce_min, vbc, veb) in sorted(groups.items()):
         print(f"vce_max_{grp}_v = {vce:.3f}")
         print(f"vce_min_{grp}_v = {vce_min:.3f}")
         print(f"vbc_max_{grp}_v = {vbc:.3f}")
-        worst_vce, worst_vbc = max(worst_vce, vce), max(worst_vbc, vbc)
-    print(f"vce_max_v = {worst_vce:.3f}")
-    print(f"vbc_max_v = {worst_vbc:.3f}")
+        print(f"vbe_rev_{grp}_v = {veb:.3f}")
+    print(f"npn_count = {len(devices)}")
+    print(f"vce_max_v = {max(g[0] for g in groups.values()):.3f}")
+    print(f"vbc_max_v = {max(g[2] for g in groups.values()):.3f}")
+    print(f"vbe_rev_max_v = {max(g[3] for g in groups.values()):.3f}")
 
 
 try:

@@ -1,5 +1,5 @@
 """Post script of benches/startup.sp: settling after each start, the worst reverse VBE, and every
-npn13G2 group's worst VCE and forward VBC.
+npn13G2's worst VCE and forward VBC.
 
 The junction voltages are read over the whole of both ramps, from the operating point with VDD at
 0 V and the inputs driven (design-review R11), through the ramp, to the end. Rules (architecture,
@@ -7,6 +7,9 @@ headroom and breakdown): reverse VBE <= 1.0 V also during power-up; VCE <= 1.4 V
 is printed, not judged here: with the inputs at 1.5 V before VDD, the Y and X pairs' base-collector
 junctions conduct at under-voltage, limited by the 1 kOhm drives; the 0.3 V rule is one of the
 operating range, held by the grid and headroom benches.
+
+Every npn13G2 instance under the DUT is read from the ramps' raw files, found from the deck that
+ran (meas.netlist); a group is a block's devices on the same three nets.
 
 The target line of the deck gives OUT and I(VDD) of the operating point at full VDD with
 X = +0.5 V, Y = -0.5 V; that point must be the live state (OUT within 0.25 V of 0.5 V), or the run
@@ -17,14 +20,11 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from meas.tqmeas import MeasError, npn_extremes, read_columns, settle_time  # noqa: E402
+from meas.netlist import npn_report  # noqa: E402
+from meas.tqmeas import MeasError, read_columns, settle_time  # noqa: E402
 
-# the ramp files' columns after time; the npn13G2 groups' nets are meas.tqmeas.NPN_GROUPS
-NAMES = ["vdd", "out", "ivdd", "yca", "ycb", "da", "db", "vd", "x1", "x2", "xea", "xeb",
-         "y1", "y2", "yea", "yeb", "op", "on", "xca", "xcb"]
+NAMES = ["vdd", "out", "ivdd"]
 
 
 def main():
@@ -37,30 +37,25 @@ def main():
     if abs(out_op - 0.5) > 0.25:
         raise MeasError(f"the operating point is not the live state: OUT = {out_op:.3f} V")
     worst = 0.0
-    npn = {}
     # VDD reaches its level at 6 us, 105 us and 10 ns (the ramps start at 5 us)
-    for name, t_level, ncols in (("ramp1", 6e-6, 20), ("ramp100", 105e-6, 20),
-                                 ("zero", 10e-9, 3)):
-        d = read_columns(run / f"startup_{name}.txt", ncols)
+    for name, t_level in (("ramp1", 6e-6), ("ramp100", 105e-6), ("zero", 10e-9)):
+        d = read_columns(run / f"startup_{name}.txt", len(NAMES))
         t = d[:, 0]
-        col = {n: d[:, i + 1] for i, n in enumerate(NAMES[:ncols])}
+        col = {n: d[:, i + 1] for i, n in enumerate(NAMES)}
         ts_out = settle_time(t, col["out"], out_op, 0.01 * abs(out_op), t_level)
         ts_idd = settle_time(t, -1e3 * col["ivdd"], idd_op, 0.01 * abs(idd_op), t_level)
         ts = max(ts_out, ts_idd)
         print(f"settle_{name}_us = {ts * 1e6:.3f}")
         worst = max(worst, ts)
-        if ncols > 3:
-            for grp, (vce, _, vbc, veb) in npn_extremes(col).items():
-                old = npn.get(grp, (-np.inf, -np.inf, -np.inf))
-                npn[grp] = (max(old[0], vce), max(old[1], vbc), max(old[2], veb))
-    for grp, (_, _, veb) in npn.items():
+    devices, npn = npn_report(run, ["startup_ramp1.raw", "startup_ramp100.raw"])
+    for grp, (vce, _, vbc, veb) in sorted(npn.items()):
         print(f"vbe_rev_{grp}_v = {veb:.3f}")
-    print(f"vbe_rev_max_v = {max(veb for _, _, veb in npn.values()):.3f}")
-    for grp, (vce, vbc, _) in npn.items():
         print(f"vce_max_{grp}_v = {vce:.3f}")
         print(f"vbc_max_{grp}_v = {vbc:.3f}")
-    print(f"vce_max_v = {max(v for v, _, _ in npn.values()):.3f}")
-    print(f"vbc_max_v = {max(b for _, b, _ in npn.values()):.3f}")
+    print(f"npn_count = {len(devices)}")
+    print(f"vbe_rev_max_v = {max(g[3] for g in npn.values()):.3f}")
+    print(f"vce_max_v = {max(g[0] for g in npn.values()):.3f}")
+    print(f"vbc_max_v = {max(g[2] for g in npn.values()):.3f}")
     print(f"settle_us = {worst * 1e6:.3f}")
 
 

@@ -1,0 +1,44 @@
+"""sim/bench_times.py: the CPU report read from the runs' logs."""
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("bench_times", ROOT / "sim" / "bench_times.py")
+bt = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bt)
+
+
+def make(tmp_path, runs):
+    for (bench, run), text in runs.items():
+        d = tmp_path / "spec" / bench / run
+        d.mkdir(parents=True)
+        (d / "run.log").write_text(text)
+    return tmp_path
+
+
+def test_known_totals_and_longest(tmp_path):
+    root = make(tmp_path, {("psr", "tt"): "x = 1\ncpu_s = 92.5\n",
+                           ("psr", "fast_hot"): "cpu_s = 120.0\n",
+                           ("grid", "tt"): "Reference value : 1e-3\ncpu_s = 30.25\n"})
+    lines = bt.report(bt.collect(root))
+    assert "212 s" in lines[1] and "longest    120 s (fast_hot)" in lines[1]
+    assert lines[-1].startswith("all") and "243 s" in lines[-1] and "psr/fast_hot" in lines[-1]
+
+
+@pytest.mark.parametrize("order", [(10.0, 500.0), (500.0, 10.0)])
+def test_longest_in_either_order(tmp_path, order):
+    root = make(tmp_path, {("a", "r1"): f"cpu_s = {order[0]}\n", ("a", "r2"): f"cpu_s = {order[1]}\n"})
+    assert "longest    500 s" in bt.report(bt.collect(root))[-1]
+
+
+def test_run_without_figure_is_named(tmp_path):
+    root = make(tmp_path, {("a", "r1"): "cpu_s = 5\n", ("a", "r2"): "Error: timestep too small\n"})
+    lines = bt.report(bt.collect(root))
+    assert lines[-1] == "no CPU figure in 1 run(s): a/r2"
+
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        bt.collect(tmp_path / "nothing")
