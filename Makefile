@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PY ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: venv tables blocks test pytest signoff product units walks clean
+.PHONY: venv tables blocks test pytest signoff product units walks window window-table clean
 VENV := .venv
 PYV := $(VENV)/bin/python
 
@@ -39,6 +39,36 @@ test: pytest signoff
 product: venv      ## the whole circuit at typical: product bench, then its table
 	export PATH="$$PWD/$(VENV)/bin:$$PATH"; signoff sim signoff/tutquad.toml product --corner tt
 	cat build/signoff/tutquad.sim.product/spec/table.md
+
+# window: each input's common-mode window at every corner and at -40 C with 3.6 V (sim/window.toml,
+# outside signoff/ and CI); three corners side by side, then the fourth; writes doc/window.md
+WINDOW_RUNS := tt:tt slow_cold:slow_cold fast_hot:fast_hot cold_high:slow_cold@vdd=3.6
+window: venv       ## input common-mode windows -> doc/window.md (about 15 min on 3 cores)
+	mkdir -p build/window
+	export PATH="$$PWD/$(VENV)/bin:$$PATH"; \
+	run() { part=$${1%%:*}; c=$${1#*:}; at=""; case $$c in *@*) at="--at $${c#*@}"; c=$${c%@*};; esac; \
+	  signoff sim sim/window.toml window -D part=$$part --corner $$c $$at > build/window/$$part.out 2>&1 \
+	  && cp build/signoff/window-$$part.sim.window/spec/window/*/post.log build/window/$$part.log; }; \
+	set -- $(WINDOW_RUNS); run $$1 & p1=$$!; run $$2 & p2=$$!; run $$3 & p3=$$!; \
+	ok=0; wait $$p1 || ok=1; wait $$p2 || ok=1; wait $$p3 || ok=1; run $$4 || ok=1; \
+	if [ $$ok != 0 ]; then tail -n 3 build/window/*.out; exit 1; fi
+	$(MAKE) window-table
+
+window-table: venv ## doc/window.md from the post logs of the four runs under build/window/
+	{ echo "# tutquad: input common-mode windows"; echo; \
+	  echo "From the four runs of \`make window\`, \`signoff sim sim/window.toml window -D part=P --corner C\`"; \
+	  echo "(with \`--at vdd=3.6\` for −40 °C, 3.6 V; benches/window.sp, benches/post/window.py) on commit"; \
+	  echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches sim/window.toml || echo ' with uncommitted changes'); source: schematic (no block is drawn yet)."; \
+	  echo "Each entry: the input common mode (V) over which the product error at the four corners of the"; \
+	  echo "full-scale grid (X, Y = ±0.5 V) stays within 80 mV and every npn13G2 of the X pair, diodes,"; \
+	  echo "quad and Y pair (meas.tqmeas.NPN_GROUPS) has VCE ≤ 1.4 V and VBC ≤ +0.3 V, the other input at"; \
+	  echo "1.5 V; walked from 1.2 to 1.8 V in 50 mV steps, the ends placed where the first criterion to"; \
+	  echo "fail crosses its limit (linear between two steps; ≤ or ≥ marks an end at the walk's edge)."; \
+	  echo "VREF 1 % low and high: 1.188 and 1.212 V. Narrowest: the common part of the three."; } > build/window/header.md
+	$(PYV) benches/post/window.py table build/window/header.md "tt (27 °C, 3.3 V)=build/window/tt.log" \
+	  "slow_cold (−40 °C, 3.3 V)=build/window/slow_cold.log" "fast_hot (105 °C, 3.6 V)=build/window/fast_hot.log" \
+	  "−40 °C, 3.6 V (slow_cold)=build/window/cold_high.log" > doc/window.md
+	cat doc/window.md
 
 clean:
 	rm -rf build
