@@ -225,7 +225,10 @@ def table(logs: list[tuple[str, Path]], header: str) -> str:
                 cells.append(f"{mark_lo}{lo:.3f} … {mark_hi}{hi:.3f} V")
             lo_n = max(w[(which, c)][0] for c in VREF_CASES)
             hi_n = min(w[(which, c)][1] for c in VREF_CASES)
-            nar = f"{lo_n:.3f} … {hi_n:.3f} V ({1e3 * (hi_n - lo_n):.0f} mV)"
+            edge_lo = any(w[(which, c)][2] == "edge" and w[(which, c)][0] == lo_n for c in VREF_CASES)
+            edge_hi = any(w[(which, c)][3] == "edge" and w[(which, c)][1] == hi_n for c in VREF_CASES)
+            nar = (f"{'≤ ' if edge_lo else ''}{lo_n:.3f} … {'≥ ' if edge_hi else ''}{hi_n:.3f} V "
+                   f"({1e3 * (hi_n - lo_n):.0f} mV)")
             _, _, lo_by, hi_by = w[(which, "nom")]
             lines.append(f"| {which.upper()} | {label} | " + " | ".join(cells)
                          + f" | {nar} | {WHY_WORDS[lo_by]}, {WHY_WORDS[hi_by]} |")
