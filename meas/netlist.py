@@ -209,3 +209,10 @@ def npn_report(run, raw_names, dut: str = "xdut"):
             total[grp] = vals if old is None else (max(old[0], vals[0]), min(old[1], vals[1]),
                                                    max(old[2], vals[2]), max(old[3], vals[3]))
     return devices, total
+
+
+def npn_worst_per_point(devices: list, vectors: dict) -> tuple:
+    """At each point of the record: the worst VCE and the worst forward VBC over every device."""
+    vce = np.max([node(vectors, d.c) - node(vectors, d.e) for d in devices], axis=0)
+    vbc = np.max([node(vectors, d.b) - node(vectors, d.c) for d in devices], axis=0)
+    return vce, vbc
