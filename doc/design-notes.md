@@ -169,3 +169,36 @@ the schematic (no block is drawn yet) unless stated otherwise.
     own); the headroom walk, with 100 pS, serves −40 °C at 3.6 V alone. A DC characteristic traced
     by a slow transient, which cuts its own step where Newton fails, would not depend on such
     choices; it is not built.
+27. Power-up order at −40 °C with 3.6 V not reached (rows npn_vce_ramp, npn_vce_ramp_cold_high).
+    Holding both tails until VDD = 2.4 V, with a faster bias start, lowered the 100 µs ramp's
+    worst VCE from 1.489 V to 1.425 V but left the 1 µs ramp at 2.608 V (quad). Cause: the bias
+    comes up only near VDD = 2.5 V and the tail gates (about 46 pF on NBY) take 0.7 µs, so IY is
+    near 35 % when VDD reaches 3.6 V, and with IY that low no VD keeps both the quad and the Y pair
+    under 1.4 V. The VD regulator's 8 pF feed-forward capacitor also takes the whole sense current
+    at 3.6 V/µs, so its amplifier turns the pass device off. Faster tail legs (4 I_B and 2 I_B)
+    sent the start-up bench's DC walk into gmin stepping with NaN in a thermal node. Not fixed;
+    the three attempts and the bounds a fix must meet are in doc/attempts/npn_vce_ramp-1.md to -3.md.
+28. Thin input common-mode window. The X input's low end reaches 1.459 V at −40 °C with 3.6 V and
+    VREF 1 % high, 41 mV under the 1.5 V common mode, because the X pair's VCE grows one for one as
+    its emitters follow the input down while the cascodes hold its collectors. The Y input at
+    slow_cold spans 1.350–1.636 V, its low end set by the product error as the Y tails run out of
+    VDS (doc/window.md, schematic). Widening the window (an X-cascode level that follows the input
+    common mode, tails with less VDS) is not built.
+
+## Verification
+
+29. The npn rows missed five devices. The rows read the npn13G2 groups from a typed table of nets
+    (X pair, diodes, quad, Y pair), which left out the four power-up clamps of tq_core and the VD
+    sense transistor of tq_vd; the clamps sit reverse-biased by a quad VBE in operation. Fix: the
+    post scripts read every npn13G2 instance under the DUT from the deck that ran (meas/netlist.py,
+    run.sp and its cells file, which hold the extracted blocks once they are drawn) and every node
+    from the bench's raw file: 741 devices at tt (`signoff sim ... grid --corner tt`, schematic),
+    the clamps' reverse VBE 0.70 V there. Two rows were added on the reverse VBE in the operating
+    range (npn_vbe_rev_grid, npn_vbe_rev_cold_high_grid).
+30. The supply-rejection transient was the longest run of CI (about 20 to 33 minutes at fast_hot,
+    almost all at X = Y = +0.5 V, where OUT = 2.46 V saturates the next stage's X pair). Fix: the
+    rejection is a small-signal figure, now an .ac run at each operating point: 92 CPU-seconds at
+    tt. The two methods agree within 1 dB at tt (55.56 dB by .ac against 54.72 dB in the CI run of
+    939ee5a) and within 1.6 dB at slow_cold (55.30 against 53.7 dB). At fast_hot the .ac figure at
+    X = Y = +0.5 V is 51.09 dB where the transient's worst of both points was 56.4 dB; the cause of
+    that 5 dB was not found, and the lower, small-signal figure is the one judged.
