@@ -42,3 +42,7 @@ product: venv      ## the whole circuit at typical: product bench, then its tabl
 
 clean:
 	rm -rf build
+
+.PHONY: rules crossings
+rules: venv        ## the own rule script (LU.b, wide-metal spacing) on the drawn blocks' GDS
+	$(PYV) layout/rules.py build/gds/tq_xgm.gds build/gds/tq_core.gds
