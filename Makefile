@@ -46,3 +46,6 @@ clean:
 .PHONY: rules crossings
 rules: venv        ## the own rule script (LU.b, wide-metal spacing) on the drawn blocks' GDS
 	$(PYV) layout/rules.py build/gds/tq_xgm.gds build/gds/tq_core.gds
+
+crossings: venv    ## each block's shortest bench at the crossings, outside CI (build/crossings/)
+	$(PYV) sim/crossings.py --out build/crossings
