@@ -27,7 +27,8 @@ sim/crossings.py copies each deck with its corner lines set and runs it with sim
 tq_core's bench runs through benches/blocks/core_dc.py with the crossings added to its corners.
 All 63 runs finished and printed their figures. Some operating points print ngspice's
 'singular matrix' warning on the kit resistors' inner nodes and then converge; the converter's
-block bench at fast_hot (58.37°) agrees with the sign-off bench loop_conv there (58.32°).
+block bench at fast_hot (58.37°) agrees with the sign-off bench loop_conv there (58.32° in the CI
+run on 939ee5a that the README reports).
 
 ## Figures
 
