@@ -78,3 +78,10 @@ window-table: venv ## doc/window.md from the post logs of the four runs under bu
 
 clean:
 	rm -rf build
+
+.PHONY: rules crossings
+rules: venv        ## the own rule script (LU.b, wide-metal spacing) on the drawn blocks' GDS
+	$(PYV) layout/rules.py build/gds/tq_xgm.gds build/gds/tq_core.gds
+
+crossings: venv    ## each block's shortest bench at the crossings, outside CI (build/crossings/)
+	$(PYV) sim/crossings.py --out build/crossings
