@@ -49,5 +49,6 @@ let ic = -i(vc)
 let vce = v(c) - v(e)
 let ratio = (ib[0] - ib) / ic
 meas dc vce_01pct_ypair_v find vce when ratio=1e-3
+shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

@@ -58,5 +58,6 @@ alter vref dc = 1.212
 dc vs 0 $&npts 1
 wrdata window_hi.txt v(xd) v(yd) v(xc) v(yc) v(out)
 write window_hi.raw
+shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

@@ -77,7 +77,7 @@ def grid_record(folder, name, n, bump_at=None, bump=0.0):
     """The test deck's DUT over n points (X pair VCE 0.95 V, quad VCE 1.55 V); bump raises XCB."""
     write_deck(folder)
     lv = {"v(xdut.xca)": 1.7, "v(xdut.xcb)": 1.7, "v(x1)": 1.5, "v(x2)": 1.5, "v(xdut.xe)": 0.75,
-          "v(vdd)": 3.3, "v(out)": 2.5, "v(xdut.xcore.ycx)": 0.95}
+          "v(vdd)": 3.3, "v(out)": 2.5, "v(xdut.xcore.yca)": 0.95, "v(xdut.xcore.ycb)": 0.95}
     v = {"v(v-sweep)": np.arange(n, dtype=float), **{k: np.full(n, x) for k, x in lv.items()}}
     if bump_at is not None:
         v["v(xdut.xcb)"][bump_at] += bump
@@ -89,13 +89,14 @@ def test_grid_known_vce_and_vbc(tmp_path):
     r = run("grid.py", tmp_path)
     assert r.returncode == 0, r.stderr
     f = figures(r.stdout)
-    assert f["vce_max_xcore_op_da_ycx_v"] == pytest.approx(1.55, abs=1e-3)   # OUT 2.5 - 0.95
+    assert f["vce_max_xcore_op_da_yca_v"] == pytest.approx(1.55, abs=1e-3)   # OUT 2.5 - 0.95
     assert f["vce_min_xgm_xcb_x2_xe_v"] == pytest.approx(0.65, abs=1e-3)
     assert f["vce_max_v"] == pytest.approx(1.55, abs=1e-3)
     assert f["vbc_max_xgm_xcb_x2_xe_v"] == pytest.approx(0.1, abs=1e-3)      # X2 1.5 - XCB 1.4
     assert f["vbc_max_v"] == pytest.approx(0.1, abs=1e-3)
-    assert f["vbe_rev_max_v"] == pytest.approx(-0.75, abs=1e-3)              # XE 0.75 - X1 1.5
-    assert f["npn_count"] == 6
+    assert f["vbe_rev_max_v"] == pytest.approx(-0.45, abs=1e-3)   # quad Q2: YCA 0.95 - XCB 1.4
+    assert f["vce_max_quad_v"] == pytest.approx(1.55, abs=1e-3)
+    assert f["npn_count"] == 9
 
 
 @pytest.mark.parametrize("first", [True, False])
@@ -115,6 +116,14 @@ def test_grid_short_record_fails(tmp_path):
     assert r.returncode != 0 and "60 points" in r.stderr
 
 
+def test_grid_without_the_quad_fails(tmp_path):
+    grid_record(tmp_path, "grid.raw", 85)
+    text = (tmp_path / "cells.spice").read_text().replace("xq4 ON DA ycb", "xq4 ON DB yca")
+    (tmp_path / "cells.spice").write_text(text)
+    r = run("grid.py", tmp_path)
+    assert r.returncode != 0 and "3 quad groups" in r.stderr
+
+
 def test_grid_without_deck_fails(tmp_path):
     grid_record(tmp_path, "grid.raw", 85)
     (tmp_path / "run.sp").unlink()
@@ -130,7 +139,7 @@ def startup_records(folder, tau=0.5e-6, vce_bump=0.0, vbe_rev_bump=0.0):
     (folder / "run.log").write_text("target 0.5 2.3 3.3\n")
     write_deck(folder)
     lv = {"v(xdut.xca)": 1.7, "v(xdut.xcb)": 1.7, "v(x1)": 1.5, "v(x2)": 1.5, "v(xdut.xe)": 0.75,
-          "v(vdd)": 3.3, "v(xdut.xcore.ycx)": 0.95}
+          "v(vdd)": 3.3, "v(xdut.xcore.yca)": 0.95, "v(xdut.xcore.ycb)": 0.95}
     for name, t_level, t_end in (("ramp1", 6e-6, 106e-6), ("ramp100", 105e-6, 205e-6),
                                  ("zero", 10e-9, 100e-6)):
         t = np.arange(0, t_end + 1e-12, 10e-9)
@@ -155,11 +164,11 @@ def test_startup_known(tmp_path):
     f = figures(r.stdout)
     # 0.1 exp(-t/tau) < 1 % of 0.5 V after tau ln 20 = 1.498 us
     assert f["settle_us"] == pytest.approx(0.5 * math.log(20), abs=0.02)
-    assert f["vce_max_xcore_op_da_ycx_v"] == pytest.approx(1.4, abs=1e-3)   # 2.0 + 0.35 - 0.95
+    assert f["vce_max_xcore_op_da_yca_v"] == pytest.approx(1.4, abs=1e-3)   # 2.0 + 0.35 - 0.95
     assert f["vce_max_v"] == pytest.approx(1.4, abs=1e-3)
     assert f["vbe_rev_xgm_xca_x1_xe_v"] == pytest.approx(0.6, abs=1e-3)
     assert f["vbe_rev_max_v"] == pytest.approx(0.6, abs=1e-3)
-    assert f["npn_count"] == 6
+    assert f["npn_count"] == 9
 
 
 def test_startup_slower_start_is_worse(tmp_path):
