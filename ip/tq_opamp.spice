@@ -64,14 +64,19 @@ xm7   OUT PB VDD VDD sg13_hv_pmos w=288u l=2u ng=32
 * --- compensation: Cc = 2.1 pF (cmim 37.4u x 37.4u, 1.5 fF/um^2): GBW = gm1/Cc ~ 41 MHz tt,
 *   loop crossover (beta = 12/41) ~ 12 MHz tt, >= 8 MHz fast_hot where gm1 falls to 0.65 x
 *   (conv_loop: 11.7 / 13.5 / 9.5 MHz tt / slow_cold / fast_hot).
-*   Rz = 4 Ru = 1.96 kOhm > 1/gm6 (0.5 kOhm): the zero moves into the left half plane near
-*   1/(2 pi Cc (Rz - 1/gm6)) ~ 50 MHz, beside the output pole (2 Ru gave 57-58 deg at OUT = 2.5 V,
-*   4 Ru gives 65-66 deg, conv_loop at the three corners).
+*   Rz = 8 Ru = 3.9 kOhm > 1/gm6 (0.5 kOhm): the zero moves into the left half plane near
+*   1/(2 pi Cc (Rz - 1/gm6)) ~ 22 MHz, against the output pole. With bcs passives at -40 C
+*   (Cc 10 % low, I_B 32 % high) 4 Ru left 49.7 deg; 8 Ru gives 60.9 deg there and 69-72 deg
+*   at the three corners (conv_loop, sim/crossings.py).
 xcc   OUT CZ cap_cmim w=37.4u l=37.4u
 xrz1  CZ  CZ1 VSS rsil w=1u l=70u
 xrz2  CZ1 CZ2 VSS rsil w=1u l=70u
 xrz3  CZ2 CZ3 VSS rsil w=1u l=70u
-xrz4  CZ3 X   VSS rsil w=1u l=70u
+xrz4  CZ3 CZ4 VSS rsil w=1u l=70u
+xrz5  CZ4 CZ5 VSS rsil w=1u l=70u
+xrz6  CZ5 CZ6 VSS rsil w=1u l=70u
+xrz7  CZ6 CZ7 VSS rsil w=1u l=70u
+xrz8  CZ7 X   VSS rsil w=1u l=70u
 
 * wire loads (schematic estimate)
 xw1   X   VSS cparasitic c=20f
