@@ -4,7 +4,7 @@ SHELL := /bin/bash
 PY ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: venv tables blocks test pytest signoff product units walks clean
+.PHONY: venv tables blocks test pytest signoff product units walks layout clean
 VENV := .venv
 PYV := $(VENV)/bin/python
 
@@ -42,3 +42,9 @@ product: venv      ## the whole circuit at typical: product bench, then its tabl
 
 clean:
 	rm -rf build
+
+PDK_ROOT ?= /opt/pdk
+layout: venv       ## the drawn blocks: build/gds/tq_xgm.gds, build/gds/tq_core.gds, and their wire figures
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=build/gds/rsil_unit.gds -r layout/rsil_unit.py
+	$(PYV) layout/draw.py --out build/gds

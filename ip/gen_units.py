@@ -51,11 +51,7 @@ def xgm():
 {units("qa", N_X, "XCA X1 XEA VSS", NPN, 2)}{units("qb", N_X, "XCB X2 XEB VSS", NPN, 2)}\
 * RX = {R_X} Ru = 3.92 kohm at tt (string of unit segments, ratio-matched to RY, RL, RC, RF, R_B).
 {string("rx", "XEA", "XEB", R_X)}\
-* wire loads (schematic estimate until drawn): collector runs to the cascodes, emitter runs.
-xcwca XCA VSS cparasitic c=40f
-xcwcb XCB VSS cparasitic c=40f
-xcwea XEA VSS cparasitic c=30f
-xcweb XEB VSS cparasitic c=30f
+* drawn (layout/draw.py): the wire loads come from the extracted layout.
 .ends tq_xgm
 """
 
@@ -115,15 +111,7 @@ xcl4 YCB YCB DB VSS {NPN}
 * quad-collector pole (estimate, not simulated here): RL || (RC+RF) = 1.36 kohm with ~1.3 pF
 * (320 x 3.4 fF + wire) -> ~90 MHz.
 {string("rla", "VDD", "OP", R_L)}{string("rlb", "VDD", "ON", R_L)}\
-* wire loads (schematic estimate until drawn): OP/ON and DA/DB run over the whole quad array
-* (320 collectors or bases each), YCA/YCB over 320 emitters, VD over 64 diode tops.
-xcwop OP VSS cparasitic c=120f
-xcwon ON VSS cparasitic c=120f
-xcwya YCA VSS cparasitic c=100f
-xcwyb YCB VSS cparasitic c=100f
-xcwda DA VSS cparasitic c=120f
-xcwdb DB VSS cparasitic c=120f
-xcwvd VD VSS cparasitic c=60f
+* drawn (layout/draw.py): the wire loads come from the extracted layout.
 .ends tq_core
 """
 

@@ -1,0 +1,622 @@
+#!/usr/bin/env python3
+"""Draws tq_xgm and tq_core from the kit's npn13G2 cell and the rsil unit that the kit's PCell made
+(layout/rsil_unit.py), writes build/gds/tq_xgm.gds and build/gds/tq_core.gds, and prints the wire
+figures measured from the drawn geometry (layout.NAME = number).
+
+    python3 layout/draw.py [--out build/gds] [--unit build/gds/rsil_unit.gds] [--png FILE]
+
+Each npn13G2 sits in a slot of a row; its collector strip goes up on a Metal2 stub, its base strip
+down, to horizontal Metal3 tracks over the row; its emitter pad meets the row's emitter track.
+Metal4 spines near the array's centre column join the rows, and the port labels sit on the spines
+at the array's centre, where the Y pair, the diodes and the load legs feed them. Substrate ties
+(ptap strips) lie between all rows. The rsil units lie in a bank under the array, joined by short
+Metal1 links at their ends (nested, never crossing).
+"""
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import wires  # noqa: E402
+
+PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
+PRIMITIVES = f"{PDK}/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
+
+# layers (libs.tech/klayout/tech/sg13g2.lyp)
+ACTIV, GATPOLY, CONT, PSD, M1, M2, M3, M4, M5 = 1, 5, 6, 14, 8, 10, 30, 50, 67
+VIA1, VIA2, VIA3, VIA4 = 19, 29, 49, 66
+METAL = {"M1": M1, "M2": M2, "M3": M3, "M4": M4, "M5": M5}
+VIA_BELOW = {"M2": VIA1, "M3": VIA2, "M4": VIA3, "M5": VIA4}
+ORDER = ["M1", "M2", "M3", "M4", "M5"]
+
+# npn13G2 cell (origin at the emitter): pin strips and pads, from sg13g2_pr.gds
+GRID = 0.005                 # drawing grid
+PX, PY = 6.7, 7.71           # slot pitch: cells abut in x; a ptap strip between rows
+C_STRIP = (-0.975, 1.02, 0.975, 1.26)
+B_STRIP = (-0.925, -1.25, 0.925, -1.01)
+E_PAD = (-0.925, -0.77, 0.925, 0.785)
+TIE_Y = 4.08                 # ptap strip centre above a row's origin
+STUB = 0.22                  # half width of the Metal2 pin stubs
+
+# Metal3 tracks over a row (y0, y1 from the row origin)
+E_TRACK = (-0.45, 0.45)
+UP = [(1.45, 1.95), (2.25, 2.75), (3.05, 3.55)]
+DOWN = [(-1.95, -1.45), (-2.75, -2.25), (-3.55, -3.05)]
+
+SPINE_W = 1.2                # Metal4 spines
+LEAD_W = 3.0                 # Metal5 leads from the resistor bank
+
+RES_PITCH = 1.8              # rsil units side by side in the bank
+ADJ_W = 1.3                  # Metal1 link between adjacent units, out from the contacts
+BRACKET_W = 2.5              # Metal1 link that steps over other units
+STUB_H = 1.3                 # its stubs out from the contacts
+LANE = 2.9                   # lane pitch of nested links
+
+
+class Drawing:
+    """One block: a gdstk cell plus the record of the wires drawn, for the wire figures."""
+
+    def __init__(self, name, lib, npn, rsil):
+        self.cell = gdstk.Cell(name)
+        lib.add(self.cell)
+        self.npn, self.rsil = npn, rsil
+        self.segments = []     # (net, layer name, x0, y0, x1, y1, axis) centre-line wires
+        self.labels = []
+
+    def rect(self, layer, x0, y0, x1, y1, datatype=0):
+        if x1 < x0:
+            x0, x1 = x1, x0
+        if y1 < y0:
+            y0, y1 = y1, y0
+        x0, y0, x1, y1 = (round(v / GRID) * GRID for v in (x0, y0, x1, y1))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
+
+    def wire(self, net, metal, x0, y0, x1, y1, width, record=True):
+        """A straight wire along x (y0 == y1) or y, drawn with square ends of half its width."""
+        h = width / 2
+        if y0 == y1:
+            self.rect(METAL[metal], min(x0, x1) - h, y0 - h, max(x0, x1) + h, y0 + h)
+        else:
+            self.rect(METAL[metal], x0 - h, min(y0, y1) - h, x0 + h, max(y0, y1) + h)
+        if record:
+            self.segments.append((net, metal, x0, y0, x1, y1, width))
+
+    def vias(self, lower, x0, y0, x1, y1, size=0.19, space=0.29, margin=0.06):
+        """Fills the overlap x0..x1, y0..y1 of two metals with vias from `lower` to the next metal
+        up; returns the count (at least one, else the drawing is wrong)."""
+        layer = VIA_BELOW[ORDER[ORDER.index(lower) + 1]]
+        nx = int((x1 - x0 - 2 * margin + space) // (size + space))
+        ny = int((y1 - y0 - 2 * margin + space) // (size + space))
+        if nx < 1 or ny < 1:
+            raise ValueError(f"no room for a via in {x0:.3f},{y0:.3f} {x1:.3f},{y1:.3f}")
+        sx = x0 + (x1 - x0 - (nx * size + (nx - 1) * space)) / 2
+        sy = y0 + (y1 - y0 - (ny * size + (ny - 1) * space)) / 2
+        for i in range(nx):
+            for j in range(ny):
+                xa, ya = sx + i * (size + space), sy + j * (size + space)
+                self.rect(layer, xa, ya, xa + size, ya + size)
+        return nx * ny
+
+    def label(self, net, metal, x, y, half=0.3):
+        layer = METAL[metal]
+        self.rect(layer, x - half, y - half, x + half, y + half, datatype=2)
+        self.cell.add(gdstk.Label(net, (x, y), layer=layer, texttype=25))
+        self.labels.append((net, metal, x, y))
+
+    def place_npn(self, x, y):
+        self.cell.add(gdstk.Reference(self.npn, (x, y)))
+
+    def place_rsil(self, x, y):
+        """rsil unit turned to run along x: body from x to x + l at height y."""
+        self.cell.add(gdstk.Reference(self.rsil, (x, y), rotation=-1.5707963267948966))
+
+
+# --- rows of npn13G2 slots ---
+
+def unit(kind, c="VSS", b="VSS", e="VSS"):
+    return {"kind": kind, "C": c, "B": b, "E": e}
+
+
+DUMMY = unit("dummy")
+E_ONE = [(-0.45, 0.45)]
+E_TWO = [(-0.6, -0.15), (0.15, 0.6)]
+
+
+def bands(row):
+    """net -> (y0, y1) of its Metal3 track over the row, from the origin."""
+    out = {}
+    e = row.get("e", [])
+    for net, band in zip(e, E_ONE if len(e) == 1 else E_TWO):
+        out[net] = ("e", band)
+    for net, band in zip(row.get("up", []), row.get("up_bands", UP)):
+        out[net] = ("up", band)
+    for net, band in zip(row.get("down", []), row.get("down_bands", DOWN)):
+        out[net] = ("down", band)
+    return out
+
+
+def draw_npn_rows(d, rows, spines, x_left):
+    """rows: list of dicts (bottom to top): 'units' (one per slot), and the nets of its Metal3
+    tracks, 'e' (over the emitters, one or two), 'up' and 'down'. spines: net -> x of its Metal4
+    spine. Returns the units placed [(row, slot, x, y, unit)], the tracks
+    [(row, net, x0, x1, y0, y1)] and the array's width."""
+    placed, tracks = [], []
+    n_slots = max(len(r["units"]) for r in rows)
+    width = n_slots * PX
+    for ri, row in enumerate(rows):
+        y = ri * PY
+        bd = bands(row)
+        for si, u in enumerate(row["units"]):
+            x = x_left + (si + 0.5) * PX
+            d.place_npn(x, y)
+            placed.append((ri, si, x, y, u))
+            draw_pins(d, u, x, y, bd)
+        for net, (_, band) in bd.items():
+            xs = [x_left + (si + 0.5) * PX for si, u in enumerate(row["units"])
+                  if u["kind"] != "dummy" and net in (u["C"], u["B"], u["E"])]
+            if net not in spines:
+                raise ValueError(f"track {net} has no spine")
+            xs.append(spines[net])
+            lo, hi = min(xs) - 1.3, max(xs) + 1.3
+            d.rect(M3, lo, y + band[0], hi, y + band[1])
+            tracks.append((ri, net, lo, hi, y + band[0], y + band[1]))
+    # ptap strips below every row and above the last
+    for ri in range(-1, len(rows)):
+        yt = ri * PY + TIE_Y
+        d.rect(PSD, x_left - 1.2, yt - 0.3, x_left + width + 1.2, yt + 0.3)
+        d.rect(ACTIV, x_left - 1.0, yt - 0.25, x_left + width + 1.0, yt + 0.25)
+        d.rect(M1, x_left - 1.0, yt - 0.2, x_left + width + 1.0, yt + 0.2)
+        n = int((width + 2.0 - 0.3) // 0.5)
+        for k in range(n):
+            xc = x_left - 1.0 + 0.23 + k * 0.5
+            d.rect(CONT, xc - 0.08, yt - 0.08, xc + 0.08, yt + 0.08)
+    # Metal1 bars join the strips at both ends of the rows
+    y_lo, y_hi = -PY + TIE_Y - 0.2, (len(rows) - 1) * PY + TIE_Y + 0.2
+    for xb in (x_left - 2.2, x_left + width + 1.0):
+        d.rect(M1, xb, y_lo, xb + 1.2, y_hi)
+    # spines and their vias onto each track of their net
+    for net, xs in spines.items():
+        mine = [t for t in tracks if t[1] == net]
+        if not mine:
+            raise ValueError(f"spine {net} meets no track")
+        y0, y1 = min(t[4] for t in mine), max(t[5] for t in mine)
+        d.rect(M4, xs - SPINE_W / 2, y0, xs + SPINE_W / 2, y1)
+        for t in mine:
+            d.vias("M3", xs - SPINE_W / 2, t[4], xs + SPINE_W / 2, t[5])
+    return placed, tracks, width
+
+
+def draw_pins(d, u, x, y, bd):
+    """Via1 on the collector and base strips, Metal2 stubs to the tracks, Via2 at the tracks."""
+    cy, by = y + 1.14, y - 1.13
+    d.rect(VIA1, x - 0.095, cy - 0.095, x + 0.095, cy + 0.095)
+    d.rect(VIA1, x - 0.095, by - 0.095, x + 0.095, by + 0.095)
+    if u["kind"] == "dummy":
+        # every pin to the ptap strips above and below (a shorted dummy on VSS)
+        d.rect(M2, x - STUB, y - PY + TIE_Y - 0.2, x + STUB, y + TIE_Y + 0.2)
+        for yt in (y + TIE_Y, y - PY + TIE_Y):
+            d.rect(VIA1, x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
+        return
+    if u["kind"] == "cb":
+        # base tied to collector on Metal2 round the emitter pad
+        d.rect(M2, x - STUB, by - 0.55, x + STUB, by + 0.11)
+        d.rect(M2, x - STUB, by - 0.55, x + 1.65, by - 0.3)
+        d.rect(M2, x - STUB, cy + 0.3, x + 1.65, cy + 0.55)
+        d.rect(M2, x + 1.25, by - 0.55, x + 1.65, cy + 0.55)
+    side, (lo, hi) = bd[u["C"]]
+    if side != "up":
+        raise ValueError(f"collector net {u['C']} has no track above the row")
+    d.rect(M2, x - STUB, cy - 0.1, x + STUB, y + hi)
+    via2(d, x, y + (lo + hi) / 2)
+    if u["kind"] != "cb":
+        side, (lo, hi) = bd[u["B"]]
+        if side != "down":
+            raise ValueError(f"base net {u['B']} has no track below the row")
+        d.rect(M2, x - STUB, y + lo, x + STUB, by + 0.11)
+        via2(d, x, y + (lo + hi) / 2)
+    side, (lo, hi) = bd[u["E"]]
+    if side != "e":
+        raise ValueError(f"emitter net {u['E']} has no track over the emitters")
+    d.vias("M2", x + E_PAD[0], y + max(lo, E_PAD[1]), x + E_PAD[2], y + min(hi, E_PAD[3]),
+           margin=0.05)
+
+
+def via2(d, x, y):
+    d.rect(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+# --- the resistor bank ---
+
+def link_plan(order, strings):
+    """The links of each string: consecutive units joined at alternate ends, starting at the end
+    that strings[name]['first'] names. Raises if two links at one end cross (Metal1 only)."""
+    rows = {}
+    for k, name in enumerate(order):
+        rows.setdefault(name, []).append(k)
+    plan, at_end = {}, {"L": [], "R": []}
+    for name, spec in strings.items():
+        if name not in rows:
+            raise ValueError(f"string {name} has no unit in the bank")
+        side, links = spec["first"], []
+        for a, b in zip(rows[name], rows[name][1:]):
+            links.append((side, a, b))
+            at_end[side].append((a, b))
+            side = "R" if side == "L" else "L"
+        plan[name] = links
+    for side, iv in at_end.items():
+        for (a, b) in iv:
+            for (c, e) in iv:
+                if a < c < b < e:
+                    raise ValueError(f"links {a}-{b} and {c}-{e} cross at the {side} end")
+    return rows, plan, at_end
+
+
+def depth(iv, a, b):
+    """Nesting depth of the link a..b among the links of one end (0: adjacent units)."""
+    if b - a <= 1:
+        return 0
+    inside = [(c, e) for (c, e) in iv if a <= c and e <= b and (c, e) != (a, b)]
+    return 1 + max([depth(iv, c, e) for (c, e) in inside] + [0])
+
+
+def draw_bank(d, order, strings, x0, y_top):
+    """Places the rsil units along x (x0 .. x0 + 70) from y_top down, draws the Metal1 links,
+    and returns per string its link wires and its two terminals (net, x, y, end, row)."""
+    rows, plan, at_end = link_plan(order, strings)
+    yc = [y_top - k * RES_PITCH for k in range(len(order))]      # body centre lines
+    for k, name in enumerate(order):
+        if name == "dummy":
+            # a bare poly strip of the unit's size: no device for LVS, the same neighbour for litho
+            d.rect(GATPOLY, x0, yc[k] - 0.5, x0 + 70.0, yc[k] + 0.5)
+        else:
+            d.place_rsil(x0, yc[k] + 0.5)
+    inner = {"L": x0 - 0.07, "R": x0 + 70.07}                       # contact edge at the body
+    sign = {"L": -1, "R": 1}
+    out = {}
+    for name, links in plan.items():
+        drawn = []
+        for side, a, b in links:
+            xi, sg, segs = inner[side], sign[side], []
+            lev = depth(at_end[side], a, b)
+            if lev == 0:
+                d.rect(M1, xi, yc[b] - 0.48, xi + sg * ADJ_W, yc[a] + 0.48)
+                segs.append(("M1", yc[a] - yc[b], ADJ_W))
+            else:
+                lane = xi + sg * (ADJ_W + 0.4 + BRACKET_W / 2 + (lev - 1) * LANE)
+                for yy in (yc[a], yc[b]):
+                    d.rect(M1, xi, yy - STUB_H / 2, lane + sg * BRACKET_W / 2, yy + STUB_H / 2)
+                    segs.append(("M1", abs(lane - xi), STUB_H))
+                d.rect(M1, lane - BRACKET_W / 2, yc[b] - STUB_H / 2, lane + BRACKET_W / 2,
+                       yc[a] + STUB_H / 2)
+                segs.append(("M1", yc[a] - yc[b], BRACKET_W))
+            drawn.append(segs)
+        r = rows[name]
+        first = links[0][0] if links else "R"
+        last = links[-1][0] if links else "R"
+        start = "R" if first == "L" else "L"
+        stop = "R" if last == "L" else "L"
+        nets = strings[name]["nets"]
+        out[name] = {"links": drawn, "units": len(r),
+                     "terms": [(nets[0], inner[start], yc[r[0]], start, r[0]),
+                               (nets[1], inner[stop], yc[r[-1]], stop, r[-1])]}
+    return out, rows, yc, inner
+
+
+def bank_reach(at_end):
+    """How far the links reach out from the contacts at each end."""
+    reach = {}
+    for side, iv in at_end.items():
+        lev = max([depth(iv, a, b) for a, b in iv] + [0])
+        reach[side] = ADJ_W if lev == 0 else ADJ_W + 0.4 + BRACKET_W + (lev - 1) * LANE
+    return reach
+
+
+def stack(d, x, y, top, half=0.8):
+    """Square pads from Metal1 up to `top` at x, y with full via arrays between them; returns the
+    vias as (name, count) in series."""
+    vias = []
+    for k in range(ORDER.index(top) + 1):
+        d.rect(METAL[ORDER[k]], x - half, y - half, x + half, y + half)
+    for k in range(ORDER.index(top)):
+        vias.append((f"V{k + 1}", d.vias(ORDER[k], x - half, y - half, x + half, y + half)))
+    return vias
+
+
+def lead(d, term, x_out, x_spine, y_centre, width, half=0.8):
+    """From a string's terminal: Metal1 out to x_out, a via stack to Metal4, Metal4 along x to the
+    spine's x, Via4 up to a Metal5 lead that runs up over the spine to the array's centre, and
+    Via4 down onto the spine there. The width is rounded to 10 nm (edges on the grid). Returns
+    (segments, vias) in series."""
+    _, xe, ye, _, _ = term
+    width = round(width / (2 * GRID)) * 2 * GRID
+    segs, vias = [], []
+    d.rect(M1, xe, ye - 0.48, x_out, ye + 0.48)
+    segs.append(("M1", abs(x_out - xe), 0.96))
+    vias += stack(d, x_out, ye, "M4", half)
+    ext = LEAD_W / 2 + 0.2
+    d.rect(M4, min(x_out, x_spine) - ext, ye - width / 2, max(x_out, x_spine) + ext,
+           ye + width / 2)
+    segs.append(("M4", abs(x_spine - x_out), width))
+    w = LEAD_W
+    d.rect(M5, x_spine - w / 2, ye - width / 2, x_spine + w / 2, y_centre + 1.0)
+    vias.append(("V4", d.vias("M4", x_spine - w / 2, ye - width / 2, x_spine + w / 2,
+                              ye + width / 2)))
+    segs.append(("M5", y_centre - ye, w))
+    vias.append(("V4", d.vias("M4", x_spine - SPINE_W / 2, y_centre - 1.0,
+                              x_spine + SPINE_W / 2, y_centre + 1.0)))
+    return segs, vias
+
+
+def read_unit(path):
+    """The rsil unit that the PCell drew (the cell with the PCell's 'rsil r=' label), and its
+    resistance at typical from that label."""
+    lib = gdstk.read_gds(path)
+    for cell in lib.cells:
+        for lab in cell.labels:
+            m = re.fullmatch(r"rsil r=([0-9.]+)", lab.text)
+            if m:
+                cell.name = "rsil"
+                return cell, float(m.group(1))
+    raise SystemExit(f"draw.py: no rsil unit with an 'rsil r=' label in {path}")
+
+
+def figure(name, value):
+    print(f"layout.{name} = {value:.6g}")
+def quad_pattern(kind, phase):
+    """One quad row: 2 dummies, 32 units alternating the row's two transistors, 2 dummies."""
+    if kind == "A":     # emitters on YCA: Q1 (C=OP, B=DA), Q2 (C=ON, B=DB)
+        pair = [unit("q", "OP", "DA", "YCA"), unit("q", "ON", "DB", "YCA")]
+        names = ["Q1", "Q2"]
+    else:               # emitters on YCB: Q3 (C=OP, B=DB), Q4 (C=ON, B=DA)
+        pair = [unit("q", "OP", "DB", "YCB"), unit("q", "ON", "DA", "YCB")]
+        names = ["Q3", "Q4"]
+    units = [DUMMY, DUMMY]
+    for k in range(32):
+        i = (k + phase) % 2
+        units.append(dict(pair[i], name=names[i]))
+    return units + [DUMMY, DUMMY]
+
+
+def core_rows():
+    """tq_core, bottom to top: a dummy row, ten quad rows, the diode row, two Y-pair rows, the
+    second diode row, ten quad rows, a dummy row."""
+    seq = "ABBAABBAAB" + "BAABBAABBA"       # mirror-symmetric: each kind's rows centre on the array
+    count = {"A": 0, "B": 0}
+    quads = []
+    for kind in seq:
+        phase = count[kind] % 2              # alternate which transistor comes first
+        count[kind] += 1
+        quads.append({"units": quad_pattern(kind, phase), "e": ["YCA" if kind == "A" else "YCB"],
+                      "up": ["OP", "ON"], "down": ["DA", "DB"]})
+
+    def diode_row(phase, clamp_net):
+        d1 = dict(unit("cb", "VD", "VD", "DA"), name="D1")
+        d2 = dict(unit("cb", "VD", "VD", "DB"), name="D2")
+        cla = dict(unit("cb", clamp_net, clamp_net, "DA"), name="CL")
+        clb = dict(unit("cb", clamp_net, clamp_net, "DB"), name="CL")
+        units = [DUMMY, cla] + [(d1, d2)[(k + phase) % 2] for k in range(32)] + [clb, DUMMY]
+        return {"units": units, "e": ["DA", "DB"], "up": ["VD", clamp_net],
+                "up_bands": [(1.45, 2.45), (2.75, 3.55)]}
+
+    def y_row(phase):
+        ya = dict(unit("q", "YCA", "Y1", "YEA"), name="YA")
+        yb = dict(unit("q", "YCB", "Y2", "YEB"), name="YB")
+        units = [DUMMY] * 14 + [(ya, yb)[(k + phase) % 2] for k in range(8)] + [DUMMY] * 14
+        return {"units": units, "e": ["YEA", "YEB"], "up": ["YCA", "YCB"], "down": ["Y1", "Y2"],
+                "up_bands": [(1.45, 2.35), (2.65, 3.55)]}
+
+    dummy_row = {"units": [DUMMY] * 36}
+    return ([dummy_row] + quads[:10] + [diode_row(0, "YCA"), y_row(0), y_row(1),
+                                        diode_row(1, "YCB")] + quads[10:] + [dummy_row])
+
+
+def xgm_rows():
+    """tq_xgm: a dummy row, two rows of the X pair (alternating, the second row flipped), a dummy
+    row."""
+    def x_row(phase):
+        qa = dict(unit("q", "XCA", "X1", "XEA"), name="QA")
+        qb = dict(unit("q", "XCB", "X2", "XEB"), name="QB")
+        units = [DUMMY] * 2 + [(qa, qb)[(k + phase) % 2] for k in range(8)] + [DUMMY] * 2
+        return {"units": units, "e": ["XEA", "XEB"], "up": ["XCA", "XCB"], "down": ["X1", "X2"],
+                "up_bands": [(1.45, 2.35), (2.65, 3.55)]}
+    dummy_row = {"units": [DUMMY] * 12}
+    return [dummy_row, x_row(0), x_row(1), dummy_row]
+
+
+def spine_x(xc, pairs, middle=None):
+    out = {}
+    if middle:
+        out[middle] = xc
+    for k, (a, b) in enumerate(pairs):
+        out[a], out[b] = xc - 2.0 * (k + 1), xc + 2.0 * (k + 1)
+    return out
+
+
+def check_counts(placed, want):
+    got = {}
+    for _, _, _, _, u in placed:
+        if u["kind"] != "dummy":
+            got[u["name"]] = got.get(u["name"], 0) + 1
+    if got != want:
+        raise SystemExit(f"draw.py: unit counts {got} differ from the schematic's {want}")
+
+
+def equal_width(r_other, r_rest, length, w_max):
+    """Width of a Metal4 run of `length` that makes a leg's resistance r_rest + run equal
+    r_other (capped at w_max)."""
+    need = r_other - r_rest
+    if need <= 0:
+        return w_max
+    return min(w_max, wires.SHEET_OHM["M4"] * length / need)
+
+
+def leg_ohm(links, lead_segs, lead_vias):
+    return (sum(wires.path_ohm(s) for s in links)
+            + wires.path_ohm(lead_segs, lead_vias))
+
+
+def new_library():
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    src = gdstk.read_gds(PRIMITIVES)
+    npn = [c for c in src.cells if c.name == "npn13G2"]
+    if not npn:
+        raise SystemExit(f"draw.py: no npn13G2 cell in {PRIMITIVES}")
+    for c in npn[0].dependencies(True):
+        lib.add(c)
+    lib.add(npn[0])
+    return lib, npn[0]
+
+
+def add_unit(lib, unit_cell):
+    for c in unit_cell.dependencies(True):
+        lib.add(c)
+    lib.add(unit_cell)
+
+
+def place_bank(d, order, strings, xc, y_top):
+    x0 = xc - 35.0
+    result, rows, yc, inner = draw_bank(d, order, strings, x0, y_top)
+    _, _, at_end = link_plan(order, strings)
+    reach = bank_reach(at_end)
+    return result, rows, yc, inner, reach
+
+
+def build_xgm(lib, npn, rsil, ru):
+    d = Drawing("tq_xgm", lib, npn, rsil)
+    rows = xgm_rows()
+    xc = 6 * PX
+    spines = spine_x(xc, [("XEA", "XEB"), ("XCA", "XCB"), ("X1", "X2")])
+    placed, tracks, width = draw_npn_rows(d, rows, spines, 0.0)
+    check_counts(placed, {"QA": 8, "QB": 8})
+    y_centre = 1.5 * PY
+    order = ["dummy"] + ["RX"] * 8 + ["dummy"]
+    strings = {"RX": {"first": "R", "nets": ("XEA", "XEB")}}
+    y_top = -PY + TIE_Y - 6.0
+    res, brows, yc, inner, reach = place_bank(d, order, strings, xc, y_top)
+    x_out = inner["L"] - reach["L"] - 2.0
+    ta, tb = res["RX"]["terms"]
+    seg_a, via_a = lead(d, ta, x_out, spines["XEA"], y_centre, 2.0, half=1.2)
+    r_a = wires.path_ohm(seg_a, via_a)
+    w_b = equal_width(r_a, r_a - wires.segment_ohm("M4", abs(spines["XEA"] - x_out), 2.0),
+                      abs(spines["XEB"] - x_out), 3.0)
+    seg_b, via_b = lead(d, tb, x_out, spines["XEB"], y_centre, w_b, half=1.2)
+    for net, x in spines.items():
+        d.label(net, "M4", x, y_centre)
+    d.label("VSS", "M1", -1.6, -PY + TIE_Y + 1.5)
+    links = sum(wires.path_ohm(s) for s in res["RX"]["links"])
+    string = ru * res["RX"]["units"]
+    figure("rx_link_ohm", links)
+    figure("rx_link_pct", 100 * links / string)
+    figure("rx_lead_ohm", wires.path_ohm(seg_a, via_a) + wires.path_ohm(seg_b, via_b))
+    figure("rx_lead_diff_ohm", abs(wires.path_ohm(seg_a, via_a) - wires.path_ohm(seg_b, via_b)))
+    return d
+
+
+def build_core(lib, npn, rsil, ru, beta=700.0, i_quad=0.51e-3 / 320):
+    d = Drawing("tq_core", lib, npn, rsil)
+    rows = core_rows()
+    xc = 18 * PX
+    spines = spine_x(xc, [("DA", "DB"), ("YEA", "YEB"), ("YCA", "YCB"), ("OP", "ON"),
+                          ("Y1", "Y2")], middle="VD")
+    placed, tracks, width = draw_npn_rows(d, rows, spines, 0.0)
+    check_counts(placed, {"Q1": 160, "Q2": 160, "Q3": 160, "Q4": 160, "D1": 32, "D2": 32,
+                          "CL": 4, "YA": 8, "YB": 8})
+    y_centre = 12.5 * PY
+    order = ["dummy", "RY", "RY", "RLA", "RLB", "RLB", "RLA", "RLA", "RLB", "RY", "RY", "dummy"]
+    strings = {"RY": {"first": "R", "nets": ("YEA", "YEB")},
+               "RLA": {"first": "R", "nets": ("VDD", "OP")},
+               "RLB": {"first": "R", "nets": ("VDD", "ON")}}
+    y_top = -PY + TIE_Y - 6.0
+    res, brows, yc, inner, reach = place_bank(d, order, strings, xc, y_top)
+
+    # Y emitter leads (RY): both from the left end
+    x_out_l = inner["L"] - reach["L"] - 2.0
+    ta, tb = res["RY"]["terms"]
+    seg_ya, via_ya = lead(d, ta, x_out_l, spines["YEA"], y_centre, 2.5, half=1.2)
+    r_ya = wires.path_ohm(seg_ya, via_ya)
+    rest = wires.path_ohm(seg_ya, via_ya) - wires.segment_ohm(
+        "M4", abs(spines["YEA"] - x_out_l), 2.5)
+    w_yb = equal_width(r_ya, rest, abs(spines["YEB"] - x_out_l), 3.0)
+    seg_yb, via_yb = lead(d, tb, x_out_l, spines["YEB"], y_centre, w_yb, half=1.2)
+    r_yb = wires.path_ohm(seg_yb, via_yb)
+
+    # load legs (RL): VDD joined at the left end, OP and ON leads from the right end
+    ra, rb = res["RLA"]["terms"], res["RLB"]["terms"]
+    if not (ra[0][3] == rb[0][3] == "L" and abs(ra[0][4] - rb[0][4]) == 1):
+        raise SystemExit("draw.py: the load legs' VDD ends must be adjacent at the left end")
+    xi = inner["L"]
+    y0, y1 = sorted((yc[ra[0][4]], yc[rb[0][4]]))
+    d.rect(M1, xi - ADJ_W, y0 - 0.48, xi, y1 + 0.48)
+    d.rect(M2, x_out_l - 0.8, (y0 + y1) / 2 - 0.75, xi, (y0 + y1) / 2 + 0.75)
+    d.rect(M2, xi - ADJ_W, y0 - 0.48, xi, y1 + 0.48)
+    d.vias("M1", xi - ADJ_W, y0 - 0.48, xi, y1 + 0.48)
+    d.label("VDD", "M2", x_out_l, (y0 + y1) / 2)
+    x_out_r = inner["R"] + reach["R"] + 1.3
+    seg_op, via_op = lead(d, ra[1], x_out_r, spines["OP"], y_centre, 1.2)
+    leg_a = leg_ohm(res["RLA"]["links"], seg_op, via_op)
+    rest_b = leg_ohm(res["RLB"]["links"], [("M1", abs(x_out_r + 2.6 - rb[1][1]), 0.96),
+                                           ("M5", y_centre - rb[1][2], LEAD_W)], via_op)
+    w_on = equal_width(leg_a, rest_b, abs(spines["ON"] - x_out_r - 2.6), 1.2)
+    seg_on, via_on = lead(d, rb[1], x_out_r + 2.6, spines["ON"], y_centre, w_on)
+    leg_b = leg_ohm(res["RLB"]["links"], seg_on, via_on)
+
+    for net, x in spines.items():
+        d.label(net, "M4", x, y_centre)
+    d.label("VSS", "M1", -1.6, -PY + TIE_Y + 1.5)
+
+    for name, key in (("RY", "ry"), ("RLA", "rla"), ("RLB", "rlb")):
+        links = sum(wires.path_ohm(s) for s in res[name]["links"])
+        figure(f"{key}_link_ohm", links)
+        figure(f"{key}_link_pct", 100 * links / (ru * res[name]["units"]))
+    figure("ry_lead_diff_ohm", abs(r_ya - r_yb))
+    figure("rl_leg_ohm", leg_a)
+    figure("rl_leg_diff_ohm", abs(leg_a - leg_b))
+
+    # feed drops of the quad: emitter tracks and spines, base tracks and spines
+    track_w = {}
+    for ri, net, lo, hi, y0, y1 in tracks:
+        track_w[(ri, net)] = ((y0 + y1) / 2, wires.SHEET_OHM["M3"] / (y1 - y0), spines[net])
+    feed = {}
+    for net, rows_at in (("YCA", (12, 13)), ("YCB", (12, 13)), ("DA", (11, 14)),
+                         ("DB", (11, 14))):
+        ys = [track_w[(r, net)][0] for r in rows_at]
+        feed[net] = (wires.SHEET_OHM["M4"] / SPINE_W, sum(ys) / len(ys))
+    units = []
+    for ri, si, x, y, u in placed:
+        if u.get("name") in ("Q1", "Q2", "Q3", "Q4"):
+            units.append({"side": "OP" if u["C"] == "OP" else "ON", "row": ri, "x": x,
+                          "i": i_quad, "e": u["E"], "b": u["B"], "beta": beta})
+    skew = wires.vbe_skew(units, track_w, feed)
+    figure("feed_drop_diff_uv", abs(skew) * 1e6)
+    return d
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", default="build/gds")
+    ap.add_argument("--unit", default="build/gds/rsil_unit.gds")
+    ap.add_argument("--only", choices=["tq_xgm", "tq_core"])
+    args = ap.parse_args()
+    if not Path(args.unit).is_file():
+        raise SystemExit(f"draw.py: {args.unit} is missing (make layout runs the PCell first)")
+    Path(args.out).mkdir(parents=True, exist_ok=True)
+    for name, build in (("tq_xgm", build_xgm), ("tq_core", build_core)):
+        if args.only and args.only != name:
+            continue
+        lib, npn = new_library()
+        rsil, ru = read_unit(args.unit)
+        add_unit(lib, rsil)
+        print(f"{name}:")
+        d = build(lib, npn, rsil, ru)
+        lib.write_gds(str(Path(args.out) / f"{name}.gds"))
+        (x0, y0), (x1, y1) = d.cell.bounding_box()
+        figure(f"{name}_width_um", x1 - x0)
+        figure(f"{name}_height_um", y1 - y0)
+
+
+if __name__ == "__main__":
+    main()
