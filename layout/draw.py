@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draws tq_xgm and tq_core from the kit's npn13G2 cell and the rsil unit that the kit's PCell made
 (layout/rsil_unit.py), writes build/gds/tq_xgm.gds and build/gds/tq_core.gds, and prints the wire
-figures measured from the drawn geometry (layout.NAME = number).
+figures measured from the drawn geometry (NAME = number; the configurations' bench "layout").
 
     python3 layout/draw.py [--out build/gds] [--unit build/gds/rsil_unit.gds] [--png FILE]
 
@@ -13,6 +13,7 @@ at the array's centre, where the Y pair, the diodes and the load legs feed them.
 Metal1 links at their ends (nested, never crossing).
 """
 import argparse
+import datetime
 import os
 import re
 import sys
@@ -35,6 +36,7 @@ ORDER = ["M1", "M2", "M3", "M4", "M5"]
 
 # npn13G2 cell (origin at the emitter): pin strips and pads, from sg13g2_pr.gds
 GRID = 0.005                 # drawing grid
+STAMP = datetime.datetime(2026, 1, 1)   # a fixed GDS date: the same script gives the same file
 PX, PY = 6.7, 7.71           # slot pitch: cells abut in x; a ptap strip between rows
 C_STRIP = (-0.975, 1.02, 0.975, 1.26)
 B_STRIP = (-0.925, -1.25, 0.925, -1.01)
@@ -197,8 +199,10 @@ def draw_pins(d, u, x, y, bd):
     d.rect(VIA1, x - 0.095, by - 0.095, x + 0.095, by + 0.095)
     if u["kind"] == "dummy":
         # every pin to the ptap strips above and below (a shorted dummy on VSS)
-        d.rect(M2, x - STUB, y - PY + TIE_Y - 0.2, x + STUB, y + TIE_Y + 0.2)
-        for yt in (y + TIE_Y, y - PY + TIE_Y):
+        # (the vias sit on the strips' near halves, clear of the next rows' stubs)
+        top, bottom = y + TIE_Y - 0.08, y - PY + TIE_Y + 0.08
+        d.rect(M2, x - STUB, bottom - 0.1, x + STUB, top + 0.1)
+        for yt in (top, bottom):
             d.rect(VIA1, x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
         return
     if u["kind"] == "cb":
@@ -365,7 +369,7 @@ def read_unit(path):
 
 
 def figure(name, value):
-    print(f"layout.{name} = {value:.6g}")
+    print(f"{name} = {value:.6g}")
 def quad_pattern(kind, phase):
     """One quad row: 2 dummies, 32 units alternating the row's two transistors, 2 dummies."""
     if kind == "A":     # emitters on YCA: Q1 (C=OP, B=DA), Q2 (C=ON, B=DB)
@@ -387,11 +391,16 @@ def core_rows():
     seq = "ABBAABBAAB" + "BAABBAABBA"       # mirror-symmetric: each kind's rows centre on the array
     count = {"A": 0, "B": 0}
     quads = []
-    for kind in seq:
+    for k, kind in enumerate(seq):
         phase = count[kind] % 2              # alternate which transistor comes first
         count[kind] += 1
+        # OP/ON and DA/DB tracks an empty band apart (less coupling between the two sides), and
+        # swapped from row to row so that both sides see the same neighbours
+        up, down = (["OP", "ON"], ["DA", "DB"]) if k % 2 == 0 else (["ON", "OP"], ["DB", "DA"])
         quads.append({"units": quad_pattern(kind, phase), "e": ["YCA" if kind == "A" else "YCB"],
-                      "up": ["OP", "ON"], "down": ["DA", "DB"]})
+                      "up": up, "down": down,
+                      "up_bands": [(1.45, 1.95), (3.05, 3.55)],
+                      "down_bands": [(-1.95, -1.45), (-3.35, -2.85)]})
 
     def diode_row(phase, clamp_net):
         d1 = dict(unit("cb", "VD", "VD", "DA"), name="D1")
@@ -595,11 +604,45 @@ def build_core(lib, npn, rsil, ru, beta=700.0, i_quad=0.51e-3 / 320):
     return d
 
 
+def count_devices(cell):
+    """npn13G2 and rsil units placed in a drawn cell (dummy poly strips are no units)."""
+    n = {"npn13G2": 0, "rsil": 0}
+    for ref in cell.references:
+        if ref.cell.name in n:
+            n[ref.cell.name] += 1
+    return n
+
+
+def netlist_devices(path, name):
+    """npn13G2 and rsil instances of subcircuit `name` in a SPICE netlist."""
+    n = {"npn13G2": 0, "rsil": 0}
+    inside = False
+    for line in Path(path).read_text().splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == name.lower()
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x"):
+            if "npn13g2" in words:
+                n["npn13G2"] += 1
+            elif "rsil" in words:
+                n["rsil"] += 1
+    if not inside and n == {"npn13G2": 0, "rsil": 0}:
+        raise SystemExit(f"draw.py: no subcircuit {name} with devices in {path}")
+    return n
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default="build/gds")
     ap.add_argument("--unit", default="build/gds/rsil_unit.gds")
     ap.add_argument("--only", choices=["tq_xgm", "tq_core"])
+    ap.add_argument("--netlist", help="the extracted netlist that is simulated: its npn13G2 and "
+                    "rsil count must be the drawing's")
+    ap.add_argument("--same", help="a GDS that must equal the one drawn now, byte for byte")
     args = ap.parse_args()
     if not Path(args.unit).is_file():
         raise SystemExit(f"draw.py: {args.unit} is missing (make layout runs the PCell first)")
@@ -612,7 +655,14 @@ def main():
         add_unit(lib, rsil)
         print(f"{name}:")
         d = build(lib, npn, rsil, ru)
-        lib.write_gds(str(Path(args.out) / f"{name}.gds"))
+        out = Path(args.out) / f"{name}.gds"
+        lib.write_gds(str(out), timestamp=STAMP)
+        if args.netlist:
+            drawn, extracted = count_devices(d.cell), netlist_devices(args.netlist, name)
+            if drawn != extracted:
+                raise SystemExit(f"draw.py: {name} drawn with {drawn}, the netlist has {extracted}")
+        if args.same and Path(args.same).read_bytes() != out.read_bytes():
+            raise SystemExit(f"draw.py: {args.same} is not the drawing measured here (make layout)")
         (x0, y0), (x1, y1) = d.cell.bounding_box()
         figure(f"{name}_width_um", x1 - x0)
         figure(f"{name}_height_um", y1 - y0)

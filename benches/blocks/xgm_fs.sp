@@ -1,0 +1,42 @@
+* tq_xgm alone: the X pair's modulation index at full scale, m = (I(XCA) - I(XCB)) / (I(XCA) +
+* I(XCB)) at X = +0.5 V less that at -0.5 V, halved. X balanced about 1.5 V through 1 kOhm a side,
+* the tails 4 I_B each, the collectors held at 1.70 V (the cascodes' sources). Bench stand-ins
+* (not IP): I_B = 25 mV across one Ru (VREF/R_B with R_B = 48 Ru, tracking the rsil corner) and the
+* sinks that copy it. By design m = 2 X / (RX * IX) = 1 / 1.6 V * 0.5 V = 0.625 less the pair's
+* 4 VT m loss: a ratio of rsil strings, so it holds over the corners.
+
+.option gmin=1e-10
+vdd vdd 0 {vdd}
+
+* bias stand-in
+vrb rbt 0 25m
+xrb rbt 0 0 rsil w=1u l=70u
+
+* tails and collector sources with ammeters
+bta xea 0 i = -4*i(vrb)
+btb xeb 0 i = -4*i(vrb)
+vcx cx 0 1.70
+vca cx xca 0
+vcb cx xcb 0
+
+* X balanced about 1.5 V through 1 kOhm, walked 0 -> +0.5 -> -0.5 V
+vs s 0 0
+bx xs 0 v = pwl(v(s), 0,0, 1,0.25, 2,0.5, 3,0.25, 4,0, 5,-0.25, 6,-0.5)
+vcm cm 0 1.5
+ex1 x1s cm xs 0 0.5
+ex2 x2s cm xs 0 -0.5
+rx1 x1s x1 1k
+rx2 x2s x2 1k
+
+xgm x1 x2 xca xcb xea xeb 0 tq_xgm
+
+.control
+dc vs 0 6 1
+let ia = i(vca)
+let ib = i(vcb)
+let m = (ia - ib) / (ia + ib)
+let m_fs = (m[2] - m[6]) / 2
+let ix_ua = 1e6 * (ia[0] + ib[0])
+print m_fs ix_ua
+.endc
+.end
