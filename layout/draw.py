@@ -3,7 +3,8 @@
 (layout/rsil_unit.py), writes build/gds/tq_xgm.gds and build/gds/tq_core.gds, and prints the wire
 figures measured from the drawn geometry (NAME = number; the configurations' bench "layout").
 
-    python3 layout/draw.py [--out build/gds] [--unit build/gds/rsil_unit.gds] [--png FILE]
+    python3 layout/draw.py [--out build/gds] [--unit build/gds/rsil_unit.gds] [--only CELL]
+                           [--netlist EXTRACTED.spice] [--same BUILT.gds]
 
 Each npn13G2 sits in a slot of a row; its collector strip goes up on a Metal2 stub, its base strip
 down, to horizontal Metal3 tracks over the row; its emitter pad meets the row's emitter track.
@@ -34,18 +35,17 @@ METAL = {"M1": M1, "M2": M2, "M3": M3, "M4": M4, "M5": M5}
 VIA_BELOW = {"M2": VIA1, "M3": VIA2, "M4": VIA3, "M5": VIA4}
 ORDER = ["M1", "M2", "M3", "M4", "M5"]
 
-# npn13G2 cell (origin at the emitter): pin strips and pads, from sg13g2_pr.gds
 GRID = 0.005                 # drawing grid
 STAMP = datetime.datetime(2026, 1, 1)   # a fixed GDS date: the same script gives the same file
+
+# npn13G2 cell (sg13g2_pr.gds, origin at the emitter): collector strip on Metal1 at y 1.02..1.26,
+# base strip at -1.25..-1.01, emitter pad on Metal2
 PX, PY = 6.7, 7.71           # slot pitch: cells abut in x; a ptap strip between rows
-C_STRIP = (-0.975, 1.02, 0.975, 1.26)
-B_STRIP = (-0.925, -1.25, 0.925, -1.01)
 E_PAD = (-0.925, -0.77, 0.925, 0.785)
 TIE_Y = 4.08                 # ptap strip centre above a row's origin
 STUB = 0.22                  # half width of the Metal2 pin stubs
 
 # Metal3 tracks over a row (y0, y1 from the row origin)
-E_TRACK = (-0.45, 0.45)
 UP = [(1.45, 1.95), (2.25, 2.75), (3.05, 3.55)]
 DOWN = [(-1.95, -1.45), (-2.75, -2.25), (-3.55, -3.05)]
 
@@ -60,14 +60,12 @@ LANE = 2.9                   # lane pitch of nested links
 
 
 class Drawing:
-    """One block: a gdstk cell plus the record of the wires drawn, for the wire figures."""
+    """One block: a gdstk cell and the kit cells it places."""
 
     def __init__(self, name, lib, npn, rsil):
         self.cell = gdstk.Cell(name)
         lib.add(self.cell)
         self.npn, self.rsil = npn, rsil
-        self.segments = []     # (net, layer name, x0, y0, x1, y1, axis) centre-line wires
-        self.labels = []
 
     def rect(self, layer, x0, y0, x1, y1, datatype=0):
         if x1 < x0:
@@ -76,16 +74,6 @@ class Drawing:
             y0, y1 = y1, y0
         x0, y0, x1, y1 = (round(v / GRID) * GRID for v in (x0, y0, x1, y1))
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
-
-    def wire(self, net, metal, x0, y0, x1, y1, width, record=True):
-        """A straight wire along x (y0 == y1) or y, drawn with square ends of half its width."""
-        h = width / 2
-        if y0 == y1:
-            self.rect(METAL[metal], min(x0, x1) - h, y0 - h, max(x0, x1) + h, y0 + h)
-        else:
-            self.rect(METAL[metal], x0 - h, min(y0, y1) - h, x0 + h, max(y0, y1) + h)
-        if record:
-            self.segments.append((net, metal, x0, y0, x1, y1, width))
 
     def vias(self, lower, x0, y0, x1, y1, size=0.19, space=0.29, margin=0.06):
         """Fills the overlap x0..x1, y0..y1 of two metals with vias from `lower` to the next metal
@@ -107,7 +95,6 @@ class Drawing:
         layer = METAL[metal]
         self.rect(layer, x - half, y - half, x + half, y + half, datatype=2)
         self.cell.add(gdstk.Label(net, (x, y), layer=layer, texttype=25))
-        self.labels.append((net, metal, x, y))
 
     def place_npn(self, x, y):
         self.cell.add(gdstk.Reference(self.npn, (x, y)))
@@ -117,7 +104,7 @@ class Drawing:
         self.cell.add(gdstk.Reference(self.rsil, (x, y), rotation=-1.5707963267948966))
 
 
-# --- rows of npn13G2 slots ---
+# rows of npn13G2 slots
 
 def unit(kind, c="VSS", b="VSS", e="VSS"):
     return {"kind": kind, "C": c, "B": b, "E": e}
@@ -199,8 +186,7 @@ def draw_pins(d, u, x, y, bd):
     d.rect(VIA1, x - 0.095, by - 0.095, x + 0.095, by + 0.095)
     if u["kind"] == "dummy":
         # every pin to the ptap strips above and below (a shorted dummy on VSS)
-        # (the vias sit on the strips' near halves, clear of the next rows' stubs)
-        top, bottom = y + TIE_Y - 0.08, y - PY + TIE_Y + 0.08
+        top, bottom = y + TIE_Y, y - PY + TIE_Y
         d.rect(M2, x - STUB, bottom - 0.1, x + STUB, top + 0.1)
         for yt in (top, bottom):
             d.rect(VIA1, x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
@@ -233,7 +219,7 @@ def via2(d, x, y):
     d.rect(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
-# --- the resistor bank ---
+# the resistor bank
 
 def link_plan(order, strings):
     """The links of each string: consecutive units joined at alternate ends, starting at the end
@@ -400,7 +386,7 @@ def core_rows():
         quads.append({"units": quad_pattern(kind, phase), "e": ["YCA" if kind == "A" else "YCB"],
                       "up": up, "down": down,
                       "up_bands": [(1.45, 1.95), (3.05, 3.55)],
-                      "down_bands": [(-1.95, -1.45), (-3.35, -2.85)]})
+                      "down_bands": [(-1.95, -1.45), (-3.3, -2.8)]})
 
     def diode_row(phase, clamp_net):
         d1 = dict(unit("cb", "VD", "VD", "DA"), name="D1")
