@@ -431,6 +431,15 @@ def spine_x(xc, pairs, middle=None):
     return out
 
 
+def centroid_spread(placed, names):
+    """Largest distance (um) between the centroids of the named units' groups."""
+    cs = []
+    for name in names:
+        pts = [(x, y) for _, _, x, y, u in placed if u.get("name") == name]
+        cs.append((sum(p[0] for p in pts) / len(pts), sum(p[1] for p in pts) / len(pts)))
+    return max(((a[0] - b[0]) ** 2 + (a[1] - b[1]) ** 2) ** 0.5 for a in cs for b in cs)
+
+
 def check_counts(placed, want):
     got = {}
     for _, _, _, _, u in placed:
@@ -487,6 +496,7 @@ def build_xgm(lib, npn, rsil, ru):
     spines = spine_x(xc, [("XEA", "XEB"), ("XCA", "XCB"), ("X1", "X2")])
     placed, tracks, width = draw_npn_rows(d, rows, spines, 0.0)
     check_counts(placed, {"QA": 8, "QB": 8})
+    figure("x_pair_centroid_um", centroid_spread(placed, ["QA", "QB"]))
     y_centre = 1.5 * PY
     order = ["dummy"] + ["RX"] * 8 + ["dummy"]
     strings = {"RX": {"first": "R", "nets": ("XEA", "XEB")}}
@@ -520,6 +530,9 @@ def build_core(lib, npn, rsil, ru, beta=700.0, i_quad=0.51e-3 / 320):
     placed, tracks, width = draw_npn_rows(d, rows, spines, 0.0)
     check_counts(placed, {"Q1": 160, "Q2": 160, "Q3": 160, "Q4": 160, "D1": 32, "D2": 32,
                           "CL": 4, "YA": 8, "YB": 8})
+    figure("quad_centroid_um", centroid_spread(placed, ["Q1", "Q2", "Q3", "Q4"]))
+    figure("diode_centroid_um", centroid_spread(placed, ["D1", "D2"]))
+    figure("y_pair_centroid_um", centroid_spread(placed, ["YA", "YB"]))
     y_centre = 12.5 * PY
     order = ["dummy", "RY", "RY", "RLA", "RLB", "RLB", "RLA", "RLA", "RLB", "RY", "RY", "dummy"]
     strings = {"RY": {"first": "R", "nets": ("YEA", "YEB")},
@@ -567,6 +580,7 @@ def build_core(lib, npn, rsil, ru, beta=700.0, i_quad=0.51e-3 / 320):
         links = sum(wires.path_ohm(s) for s in res[name]["links"])
         figure(f"{key}_link_ohm", links)
         figure(f"{key}_link_pct", 100 * links / (ru * res[name]["units"]))
+    figure("ry_lead_ohm", r_ya + r_yb)
     figure("ry_lead_diff_ohm", abs(r_ya - r_yb))
     figure("rl_leg_ohm", leg_a)
     figure("rl_leg_diff_ohm", abs(leg_a - leg_b))
