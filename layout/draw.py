@@ -59,6 +59,23 @@ STUB_H = 1.3                 # its stubs out from the contacts
 LANE = 2.9                   # lane pitch of nested links
 
 
+def dummy_cell(lib, npn):
+    """A dummy slot: the npn13G2 cell's outline (its Activ ring in pSD) without the transistor.
+    A shorted dummy transistor stays in the extracted netlist as a device at zero bias, and such
+    devices made the operating point singular in gmin stepping."""
+    for c in lib.cells:
+        if c.name == "npn13G2_dummy":
+            return c
+    ring = gdstk.Cell("npn13G2_dummy")
+    for p in npn.polygons:
+        if (p.layer, p.datatype) in ((ACTIV, 0), (PSD, 0)):
+            ring.add(p.copy())
+    if len(ring.polygons) != 2:
+        raise SystemExit("draw.py: the npn13G2 cell has no single Activ ring in pSD")
+    lib.add(ring)
+    return ring
+
+
 class Drawing:
     """One block: a gdstk cell and the kit cells it places."""
 
@@ -66,6 +83,7 @@ class Drawing:
         self.cell = gdstk.Cell(name)
         lib.add(self.cell)
         self.npn, self.rsil = npn, rsil
+        self.ring = dummy_cell(lib, npn)
 
     def rect(self, layer, x0, y0, x1, y1, datatype=0):
         if x1 < x0:
@@ -96,8 +114,8 @@ class Drawing:
         self.rect(layer, x - half, y - half, x + half, y + half, datatype=2)
         self.cell.add(gdstk.Label(net, (x, y), layer=layer, texttype=25))
 
-    def place_npn(self, x, y):
-        self.cell.add(gdstk.Reference(self.npn, (x, y)))
+    def place_npn(self, x, y, dummy=False):
+        self.cell.add(gdstk.Reference(self.ring if dummy else self.npn, (x, y)))
 
     def place_rsil(self, x, y):
         """rsil unit turned to run along x: body from x to x + l at height y."""
@@ -141,7 +159,7 @@ def draw_npn_rows(d, rows, spines, x_left):
         bd = bands(row)
         for si, u in enumerate(row["units"]):
             x = x_left + (si + 0.5) * PX
-            d.place_npn(x, y)
+            d.place_npn(x, y, dummy=u["kind"] == "dummy")
             placed.append((ri, si, x, y, u))
             draw_pins(d, u, x, y, bd)
         for net, (_, band) in bd.items():
@@ -181,16 +199,11 @@ def draw_npn_rows(d, rows, spines, x_left):
 
 def draw_pins(d, u, x, y, bd):
     """Via1 on the collector and base strips, Metal2 stubs to the tracks, Via2 at the tracks."""
+    if u["kind"] == "dummy":
+        return
     cy, by = y + 1.14, y - 1.13
     d.rect(VIA1, x - 0.095, cy - 0.095, x + 0.095, cy + 0.095)
     d.rect(VIA1, x - 0.095, by - 0.095, x + 0.095, by + 0.095)
-    if u["kind"] == "dummy":
-        # every pin to the ptap strips above and below (a shorted dummy on VSS)
-        top, bottom = y + TIE_Y, y - PY + TIE_Y
-        d.rect(M2, x - STUB, bottom - 0.1, x + STUB, top + 0.1)
-        for yt in (top, bottom):
-            d.rect(VIA1, x - 0.095, yt - 0.095, x + 0.095, yt + 0.095)
-        return
     if u["kind"] == "cb":
         # base tied to collector on Metal2 round the emitter pad
         d.rect(M2, x - STUB, by - 0.55, x + STUB, by + 0.11)
