@@ -581,6 +581,7 @@ def build_core(lib, npn, rsil, ru, beta=700.0, i_quad=0.51e-3 / 320):
     leg_a = leg_ohm(res["RLA"]["links"], seg_op, via_op)
     rest_b = leg_ohm(res["RLB"]["links"], [("M1", abs(x_out_r + 2.6 - rb[1][1]), 0.96),
                                            ("M5", y_centre - rb[1][2], LEAD_W)], via_op)
+    # the ON lead's Metal4 run is the shorter one: its width makes the two legs equal
     w_on = equal_width(leg_a, rest_b, abs(spines["ON"] - x_out_r - 2.6), 1.2)
     seg_on, via_on = lead(d, rb[1], x_out_r + 2.6, spines["ON"], y_centre, w_on)
     leg_b = leg_ohm(res["RLB"]["links"], seg_on, via_on)
@@ -602,6 +603,8 @@ def build_core(lib, npn, rsil, ru, beta=700.0, i_quad=0.51e-3 / 320):
     track_w = {}
     for ri, net, lo, hi, y0, y1 in tracks:
         track_w[(ri, net)] = ((y0 + y1) / 2, wires.SHEET_OHM["M3"] / (y1 - y0), spines[net])
+    # each spine is fed where its source sits: YCA/YCB at the Y-pair rows, DA/DB at the diode
+    # rows (the mean of the two rows' tracks); the equal via drops of every unit are left out
     feed = {}
     for net, rows_at in (("YCA", (12, 13)), ("YCB", (12, 13)), ("DA", (11, 14)),
                          ("DB", (11, 14))):
