@@ -1,10 +1,11 @@
 # tutquad: make targets. `make product` runs the whole-circuit product bench at typical;
-# `make test` runs what CI runs (pytest, then signoff on every configuration in signoff/).
+# `make test` runs what CI runs (pytest, the drawn blocks and their own rule check, then signoff on
+# every configuration in signoff/).
 SHELL := /bin/bash
 PY ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: venv tables blocks test pytest signoff product units walks mismatch window window-table clean
+.PHONY: venv tables blocks test pytest signoff product units walks mismatch window window-table layout rules crossings clean
 VENV := .venv
 PYV := $(VENV)/bin/python
 
@@ -31,18 +32,18 @@ walks:             ## type out the DC benches' input walks again
 pytest: venv
 	$(PYV) -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	export PATH="$$PWD/$(VENV)/bin:$$PATH"; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run $$c || exit 1; done
 
-test: pytest signoff
+test: pytest rules signoff
 
 MISMATCH_CORNERS := slow_cold fast_hot
-mismatch: venv     ## offset and feedthrough, 30 samples at slow_cold and fast_hot (outside CI)
+mismatch: venv layout ## offset and feedthrough, 30 samples at slow_cold and fast_hot (outside CI)
 	export PATH="$$PWD/$(VENV)/bin:$$PATH"; for c in $(MISMATCH_CORNERS); do for b in offset feedthrough; do \
 	  signoff sim signoff/tutquad.toml $$b --corner $$c --samples 30 > build/mismatch_$${b}_$$c.log 2>&1 || exit 1; \
 	  cp build/signoff/tutquad.sim.$$b/spec/values.csv build/mismatch_$${b}_$$c.csv; tail -n 3 build/mismatch_$${b}_$$c.log; done; done
 
-product: venv      ## the whole circuit at typical: product bench, then its table
+product: venv layout ## the whole circuit at typical: product bench, then its table
 	export PATH="$$PWD/$(VENV)/bin:$$PATH"; signoff sim signoff/tutquad.toml product --corner tt
 	cat build/signoff/tutquad.sim.product/spec/table.md
 
@@ -79,8 +80,13 @@ window-table: venv ## doc/window.md from the post logs of the four runs under bu
 clean:
 	rm -rf build
 
-.PHONY: rules crossings
-rules: venv        ## the own rule script (LU.b, wide-metal spacing) on the drawn blocks' GDS
+PDK_ROOT ?= /opt/pdk
+layout: venv       ## the drawn blocks: build/gds/tq_xgm.gds, build/gds/tq_core.gds, and their wire figures
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=build/gds/rsil_unit.gds -r layout/rsil_unit.py
+	$(PYV) layout/draw.py --out build/gds
+
+rules: venv layout ## the own rule script (LU.b, wide-metal spacing) on the drawn blocks' GDS
 	$(PYV) layout/rules.py build/gds/tq_xgm.gds build/gds/tq_core.gds
 
 crossings: venv    ## each block's shortest bench at the crossings, outside CI (build/crossings/)
