@@ -14,8 +14,8 @@ at those three corners. Source of every figure: schematic (nothing is drawn yet)
 The passive crossings keep the supply of the sign-off corner at the same temperature (slow_cold
 3.3 V, fast_hot 3.6 V).
 
-Commands, on commit 4e142be (2026-12-25), one thread a run, two runs at a time (1 min 41 s wall
-for the crossings, 1 min 9 s for the three corners):
+Commands, on commit 9462b75 (2026-12-25, the converter's nulling resistor at 8 Ru), one
+thread a run, three runs at a time:
 
     make crossings                                       # the four crossings, build/crossings/
     .venv/bin/python sim/crossings.py --out build/crossings_regular --corners tt slow_cold fast_hot
@@ -35,9 +35,9 @@ run on 939ee5a that the README reports).
 | block (bench) | figure | tt | slow_cold | fast_hot | cold_3v6 | hot_3v3 | cold_passives | hot_passives | row or budget |
 |---|---|---|---|---|---|---|---|---|---|
 | tq_opamp (opamp_ac) | a0_db (dB) | 84.58 | 86.42 | 81.95 | 86.77 | 81.54 | 85.78 | 82.53 |  |
-| tq_opamp (opamp_ac) | ugf_mhz (MHz) | 41.26 | 51.01 | 33.99 | 52.66 | 33.21 | 62.38 | 26.01 |  |
-| tq_opamp (opamp_ac) | pm_unity_deg (deg) | 61.35 | 63.49 | 57.72 | 64.11 | 56.83 | 52.09 | 70.48 | open loop |
-| tq_opamp (opamp_ac) | psr_100k_db (dB) | 100.9 | 102.9 | 95.36 | 101.3 | 98.15 | 104.4 | 93.7 |  |
+| tq_opamp (opamp_ac) | ugf_mhz (MHz) | 76.64 | 96.79 | 58.92 | 100.1 | 56.67 | 106.4 | 53.41 |  |
+| tq_opamp (opamp_ac) | pm_unity_deg (deg) | 33.25 | 24.74 | 43.12 | 23.14 | 44.28 | 30.32 | 39.69 | open loop |
+| tq_opamp (opamp_ac) | psr_100k_db (dB) | 100.9 | 102.8 | 95.36 | 101.3 | 98.14 | 104.4 | 93.7 |  |
 | tq_opamp (opamp_ac) | idd_ua (uA) | 390.1 | 430.2 | 367.6 | 433.6 | 364.8 | 564.1 | 280.9 |  |
 | tq_amp (bias_amp) | a0_cm1p2_db (dB) | 58.37 | 59.35 | 57.56 | 59.86 | 57.16 | 60.02 | 55.97 |  |
 | tq_amp (bias_amp) | gbw_cm1p2_hz (Hz) | 4.782e+06 | 5.5e+06 | 4.057e+06 | 5.434e+06 | 4.103e+06 | 6.628e+06 | 3.285e+06 |  |
@@ -56,12 +56,12 @@ run on 939ee5a that the README reports).
 | tq_vd (vd_dc) | vd_v (V) | 3.042 | 3.164 | 3.044 | 3.316 | 2.892 | 3.169 | 3.034 |  |
 | tq_vd (vd_dc) | headroom_mv (mV) | 256.1 | 133.8 | 554.6 | 282.1 | 406.1 | 128.3 | 564.9 | >= 100 mV (plan: VD below VDD) |
 | tq_vd (vd_dc) | vce_q_v (V) | 1.091 | 1.214 | 0.9421 | 1.214 | 0.9417 | 1.221 | 0.9294 | <= 1.4 V |
-| tq_conv (conv_loop) | pm_min_deg (deg) | 59.62 | 58.75 | 58.37 | 59.18 | 58.1 | 49.74 | 66.97 | >= 55 deg (pm_converter) |
-| tq_conv (conv_loop) | pm_05_deg (deg) | 61.3 | 62.25 | 60.02 | 62.45 | 59.83 | 53.68 | 68.32 |  |
-| tq_conv (conv_loop) | pm_15_deg (deg) | 59.64 | 60.6 | 58.37 | 60.89 | 58.1 | 51.76 | 66.97 |  |
-| tq_conv (conv_loop) | pm_25_deg (deg) | 59.62 | 58.75 | 64.08 | 59.18 | 63.98 | 49.74 | 71.71 |  |
-| tq_conv (conv_loop) | fc_min_mhz (MHz) | 10.91 | 13.03 | 8.204 | 13.19 | 8.044 | 18.42 | 5.335 |  |
-| tq_conv (conv_loop) | f3db_min_mhz (MHz) | 20.01 | 23.34 | 14.46 | 23.55 | 14.22 | 34.46 | 8.071 | >= 5 MHz (Y bandwidth) |
+| tq_conv (conv_loop) | pm_min_deg (deg) | 71.47 | 71.5 | 69.45 | 71.97 | 69.08 | 60.92 | 79.54 | >= 55 deg (pm_converter) |
+| tq_conv (conv_loop) | pm_05_deg (deg) | 73.47 | 75.16 | 71.07 | 75.38 | 70.79 | 65.02 | 80.86 |  |
+| tq_conv (conv_loop) | pm_15_deg (deg) | 71.79 | 73.45 | 69.45 | 73.77 | 69.08 | 63.06 | 79.54 |  |
+| tq_conv (conv_loop) | pm_25_deg (deg) | 71.47 | 71.5 | 73.68 | 71.97 | 73.44 | 60.92 | 82.14 |  |
+| tq_conv (conv_loop) | fc_min_mhz (MHz) | 12.1 | 15.11 | 8.619 | 15.38 | 8.425 | 20.54 | 5.64 |  |
+| tq_conv (conv_loop) | f3db_min_mhz (MHz) | 22.51 | 30.39 | 13.1 | 31.13 | 12.86 | 43.05 | 6.719 | >= 5 MHz (Y bandwidth) |
 | tq_core (core_dc) | k_four_point (/V) | 3.968 | 4.102 | 3.83 | 4.103 | 3.83 | 4.096 | 3.832 | 3.8-4.2 (row on the whole circuit; here an ideal converter) |
 | tq_core (core_dc) | grid_err_mv (mV) | 8 | 25.5 | 42.5 | 25.9 | 42.6 | 23.9 | 42.1 | <= 80 mV (function_corners) |
 | tq_core (core_dc) | vce_max_x_pair_v (V) | 1.247 | 1.331 | 1.148 | 1.332 | 1.147 | 1.345 | 1.132 | <= 1.4 V |
@@ -77,16 +77,21 @@ run on 939ee5a that the README reports).
 
 ## What stops or misses
 
-**Converter phase margin at cold_passives: missed.** conv_loop gives 49.7° (OUT = 2.5 V), 51.8°
-and 53.7° at OUT = 1.5 and 0.5 V, against the locked row pm_converter ≥ 55°. The row's own bench
-confirms it: `signoff sim` of loop_conv on a scratch copy of signoff/tutquad.toml with the corner
-cold_passives added (process ss, hbt wcs, res bcs, cap bcs, −40 °C, 3.3 V) gives pm_deg =
-51.6° (53.8°, 51.6°, 55.7° at OUT = 0.5, 1.5, 2.5 V), "row pm_converter, missed on the
-schematic". Split runs of conv_loop at ss, −40 °C, 3.3 V: res bcs with cap wcs 58.0°; res wcs
-with cap bcs 50.4°. The cap_cmim corner (bcs: 0.9 × 1.5 fF/µm²) is the cause: Cc falls 10%, so
-GBW = gm1/Cc rises (opamp_ac: 68 MHz against 47 MHz at slow_cold; its own phase margin at unity
-gain falls to 52.1°) while the output pole, slow with ss MOS, stays. The bcs resistors add the
-rest: I_B = VREF/R_B rises 32% (74.6 against 56.6 µA) and with it gm1.
+**Converter phase margin at cold_passives: missed with the first nulling resistor, mended.** With
+Rz = 4 Ru, conv_loop gave 49.7° (OUT = 2.5 V), 51.8° and 53.7° at OUT = 1.5 and 0.5 V, against
+the locked row pm_converter ≥ 55°, and the row's own bench agreed: `signoff sim` of loop_conv on
+a scratch copy of signoff/tutquad.toml with the corner cold_passives added gave 51.6°. Split runs
+at ss, −40 °C, 3.3 V: res bcs with cap wcs 58.0°; res wcs with cap bcs 50.4°. The cap_cmim corner
+(bcs: 0.9 × 1.5 fF/µm²) lowers Cc by 10 %, so GBW = gm1/Cc rises (opamp_ac with 4 Ru: 62 MHz against
+51 MHz at slow_cold) while the output pole, slow with ss MOS, stays, and the bcs resistors raise
+I_B = VREF/R_B by 32 % and with it gm1. Fix: Rz = 8 Ru moves the left-half-plane zero from
+about 50 MHz to about 22 MHz, against the output pole: 60.9° at cold_passives and 69–72° at the
+three corners (table above). Rz = 5 to 7 Ru and a larger Cc were also run (conv_loop at five
+corners): a 2.6 pF Cc gave 58.6° but cut the converter's bandwidth at hot_passives to 5.9 MHz;
+8 Ru keeps it at 6.7 MHz. The converter's bandwidth at hot_passives is the thinnest figure of the
+Y path at any crossing (Y bandwidth row ≥ 5 MHz, judged at the three corners only). The crossing
+stays outside CI: a configuration's corners apply to every locked row, so it cannot be a row of
+signoff/tutquad.toml alone; `make crossings` reruns it.
 
 Everything else works at every crossing and keeps its row or budget. The thinnest: the X pair's
 VCE 1.345 V at cold_passives and the Y pair's 1.348 V at cold_3v6 (≤ 1.4 V); VD's headroom to
@@ -95,4 +100,5 @@ as at fast_hot (temperature sets it, not the supply or the passives). bias_dc's 
 VSD falls to 0.288 V and the follower's VDS to 0.312 V at cold_passives (0.308 and 0.354 V at
 slow_cold): no row, but the least of any corner.
 
-Not run at the crossings: the whole-circuit sign-off benches (only loop_conv, at cold_passives).
+Not run at the crossings: the whole-circuit sign-off benches (only loop_conv, at cold_passives,
+before the fix).
