@@ -202,3 +202,51 @@ the schematic (no block is drawn yet) unless stated otherwise.
     939ee5a) and within 1.6 dB at slow_cold (55.30 against 53.7 dB). At fast_hot the .ac figure at
     X = Y = +0.5 V is 51.09 dB where the transient's worst of both points was 56.4 dB; the cause of
     that 5 dB was not found, and the lower, small-signal figure is the one judged.
+31. Converter phase margin at the crossing of passives against transistors. With ss MOS, bcs
+    resistors and capacitors and −40 °C, the converter loop had 49.7° (benches/blocks/conv_loop.sp
+    through sim/crossings.py, schematic) and 51.6° on the row's own bench, against 55°. Cause: the
+    bcs MIM capacitor lowers Cc by 10 % and the bcs resistors raise I_B = VREF/R_B by 32 %, so the
+    op-amp's GBW rises while its output pole, slow with ss MOS, stays. Fix: the nulling resistor
+    from 4 Ru to 8 Ru, which moves the left-half-plane zero from about 50 MHz to about 22 MHz:
+    60.9° at that crossing, 69–72° at the three corners (doc/crossings.md), 69.5° on loop_conv at
+    fast_hot (`signoff sim`), where the Y bandwidth rose from 19.9 to 23.5 MHz. A 2.6 pF Cc gave
+    58.6° but cut the converter's bandwidth at the hot passive crossing to 5.9 MHz.
+32. The 1.4 V rows did not hold the avalanche rule at 105 °C. The avalanche bench (one unit at the
+    quad's least current, 0.3 µA) reaches 0.1 % of IC at VCE = 1.294 V at fast_hot (1.458 V at
+    tt, 1.597 V at slow_cold; `signoff sim ... avalanche`), because the model's avalanche grows with
+    temperature (tavc < 0) and a unit at low current multiplies most at a given VCE. Fix: the
+    quad's own VCE bound of 1.25 V at fast_hot and at 105 °C with 3.3 V (rows npn_vce_quad_hot,
+    npn_vce_quad_hot_low) beside the avalanche row (at least 1.25 V): the quad reaches 1.083 V
+    and 0.951 V there (grid bench, schematic).
+
+## Layout (tq_xgm, tq_core)
+
+33. Shorted dummy transistors stayed in the extracted netlist at zero bias, and 244 of them went
+    singular in gmin stepping: an offset sample stalled for over 18 minutes. LVS drops shorted
+    dummies, but the netlist that is simulated keeps them. Fix: the dummy slots hold the npn13G2
+    outline (its Activ ring in pSD) without the transistor, and the rsil dummies are bare poly
+    strips; all 30 offset samples then ran on the extracted core at tt.
+34. Coupling between the matched tracks. The first drawing had OP against ON and DA against DB on
+    adjacent tracks over 20 rows: 608 fF and 674 fF of coupling (extracted). Fix: an empty track
+    between the two of each pair, the pair swapped from row to row: 179 fF and 277 fF, with OP and
+    ON at 654 and 660 fF to everything.
+35. RY's longest link measured 0.112 % of its string, against 0.1 %, with 0.96 µm stubs and a 2 µm
+    lane. Fix: 1.3 µm stubs and a 2.5 µm lane: 0.094 % (the layout bench of signoff/tq_core.toml).
+36. Extraction shorted DB to VSS when the DB base track moved to the outer band: the quad row's base
+    stubs met the dummy row's VSS Metal2 columns. Fix: that band at −3.3 µm and the dummy Metal2
+    ending 0.1 µm past its via; a later move of the dummy vias off the strip centre merged them
+    with the next row's vias (V1.a), and they went back to the centre.
+37. DRC errors on the end rules of via arrays at track and lead ends (M3.c1, V4.c1) and on off-grid
+    widths. Fix: tracks run 1.3 µm past the last unit, Metal4 leads run past their vias, and every
+    coordinate snaps to the 5 nm grid.
+38. LVS counted the VSS-shorted rsil dummies as one more resistor in parallel (shorted resistor
+    dummies are not dropped). Fix: poly-strip dummies, as in note 33.
+39. The wire figures were first printed by a command bench that never read the extracted netlist,
+    which signoff refused. Fix: the layout bench checks the extracted netlist's npn13G2 and rsil
+    counts against the drawing and that the built GDS is the one measured, byte for byte.
+40. Lead resistance that the extraction leaves out. The links inside each resistor string meet
+    their rows (at most 0.1 % of the string), but the leads from the strings to the block's ports
+    add about 13.4 Ω to each RL leg, 16.7 Ω to RY and 10.8 Ω to RX (layout/draw.py). From the
+    script's figures this moves K by about −0.55 %, to about 3.84 /V at fast_hot against 3.8 /V.
+    Not simulated (capacitance-only extraction); the legs are equal within 0.013 Ω, so the offset
+    does not move.
