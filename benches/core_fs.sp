@@ -69,5 +69,6 @@ let w = v(op) - v(on)
 let g_fs = (w[2] - w[6] + w[10] - w[14]) / (4 * 0.6 * 0.5)
 let lin_err_pct = 100 * abs((w[2] - w[0]) / (2 * (w[1] - w[0])) - 1)
 print g_fs lin_err_pct
+shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

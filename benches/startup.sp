@@ -10,6 +10,9 @@
 * their targets to the end of the record; the figure is the worst time after VDD reaches its level.
 * Each ramp also writes every node to a raw file, from which the post script reads the reverse
 * base-emitter voltage, VCE and VBC of every npn13G2 under the DUT, from VDD = 0 to the end.
+* Each start is recorded for 60 us after VDD reaches its level, beyond the row's 50 us. The DC walk
+* to the target takes up to 200 iterations a point (itl2; ngspice's default is 50): with 50, the
+* walk at fast_hot on the extracted core fell into gmin stepping and took about 13 minutes.
 * Trapezoidal integration in this deck: with gear, the 100 us ramp stopped at 42.7 us (VDD = 1.41 V)
 * with 'timestep too small' in an X-pair unit, at any maximum step; trap ran through (tt,
 * doc/design-notes.md). gmin = 100 pS (ngspice's default is 1 pS) across the junctions: with 1 pS
@@ -17,7 +20,7 @@
 * 0.36 nA at 3.6 V against the smallest bias current of 25 uA, and the run goes through. The
 * 100 us ramp's maximum step is 0.2 us: at 0.5 us it stopped at 48.5 us at -40 C with 3.6 V, in
 * the same transistor.
-.option method=trap gmin=1e-10
+.option method=trap gmin=1e-10 itl2=200
 .include ../ip/tq_conv.spice
 .include ../ip/tq_bias.spice
 .include ../ip/tq_vd.spice
@@ -43,15 +46,15 @@ let vl = v(vdd)[8]
 alter vs dc = 8
 set vlevel = $&vl
 echo "target $&out_op_v $&idd_op_ma $vlevel"
-tran 20n 106u 0 0.2u
+tran 20n 66u 0 0.2u
 wrdata startup_ramp1.txt v(vdd) v(out) i(vdd)
 write startup_ramp1.raw
 alter @vdd[pwl] = [ 0 0 5u 0 105u $vlevel ]
-tran 20n 205u 0 0.2u
+tran 20n 165u 0 0.2u
 wrdata startup_ramp100.txt v(vdd) v(out) i(vdd)
 write startup_ramp100.raw
 alter @vdd[pwl] = [ 0 0 10n $vlevel ]
-tran 20n 100u 0 0.2u
+tran 20n 60u 0 0.2u
 wrdata startup_zero.txt v(vdd) v(out) i(vdd)
 shell sh $ROOT/sim/cpu_seconds.sh
 .endc

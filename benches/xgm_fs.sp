@@ -38,5 +38,6 @@ let m = (ia - ib) / (ia + ib)
 let m_fs = (m[2] - m[6]) / 2
 let ix_ua = 1e6 * (ia[0] + ib[0])
 print m_fs ix_ua
+shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

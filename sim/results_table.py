@@ -1,6 +1,6 @@
 """Types out the README's table of results from a signoff run's spec/values.csv.
 
-usage: python3 sim/results_table.py build/signoff/tutquad [RUN-NAME]
+usage: python3 sim/results_table.py build/signoff/tutquad [RUN-NAME [CONFIG]]
 
 One line per row of signoff/tutquad.toml (with its included limits), in the order written there:
 the figure, the limit, the value at each corner (the range over the mismatch samples where a row
@@ -77,6 +77,7 @@ def main(run: Path, name: str, config: Path = Path("signoff/tutquad.toml")) -> N
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (2, 3):
+    if len(sys.argv) not in (2, 3, 4):
         sys.exit(__doc__)
-    main(Path(sys.argv[1]), sys.argv[2] if len(sys.argv) == 3 else str(sys.argv[1]))
+    main(Path(sys.argv[1]), sys.argv[2] if len(sys.argv) >= 3 else str(sys.argv[1]),
+         Path(sys.argv[3]) if len(sys.argv) == 4 else Path("signoff/tutquad.toml"))

@@ -116,6 +116,24 @@ def test_grid_short_record_fails(tmp_path):
     assert r.returncode != 0 and "60 points" in r.stderr
 
 
+def test_grid_transient_walk_must_reach_its_end(tmp_path):
+    write_deck(tmp_path)
+    t = np.linspace(0, 730e-6, 50)
+    v = {"time": t, "v(xdut.xca)": np.full(50, 1.7), "v(xdut.xcb)": np.full(50, 1.7),
+         "v(x1)": np.full(50, 1.5), "v(x2)": np.full(50, 1.5), "v(xdut.xe)": np.full(50, 0.75),
+         "v(out)": np.full(50, 2.5), "v(xdut.xcore.yca)": np.full(50, 0.95),
+         "v(xdut.xcore.ycb)": np.full(50, 0.95)}
+    write_raw(tmp_path / "headroom.raw", v)
+    args = [sys.executable, str(POST / "grid.py"), "headroom.raw", "--until", "730e-6"]
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    r = subprocess.run(args, capture_output=True, text=True, cwd=ROOT, timeout=60, env=env)
+    assert r.returncode == 0, r.stderr
+    assert figures(r.stdout)["vce_max_quad_v"] == pytest.approx(1.55, abs=1e-3)
+    write_raw(tmp_path / "headroom.raw", {k: x[:40] for k, x in v.items()})
+    r = subprocess.run(args, capture_output=True, text=True, cwd=ROOT, timeout=60, env=env)
+    assert r.returncode != 0 and "the transient ends at" in r.stderr
+
+
 def test_grid_without_the_quad_fails(tmp_path):
     grid_record(tmp_path, "grid.raw", 85)
     text = (tmp_path / "cells.spice").read_text().replace("xq4 ON DA ycb", "xq4 ON DB yca")

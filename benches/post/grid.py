@@ -1,7 +1,8 @@
 """Post script of benches/grid.sp and benches/headroom.sp: worst VCE and VBC of every npn13G2.
 
-Arguments: the deck's raw file and its number of points (default grid.raw, 85: the 9 by 9 grid and
-the walk to its first row; benches/headroom.sp writes headroom.raw, 37 points). Every npn13G2
+Arguments: the deck's raw file and what it must hold: a DC sweep's number of points (default
+grid.raw, 85: the 9 by 9 grid and the walk to its first row), or `--until T` for a transient walk
+that must reach time T (benches/headroom.sp writes headroom.raw, 730 us). Every npn13G2
 instance under the DUT is read, found from the deck that ran (meas.netlist); a group is a block's
 devices on the same three nets. Rules (architecture, headroom and breakdown): VCE <= 1.4 V,
 VBC <= +0.3 V, reverse VBE <= 1.0 V (the power-up clamps sit reverse-biased by a quad VBE).
@@ -22,10 +23,20 @@ QUAD = re.compile(r"^xcore_o[pn]_d[ab]_yc[ab]$")
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
-    name, count = (sys.argv[1], int(sys.argv[2])) if len(sys.argv) == 3 else ("grid.raw", 85)
-    points = len(next(iter(read_raw(run / name).values())))
-    if points != count:
-        raise MeasError(f"{name}: {points} points where the sweep has {count}")
+    args = sys.argv[1:] or ["grid.raw", "85"]
+    name = args[0]
+    vectors = read_raw(run / name)
+    if len(args) == 3 and args[1] == "--until":
+        until = float(args[2])
+        if "time" not in vectors or vectors["time"][-1] < until * (1 - 1e-9):
+            end = vectors["time"][-1] if "time" in vectors else None
+            raise MeasError(f"{name}: the transient ends at {end} s, not at {until} s")
+    elif len(args) == 2:
+        points = len(next(iter(vectors.values())))
+        if points != int(args[1]):
+            raise MeasError(f"{name}: {points} points where the sweep has {args[1]}")
+    else:
+        raise MeasError(f"arguments {args}: expected NAME POINTS or NAME --until SECONDS")
     devices, groups = npn_report(run, [name])
     for grp, (vce, vce_min, vbc, veb) in sorted(groups.items()):
         print(f"vce_max_{grp}_v = {vce:.3f}")
