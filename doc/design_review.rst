@@ -107,3 +107,89 @@ Second review of the plan
      - converter phase margin was measured at one output level
      - medium
      - held for the plan; fixed: loop_conv measures OUT = 0.5, 1.5 and 2.5 V, set by X and Y with the real load, and reports the lowest
+
+Review of the first circuit
+---------------------------
+
+Findings of the review of the whole circuit on its schematic, and the faults found while closing
+them (D rows). ``CI`` is the ``signoff run`` of the README's table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, status
+   * - F1
+     - quad VCE 2.27–2.61 V for about 0.6 µs in the 1 µs VDD ramp: the VD sense leg has no current until NB is up, the pass device turns off as the tails come on, VD droops
+     - high
+     - none adopted after three recorded attempts (doc/attempts/npn_vce_ramp-1.md to -3.md): holding both tails below VDD = 2.4 V with a faster bias start left the 1 µs ramp at 2.608 V (100 µs ramp 1.425 V) at −40 °C with 3.6 V. The bias arrives near VDD = 2.5 V and the tail gates take 0.7 µs, so IY is near a third of its value when VDD reaches its level, and no VD then keeps both the quad and the Y pair under 1.4 V (design notes 25, 27)
+     - startup bench, rows npn_vce_ramp and npn_vce_ramp_cold_high (CI); open, on signoff/pending with the best figure
+   * - F2
+     - mismatch judged at tt alone; feedthrough at fast_hot never sampled
+     - medium
+     - none needed: every sample meets its row at both corners. Offset: slow_cold worst 35.12 mV (sample 11), σ of OUT − VMID 14.4 mV; fast_hot worst 30.17 mV (sample 2), σ 14.6 mV. Feedthrough: slow_cold worst −48.37 dB (sample 14), σ of the tone 1.06 mV; fast_hot worst −44.74 dB (sample 9), σ 1.73 mV
+     - ``signoff sim ... offset|feedthrough --corner C --samples 30`` (make mismatch), once, outside CI: slow_cold on the schematic (commit a55c785), fast_hot on the extracted tq_xgm and tq_core (commit 4bc0bae); on the schematic 2 of 30 offset samples at fast_hot found no operating point, all 30 ran extracted
+   * - F3
+     - the crossings of passives against transistors never simulated
+     - medium
+     - each block's shortest bench at four crossings (make crossings, doc/crossings.md). The converter loop had 49.7° at ss MOS, bcs passives, −40 °C; the nulling resistor went from 4 to 8 Ru: 60.9° there, 69–72° at the corners (design note 31)
+     - doc/crossings.md (schematic, commit 9462b75); pm_converter at every corner (CI)
+   * - F4
+     - input common-mode window thin at both ends
+     - medium
+     - measured per input, corner and VREF (benches/window.sp, make window): X 1.459–1.689 V and Y 1.453–1.788 V at −40 °C with 3.6 V. Widening (an X-cascode level that follows the input common mode, tails with less VDS) is not built (design note 28)
+     - doc/window.md (schematic, commit 0e9d310); open, on signoff/pending
+   * - F5
+     - LU.b and the wide-metal spacing rules need an own measurement
+     - medium
+     - layout/rules.py on the drawn GDS: LU.b (N+ outside a well within 20 µm of a substrate tie), Metal1 to Metal5 and TopMetal2 wide spacing; 0 violations on tq_xgm and tq_core, farthest N+ 2.1 µm from a tie
+     - ``make rules`` in CI; tests/test_rules.py (GDS cases typed out at test time by tests/cases/gen_rules_gds.py, each rule violated, a clean case, unreadable and missing files)
+   * - F6
+     - CI time near its cap: psr at fast_hot over 20 minutes; extraction to come
+     - medium
+     - supply rejection by .ac at both operating points (92 CPU-s at tt against about 680 for the transient); product bench over half a Y period; the headroom walk as a slow transient; each deck prints the CPU seconds of its own ngspice process (sim/cpu_seconds.sh), summed per bench with the longest run by sim/bench_times.py (design notes 30, 41)
+     - CI log
+   * - F7
+     - K ∝ 1/VREF and VMID = 1.25·VREF; no bench moved VREF
+     - low
+     - the window bench runs at VREF nominal and 1 % low and high; the dependences are stated for the datasheet (not built yet)
+     - doc/window.md; the datasheet is on signoff/pending
+   * - F8
+     - the npn rows left out the four power-up clamps and the VD sense transistor
+     - medium
+     - the posts read every npn13G2 under the DUT from the deck that ran (meas/netlist.py) and every node from the bench's raw file: 741 devices; new rows on the reverse VBE in the operating range (clamps 0.70 V at tt, 0.79 V at −40 °C with 3.6 V) (design note 29)
+     - rows npn_* (CI); tests/test_netlist.py, tests/test_post.py
+   * - F9
+     - capacitance-only extraction hides the links of the resistor strings
+     - high
+     - serpentine strings of straight PCell units joined by short Metal1 links; the layout script measures each string's links: RY 0.094 %, RL 0.060 % a leg, RX 0.027 % of the string
+     - rows ry_link, rla_link, rlb_link of signoff/tq_core.toml (CI, kit typical sheet resistances); tests/test_layout.py
+   * - F10
+     - feed resistance along the quad's buses adds systematic offset
+     - high
+     - YCA, YCB, VD, OP and ON fed from Metal4 spines at the array's centre; load leads equal: RL-leg difference 0.013 Ω, current-weighted feed-drop difference between the OP-side and ON-side quad transistors 0.0036 µV
+     - rows rl_legs and feed_drop of signoff/tq_core.toml (CI); offset row on the extracted core (CI)
+   * - F11
+     - product bench about 565 CPU-s at tt, near a single run's cap once extracted
+     - medium
+     - half the record: Y from its crest over 0.5 ms, which meets every (X, Y) pair of the full record
+     - product bench: 40 CPU-s at tt on the extracted core (CI)
+   * - D1
+     - converter phase margin 49.7° with ss MOS, bcs passives, −40 °C
+     - high
+     - as F3: nulling resistor 8 Ru
+     - doc/crossings.md; pm_converter (CI)
+   * - D2
+     - the quad's least-current unit reaches 0.1 % avalanche at VCE = 1.29 V at 105 °C, below the 1.4 V rows
+     - medium
+     - the quad's own VCE bound of 1.25 V at fast_hot and at 105 °C with 3.3 V, beside the avalanche bench's row (design note 32)
+     - rows npn_avalanche, npn_vce_quad_hot, npn_vce_quad_hot_low (CI)
+   * - D3
+     - DC walks and one operating point fell into gmin stepping on the extracted core (headroom over 30 minutes, Y bandwidth 12 minutes, the start-up walk 13 minutes at fast_hot)
+     - medium
+     - the headroom walk as a slow transient, the Y-bandwidth operating point from X = +0.5 V guesses with KLU, the start-up walk at up to 200 iterations a point (design note 41)
+     - CI: every bench finished

@@ -250,3 +250,15 @@ the schematic (no block is drawn yet) unless stated otherwise.
     script's figures this moves K by about −0.55 %, to about 3.84 /V at fast_hot against 3.8 /V.
     Not simulated (capacitance-only extraction); the legs are equal within 0.013 Ω, so the offset
     does not move.
+41. Benches that stalled on the extracted core. With tq_xgm and tq_core extracted (the same devices
+    in another order, with their wiring capacitance), three runs fell into gmin stepping with NaN in
+    an npn13G2 thermal node: the headroom walk at −40 °C with 3.6 V passed its 30-minute cap, the
+    Y-bandwidth operating point at X = +0.5 V took 746 CPU-seconds at tt, and the start-up bench's
+    DC walk took about 13 minutes at fast_hot (CI run on 4bc0bae). Changing gmin or the iteration
+    limit moved the stall from one corner to another. Fix: the headroom walk is a slow transient
+    (54 s, the same 1.349 V and 0.094 V as the DC walk on the schematic); the Y-bandwidth deck
+    gives starting guesses of the X = +0.5 V levels and uses the KLU solver (6 to 16 s at the
+    three corners, the same low-frequency gain as the Sparse runs that converged); the start-up
+    walk takes up to 200 iterations a point (34 s at fast_hot). An operating point by transient
+    (ngspice's optran) and source stepping alone converged to levels 3 to 9 % off in gain and were
+    not used.
