@@ -4,8 +4,11 @@ usage: python3 sim/results_table.py build/signoff/tutquad [RUN-NAME [CONFIG]]
 
 One line per row of signoff/tutquad.toml (with its included limits), in the order written there:
 the figure, the limit, the value at each corner (the range over the mismatch samples where a row
-has them; a row run at another supply names it), the worst and where, the margin, and the source
-that signoff names (schematic or an extracted layout). A row with no value reads "not measured".
+has them; a row run at another supply names it), the worst and where, the margin, and the source.
+signoff names a whole-circuit row "schematic" while any block in it is simulated from its
+schematic; where the configuration gives drawn blocks a layout, the source names them as extracted
+("extracted tq_xgm, tq_core; schematic rest"), and a block's own row on its layout reads
+"extracted". A row with no value reads "not measured".
 """
 import csv
 import sys
@@ -13,6 +16,21 @@ import tomllib
 from pathlib import Path
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
+
+
+def drawn_cells(config: Path) -> list:
+    """The cells that the configuration simulates from a layout ([[cell]] entries with one)."""
+    cfg = tomllib.loads(config.read_text())
+    lib = cfg.get("library", {})
+    cells = [c for c in lib.get("cells", [])] if lib.get("layout") else []
+    cells += [c["name"] for c in cfg.get("cell", []) if c.get("layout") and c["name"] not in cells]
+    return cells
+
+
+def source_words(netlists: set, drawn: list) -> str:
+    words = {"layout": "extracted",
+             "schematic": f"extracted {', '.join(drawn)}; schematic rest" if drawn else "schematic"}
+    return ", ".join(sorted(words.get(n, n) for n in netlists))
 
 
 def rows_of(config: Path):
@@ -37,6 +55,7 @@ def main(run: Path, name: str, config: Path = Path("signoff/tutquad.toml")) -> N
         for rec in reader:
             float(rec["value"])                  # an unparsed value stops the table
             values.setdefault(rec["row"], []).append(rec)
+    drawn = drawn_cells(config)
     print("| row | figure | limit | tt | slow_cold | fast_hot | worst (where) | margin | source |")
     print("|---|---|---|---|---|---|---|---|---|")
     for row in rows_of(config):
@@ -69,7 +88,7 @@ def main(run: Path, name: str, config: Path = Path("signoff/tutquad.toml")) -> N
         else:
             worst = min(allv, key=lambda v: min(v[0] - lo, hi - v[0]))
             margin = min(worst[0] - lo, hi - worst[0])
-        source = ", ".join(sorted({r["netlist"] for r in recs}))
+        source = source_words({r["netlist"] for r in recs}, drawn)
         mark = "" if margin >= 0 else " **missed**"
         print(f"| {row['name']} | {row['figure']} | {limit} | {' | '.join(cells)} | "
               f"{fmt(worst[0])} ({worst[1]}){mark} | {fmt(margin)} {unit} | {source} |")

@@ -69,3 +69,14 @@ def test_missing_values_file_fails(tmp_path):
     r = subprocess.run([sys.executable, str(ROOT / "sim" / "results_table.py"), str(tmp_path)],
                        capture_output=True, text=True, cwd=ROOT, timeout=60)
     assert r.returncode != 0 and "values.csv" in r.stderr
+
+
+def test_source_names_the_drawn_blocks(tmp_path):
+    rt = results_table
+    cfg = tmp_path / "c.toml"
+    cfg.write_text('[library]\ncells = ["a", "b"]\n[[cell]]\nname = "b"\nlayout = "b.gds"\n')
+    assert rt.drawn_cells(cfg) == ["b"]
+    assert rt.source_words({"schematic"}, ["b"]) == "extracted b; schematic rest"
+    assert rt.source_words({"layout"}, []) == "extracted"
+    cfg.write_text('[library]\ncells = ["a"]\nlayout = "x/{cell}.gds"\n')
+    assert rt.drawn_cells(cfg) == ["a"]
