@@ -65,7 +65,7 @@ window-table: venv ## doc/window.md from the post logs of the four runs under bu
 	{ echo "# tutquad: input common-mode windows"; echo; \
 	  echo "From the four runs of \`make window\`, \`signoff sim sim/window.toml window -D part=P --corner C\`"; \
 	  echo "(with \`--at vdd=3.6\` for −40 °C, 3.6 V; benches/window.sp, benches/post/window.py) on commit"; \
-	  echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches sim/window.toml || echo ' with uncommitted changes'); source: schematic (no block is drawn yet)."; \
+	  echo "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches sim/window.toml || echo ' with uncommitted changes'); source: schematic (sim/window.toml simulates every block from its schematic)."; \
 	  echo "Each entry: the input common mode (V) over which the product error at the four corners of the"; \
 	  echo "full-scale grid (X, Y = ±0.5 V) stays within 80 mV and every npn13G2 under the DUT (read from"; \
 	  echo "the deck that ran) has VCE ≤ 1.4 V and VBC ≤ +0.3 V, the other input at"; \

@@ -262,3 +262,13 @@ the schematic (no block is drawn yet) unless stated otherwise.
     walk takes up to 200 iterations a point (34 s at fast_hot). An operating point by transient
     (ngspice's optran) and source stepping alone converged to levels 3 to 9 % off in gain and were
     not used.
+42. Input common-mode windows off centre. At −40 °C with 3.6 V the X input's window was
+    1.459–1.689 V and the Y input's 1.453–1.788 V (narrowest of VREF nominal and ±1 %), each low
+    end within 50 mV of the 1.5 V common mode and set by the pair's VCE, because the X collectors
+    (1.70 V, the VCX replica) and the Y collectors (VD − 2 VBE) sat high for the inputs' common
+    mode, while the high ends (set by VBC) had 190–290 mV to spare. Fix: the VCX replica's drop
+    from 68 to 65 Ru (X collectors at 1.625 V) and the VD regulator's offset c from 24 to 21 Ru
+    (0.30 to 0.26 V: VD 37 mV lower, 171 mV under VDD at slow_cold where it was 134 mV). The worst
+    VCE at −40 °C with 3.6 V fell from 1.349 V to 1.312 V (headroom bench, extracted core); the
+    quad's rose from 1.24 V to 1.28 V, and at fast_hot to 1.12 V against its 1.25 V avalanche bound.
+    The windows after the change are in doc/window.md.
