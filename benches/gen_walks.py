@@ -1,7 +1,8 @@
 """Types out the input walks of the DC benches: the `bxd` and `byd` lines of grid.sp, scale.sp and
-headroom.sp, each a pwl of the path parameter s through (X, Y) in 125 mV steps.
+headroom.sp, each a pwl of the path parameter s through (X, Y) in 125 mV steps, and the `vs` line
+of grid.sp and scale.sp, the staircase in time that steps s from one point to the next.
 
-usage: python3 benches/gen_walks.py    (rewrites those two lines in each deck, nothing else)
+usage: python3 benches/gen_walks.py    (rewrites those lines in each deck, nothing else)
 
 A walk is a list of waypoints; between two waypoints one input moves in 125 mV steps while the
 other stays, so each point starts from its neighbour's solution (doc/design-notes.md, item 16).
@@ -47,6 +48,20 @@ WALKS = {
 }
 
 
+# the staircase: point k is reached HOLD_US after the previous one, RAMP_US of that a 125 mV ramp,
+# and read at the end of its hold, t = (k + 1) * HOLD_US, where point 0 is the operating point
+HOLD_US, RAMP_US = 20, 5
+STAIRS = ("grid.sp", "scale.sp")
+
+
+def staircase(npoints):
+    """The `vs` line: s held at 0 until HOLD_US, then one step every HOLD_US to npoints - 1."""
+    pairs = ["0 0", f"{HOLD_US}u 0"]
+    for k in range(1, npoints):
+        pairs += [f"{HOLD_US * k + RAMP_US}u {k}", f"{HOLD_US * (k + 1)}u {k}"]
+    return "vs s 0 pwl(" + " ".join(pairs) + ")"
+
+
 def pwl(name, values):
     return f"{name} 0 v = pwl(v(s), " + ", ".join(f"{i},{v:g}" for i, v in enumerate(values)) + ")"
 
@@ -61,6 +76,10 @@ def main():
                               flags=re.M)
             if n != 1:
                 raise SystemExit(f"{deck}: no single '{src}' line to rewrite")
+        if deck in STAIRS:
+            text, n = re.subn(r"^vs s 0 .*$", staircase(len(pts)), text, flags=re.M)
+            if n != 1:
+                raise SystemExit(f"{deck}: no single 'vs s 0' line to rewrite")
         path.write_text(text)
         print(f"wrote {deck}: {len(pts)} points")
 

@@ -30,3 +30,14 @@ def test_walk_counts_and_steps():
 def test_diagonal_waypoint_refused():
     with pytest.raises(ValueError, match="both inputs"):
         gen_walks.walk([(0.0, 0.0), (0.5, 0.5)])
+
+
+def test_staircase_decks_hold_the_generated_staircase():
+    for deck in gen_walks.STAIRS:
+        n = len(gen_walks.walk(gen_walks.WALKS[deck]))
+        assert gen_walks.staircase(n) in (ROOT / "benches" / deck).read_text(), deck
+
+
+def test_staircase_reaches_each_point_once_a_hold():
+    line = gen_walks.staircase(3)
+    assert line == "vs s 0 pwl(0 0 20u 0 25u 1 40u 1 45u 2 60u 2)"

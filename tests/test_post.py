@@ -78,10 +78,11 @@ def grid_record(folder, name, n, bump_at=None, bump=0.0):
     write_deck(folder)
     lv = {"v(xdut.xca)": 1.7, "v(xdut.xcb)": 1.7, "v(x1)": 1.5, "v(x2)": 1.5, "v(xdut.xe)": 0.75,
           "v(vdd)": 3.3, "v(out)": 2.5, "v(xdut.xcore.yca)": 0.95, "v(xdut.xcore.ycb)": 0.95}
-    v = {"v(v-sweep)": np.arange(n, dtype=float), **{k: np.full(n, x) for k, x in lv.items()}}
+    # the grid's staircase: 20 us a point, so 85 points end at 1700 us
+    v = {"time": np.linspace(0, 20e-6 * n, n), **{k: np.full(n, x) for k, x in lv.items()}}
     if bump_at is not None:
         v["v(xdut.xcb)"][bump_at] += bump
-    write_raw(folder / name, v, scale="v(v-sweep)")
+    write_raw(folder / name, v)
 
 
 def test_grid_known_vce_and_vbc(tmp_path):
@@ -113,7 +114,7 @@ def test_grid_worst_in_either_order(tmp_path, first):
 def test_grid_short_record_fails(tmp_path):
     grid_record(tmp_path, "grid.raw", 60)
     r = run("grid.py", tmp_path)
-    assert r.returncode != 0 and "60 points" in r.stderr
+    assert r.returncode != 0 and "the transient ends at 0.0012" in r.stderr
 
 
 def test_grid_transient_walk_must_reach_its_end(tmp_path):

@@ -1,10 +1,10 @@
 """Post script of benches/grid.sp and benches/headroom.sp: worst VCE and VBC of every npn13G2.
 
-Arguments: the deck's raw file and what it must hold: a DC sweep's number of points (default
-grid.raw, 85: the 9 by 9 grid and the walk to its first row), or `--until T` for a transient walk
-that must reach time T (benches/headroom.sp writes headroom.raw, 730 us). Every npn13G2
-instance under the DUT is read, found from the deck that ran (meas.netlist); a group is a block's
-devices on the same three nets. Rules (architecture, headroom and breakdown): VCE <= 1.4 V,
+Arguments: the deck's raw file and what it must hold: a DC sweep's number of points, or `--until T`
+for a transient walk that must reach time T (benches/grid.sp writes grid.raw, 1700 us: the 9 by 9
+grid and the walk to its first row, 85 points; benches/headroom.sp writes headroom.raw, 730 us).
+Every npn13G2 instance under the DUT is read, found from the deck that ran (meas.netlist); a group
+is a block's devices on the same three nets. Rules (architecture, headroom and breakdown): VCE <= 1.4 V,
 VBC <= +0.3 V, reverse VBE <= 1.0 V (the power-up clamps sit reverse-biased by a quad VBE).
 """
 import os
@@ -23,7 +23,7 @@ QUAD = re.compile(r"^xcore_o[pn]_d[ab]_yc[ab]$")
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
-    args = sys.argv[1:] or ["grid.raw", "85"]
+    args = sys.argv[1:] or ["grid.raw", "--until", "1700e-6"]
     name = args[0]
     vectors = read_raw(run / name)
     if len(args) == 3 and args[1] == "--until":
