@@ -17,7 +17,9 @@
 .include ../ip/tq_top.spice
 .include ../ip/tutquad.spice
 .include fixture.spice
-.option gmin=1e-10
+* the KLU solver: with Sparse the walk at slow_cold and fast_hot fell into gmin stepping point
+* after point and ran past 20 minutes; with KLU it takes one to two minutes
+.option gmin=1e-10 klu
 
 * the environment under the name the fixture's .nodeset lines use (xenv.xnext)
 .subckt tqw_env OUT VMID VDD VSS
