@@ -191,5 +191,5 @@ them (D rows). ``CI`` is the ``signoff run`` of the README's table.
    * - D3
      - DC walks and one operating point fell into gmin stepping on the extracted core (headroom over 30 minutes, Y bandwidth 12 minutes, the start-up walk 13 minutes at fast_hot)
      - medium
-     - the headroom walk as a slow transient, the Y-bandwidth operating point from X = +0.5 V guesses with KLU, the start-up walk at up to 200 iterations a point (design note 41)
+     - the headroom, grid and scale walks as slow transients, the Y-bandwidth operating point from X = +0.5 V guesses with KLU, the start-up walk at up to 200 iterations a point, the window walk with KLU (design note 41)
      - CI: every bench finished

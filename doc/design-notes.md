@@ -261,7 +261,11 @@ the schematic (no block is drawn yet) unless stated otherwise.
     three corners, the same low-frequency gain as the Sparse runs that converged); the start-up
     walk takes up to 200 iterations a point (34 s at fast_hot). An operating point by transient
     (ngspice's optran) and source stepping alone converged to levels 3 to 9 % off in gain and were
-    not used.
+    not used. After the window change of note 42 the grid and scale walks stalled the same way at
+    slow_cold; they became staircases in time (a 5 µs step to each point, read at the end of a
+    15 µs hold), which gave the DC walks' figures to the last digit printed (K 4.1370 / 4.0005 /
+    3.8589 /V, grid error 35.60 / 4.62 / 36.07 mV at slow_cold / tt / fast_hot) at 28 to 570
+    CPU-seconds a run; the window bench's DC walk (outside CI) runs with KLU.
 42. Input common-mode windows off centre. At −40 °C with 3.6 V the X input's window was
     1.459–1.689 V and the Y input's 1.453–1.788 V (narrowest of VREF nominal and ±1 %), each low
     end within 50 mV of the 1.5 V common mode and set by the pair's VCE, because the X collectors
