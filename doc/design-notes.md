@@ -265,7 +265,10 @@ the schematic (no block is drawn yet) unless stated otherwise.
     slow_cold; they became staircases in time (a 5 µs step to each point, read at the end of a
     15 µs hold), which gave the DC walks' figures to the last digit printed (K 4.1370 / 4.0005 /
     3.8589 /V, grid error 35.60 / 4.62 / 36.07 mV at slow_cold / tt / fast_hot) at 28 to 570
-    CPU-seconds a run; the window bench's DC walk (outside CI) runs with KLU.
+    CPU-seconds a run; the window bench's DC walk (outside CI) runs with KLU. The start-up bench
+    then stopped at slow_cold with 'timestep too small' at 0.38 µs, while VDD was still held at
+    0 V, in an X-pair unit of the next stage, with itl4 = 40 and with KLU alike; with gmin = 1 nS
+    (at most 3.6 nA a junction against a 25 µA smallest bias) it ran through.
 42. Input common-mode windows off centre. At −40 °C with 3.6 V the X input's window was
     1.459–1.689 V and the Y input's 1.453–1.788 V (narrowest of VREF nominal and ±1 %), each low
     end within 50 mV of the 1.5 V common mode and set by the pair's VCE, because the X collectors
