@@ -15,13 +15,12 @@
 * walk at fast_hot on the extracted core fell into gmin stepping and took about 13 minutes.
 * Trapezoidal integration in this deck: with gear, the 100 us ramp stopped at 42.7 us (VDD = 1.41 V)
 * with 'timestep too small' in an X-pair unit, at any maximum step; trap ran through (tt,
-* doc/design-notes.md). gmin = 1 nS (ngspice's default is 1 pS) across the junctions: with 1 pS
-* the 100 us ramp at slow_cold stopped at 52 us in the next stage's X pair, and with 100 pS the
-* 1 us ramp's record stopped at 0.38 us there once the collector levels moved (design note 41);
-* 1 nS draws at most 3.6 nA at 3.6 V against the smallest bias current of 25 uA. The
+* doc/design-notes.md). gmin = 100 pS (ngspice's default is 1 pS) across the junctions: with 1 pS
+* the 100 us ramp at slow_cold stopped at 52 us in the next stage's X pair; 100 pS draws at most
+* 0.36 nA at 3.6 V against the smallest bias current of 25 uA, and the run goes through. The
 * 100 us ramp's maximum step is 0.2 us: at 0.5 us it stopped at 48.5 us at -40 C with 3.6 V, in
 * the same transistor.
-.option method=trap gmin=1e-9 itl2=200
+.option method=trap gmin=1e-10 itl2=200
 .include ../ip/tq_conv.spice
 .include ../ip/tq_bias.spice
 .include ../ip/tq_vd.spice

@@ -141,8 +141,8 @@ them (D rows). ``CI`` is the ``signoff run`` of the README's table.
    * - F4
      - input common-mode window thin at both ends
      - medium
-     - measured per input, corner and VREF (benches/window.sp, make window). At first X 1.459–1.689 V and Y 1.453–1.788 V at −40 °C with 3.6 V, each low end within 50 mV of 1.5 V. Centred: X collectors at 1.625 V (was 1.70 V), VD offset 21 Ru (was 24 Ru): the narrowest windows are now X 1.376–1.608 V (slow_cold) and Y 1.415–1.751 V (−40 °C, 3.6 V) and 1.350–1.599 V (slow_cold), at least 85 mV either side of 1.5 V (design notes 28, 42). Widening beyond centring (an X-cascode level that follows the input common mode, tails with less VDS) is not built
-     - doc/window.md (schematic); the widening stays on signoff/pending
+     - measured per input, corner and VREF (benches/window.sp, make window): X 1.459–1.689 V and Y 1.453–1.788 V at −40 °C with 3.6 V. A centring (X collectors at 1.625 V, VD offset 21 Ru) gave at least 85 mV either side of 1.5 V at every corner but was undone, because the start-up bench could no longer be simulated through (design notes 28, 42). Widening (an X-cascode level that follows the input common mode, tails with less VDS) is not built
+     - doc/window.md (schematic, commit 0e9d310); open, on signoff/pending
    * - F5
      - LU.b and the wide-metal spacing rules need an own measurement
      - medium

@@ -265,17 +265,18 @@ the schematic (no block is drawn yet) unless stated otherwise.
     slow_cold; they became staircases in time (a 5 µs step to each point, read at the end of a
     15 µs hold), which gave the DC walks' figures to the last digit printed (K 4.1370 / 4.0005 /
     3.8589 /V, grid error 35.60 / 4.62 / 36.07 mV at slow_cold / tt / fast_hot) at 28 to 570
-    CPU-seconds a run; the window bench's DC walk (outside CI) runs with KLU. The start-up bench
-    then stopped at slow_cold with 'timestep too small' at 0.38 µs, while VDD was still held at
-    0 V, in an X-pair unit of the next stage, with itl4 = 40 and with KLU alike; with gmin = 1 nS
-    (at most 3.6 nA a junction against a 25 µA smallest bias) it ran through.
-42. Input common-mode windows off centre. At −40 °C with 3.6 V the X input's window was
-    1.459–1.689 V and the Y input's 1.453–1.788 V (narrowest of VREF nominal and ±1 %), each low
-    end within 50 mV of the 1.5 V common mode and set by the pair's VCE, because the X collectors
-    (1.70 V, the VCX replica) and the Y collectors (VD − 2 VBE) sat high for the inputs' common
-    mode, while the high ends (set by VBC) had 190–290 mV to spare. Fix: the VCX replica's drop
-    from 68 to 65 Ru (X collectors at 1.625 V) and the VD regulator's offset c from 24 to 21 Ru
-    (0.30 to 0.26 V: VD 37 mV lower, 171 mV under VDD at slow_cold where it was 134 mV). The worst
-    VCE at −40 °C with 3.6 V fell from 1.349 V to 1.312 V (headroom bench, extracted core); the
-    quad's rose from 1.24 V to 1.28 V, and at fast_hot to 1.12 V against its 1.25 V avalanche bound.
-    The windows after the change are in doc/window.md.
+    CPU-seconds a run; the window bench's DC walk (outside CI) runs with KLU.
+42. Input common-mode windows off centre, and a centring that was not adopted. At −40 °C with
+    3.6 V the X input's window is 1.459–1.689 V and the Y input's 1.453–1.788 V (narrowest of VREF
+    nominal and ±1 %, doc/window.md), each low end within 50 mV of the 1.5 V common mode and set by
+    the pair's VCE, because the X collectors (1.70 V, the VCX replica) and the Y collectors
+    (VD − 2 VBE) sit high for the inputs' common mode while the high ends (set by VBC) have
+    190–290 mV to spare. Tried: the VCX replica's drop from 68 to 65 Ru (X collectors at 1.625 V)
+    and the VD regulator's offset c from 24 to 21 Ru (VD 37 mV lower). The windows then held at
+    least 85 mV either side of 1.5 V at every corner (X 1.376–1.608 V at slow_cold, Y 1.415–1.751 V
+    at −40 °C with 3.6 V; `make window` on 3b23199, schematic), the worst VCE at −40 °C with 3.6 V
+    fell from 1.349 V to 1.312 V, and scale, grid and headroom rows held (`signoff sim`, extracted
+    core). Not adopted: the start-up bench's transient then stopped with 'timestep too small' in
+    an X-pair unit of the next stage while VDD was still held at 0 V (slow_cold at gmin 100 pS; tt
+    and fast_hot at 1 nS; with the VCX change alone undone, the start-up walk at −40 °C with 3.6 V
+    ran past nine minutes), so the start-up rows could not be judged. Both changes were undone.
