@@ -7,8 +7,8 @@ the figure, the limit, the value at each corner (the range over the mismatch sam
 has them; a row run at another supply names it), the worst and where, the margin, and the source.
 signoff names a whole-circuit row "schematic" while any block in it is simulated from its
 schematic; where the configuration gives drawn blocks a layout, the source names them as extracted
-("extracted tq_xgm, tq_core; schematic rest"), and a block's own row on its layout reads
-"extracted". A row with no value reads "not measured".
+("extracted tq_xgm, tq_core; schematic rest"), a block's own row on its layout reads "drawn layout
+(extracted)", and a bench of one kit device with no block of the project reads so. A row with no value reads "not measured".
 """
 import csv
 import sys
@@ -28,7 +28,7 @@ def drawn_cells(config: Path) -> list:
 
 
 def source_words(netlists: set, drawn: list) -> str:
-    words = {"layout": "extracted",
+    words = {"layout": "drawn layout (extracted)", "configured": "one kit device, no block",
              "schematic": f"extracted {', '.join(drawn)}; schematic rest" if drawn else "schematic"}
     return ", ".join(sorted(words.get(n, n) for n in netlists))
 

@@ -77,6 +77,6 @@ def test_source_names_the_drawn_blocks(tmp_path):
     cfg.write_text('[library]\ncells = ["a", "b"]\n[[cell]]\nname = "b"\nlayout = "b.gds"\n')
     assert rt.drawn_cells(cfg) == ["b"]
     assert rt.source_words({"schematic"}, ["b"]) == "extracted b; schematic rest"
-    assert rt.source_words({"layout"}, []) == "extracted"
+    assert rt.source_words({"layout"}, []) == "drawn layout (extracted)"
     cfg.write_text('[library]\ncells = ["a"]\nlayout = "x/{cell}.gds"\n')
     assert rt.drawn_cells(cfg) == ["a"]

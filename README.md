@@ -14,7 +14,9 @@ IX = 8·VREF/R_B comes from the chip's 1.2 V reference across a string of the sa
 
 Every block is hand-written SPICE on the kit's devices (ip/), sized from gm/ID and fT tables
 (`make tables`), except the unit arrays, which ip/gen_units.py and ip/gen_conv.py type out (their
-outputs say so). Nothing is drawn yet: every figure below comes from the schematic.
+outputs say so). The linearizer, the Y pair and the quad with their resistors (tq_core) and the X
+pair with RX (tq_xgm) are drawn by layout/draw.py; the whole-circuit benches simulate those two
+blocks from their extracted netlists and every other block from its schematic.
 
 ## Block diagram
 
@@ -33,91 +35,151 @@ V-I loop), which tutquad joins and the loop benches open.
 
 ## Results
 
-From `signoff run signoff/tutquad.toml` in `.ci/run` on a clean clone of commit 939ee5a
-(2026-12-25, 1882 s = 31 min wall on 8 cores); source = schematic for every row (nothing is drawn
-yet). The table was typed out by `python3 sim/results_table.py build/signoff/tutquad` from that
-run's spec/values.csv. Rows with mismatch samples (offset, x_feedthrough) are the range of 30
-fixed-seed samples at tt. The rows from npn_vce on are the project's own (second review C3 and
-design-review R11): every npn13G2 within the kit's rules over the input grid at every corner and
-at the two crossings the corners leave out (−40 °C at 3.6 V, 105 °C at 3.3 V), and over the VDD
-ramps of the start-up bench.
+From `.ci/run` on a clean clone of commit 91ae741 (2026-12-25, 812 s wall on 8 cores), where
+`signoff run` judged the three configurations in signoff/. The tables were typed out by `python3
+sim/results_table.py build/signoff/NAME NAME signoff/NAME.toml` from that run's spec/values.csv. In
+signoff/tutquad.toml the drawn tq_xgm and tq_core are simulated from their extracted netlists
+(capacitance only) and every other block from its schematic, which the source column says
+("extracted tq_xgm, tq_core; schematic rest"; signoff's own values.csv calls such a row "schematic",
+since undrawn blocks take part). Rows with mismatch samples (offset, x_feedthrough) give the range
+of 30 fixed-seed samples at tt. The rows from npn_vce on are the project's own: every npn13G2 under
+the DUT (741 devices, read from the deck that ran) within the kit's rules over the input grid at
+every corner and at the two crossings the corners leave out (−40 °C at 3.6 V, 105 °C at 3.3 V), over
+the VDD ramps of the start-up bench, and the avalanche rule.
+
+### The whole circuit (signoff/tutquad.toml)
 
 | row | figure | limit | tt | slow_cold | fast_hot | worst (where) | margin | source |
 |---|---|---|---|---|---|---|---|---|
-| scale_factor | scale.k_per_v | ≥ 3.8 ≤ 4.2 /V | 4.001 | 4.137 | 3.859 | 3.859 (fast_hot) | 0.05888 /V | schematic |
-| thd | thd.thd_db | ≤ -40 dB | -53.21 | -54.48 | -51.6 | -51.6 (fast_hot) | 11.6 dB | schematic |
-| x_feedthrough | feedthrough.xft_db | ≤ -36 dB | -73.71…-46.29 (30 samples) | — | — | -46.29 (tt sample 12) | 10.29 dB | schematic |
-| offset | offset.offset_mv | ≤ 50 mV | 0.2204…35.26 (30 samples) | — | — | 35.26 (tt sample 11) | 14.74 mV | schematic |
-| y_bandwidth | ybw.f3db_mhz | ≥ 5 MHz | 22.1 | 24.9 | 19.9 | 19.9 (fast_hot) | 14.9 MHz | schematic |
-| psr | psr.psr_100k_db | ≥ 40 dB | 54.72 | 53.7 | 56.4 | 53.7 (slow_cold) | 13.7 dB | schematic |
-| power | power.power_mw | ≤ 10 mW | 7.695 | — | — | 7.695 (tt) | 2.305 mW | schematic |
-| pm_converter | loop_conv.pm_deg | ≥ 55 deg | 59.58 | 60.54 | 58.32 | 58.32 (fast_hot) | 3.317 deg | schematic |
-| pm_bias | loop_bias.pm_min_deg | ≥ 55 deg | 73.27 | 74.3 | 72.14 | 72.14 (fast_hot) | 17.14 deg | schematic |
-| startup | startup.settle_us | ≤ 50 us | 1.107 | 1.086 | 1.1 | 1.107 (tt) | 48.89 us | schematic |
-| function_tt | product.err_mv | ≤ 40 mV | 5.426 | — | — | 5.426 (tt) | 34.57 mV | schematic |
-| function_corners | grid.err_mv | ≤ 80 mV | 4.62 | 35.6 | 35.97 | 35.97 (fast_hot) | 44.03 mV | schematic |
+| scale_factor | scale.k_per_v | ≥ 3.8 ≤ 4.2 /V | 4.001 | 4.137 | 3.859 | 3.859 (fast_hot) | 0.05888 /V | extracted tq_xgm, tq_core; schematic rest |
+| thd | thd.thd_db | ≤ -40 dB | -53.21 | -54.48 | -51.6 | -51.6 (fast_hot) | 11.6 dB | extracted tq_xgm, tq_core; schematic rest |
+| x_feedthrough | feedthrough.xft_db | ≤ -36 dB | -99.51…-45.97 (30 samples) | — | — | -45.97 (tt sample 9) | 9.966 dB | extracted tq_xgm, tq_core; schematic rest |
+| offset | offset.offset_mv | ≤ 50 mV | 1.087…30.26 (30 samples) | — | — | 30.26 (tt sample 2) | 19.74 mV | extracted tq_xgm, tq_core; schematic rest |
+| y_bandwidth | ybw.f3db_mhz | ≥ 5 MHz | 26.16 | 32.37 | 21.98 | 21.98 (fast_hot) | 16.98 MHz | extracted tq_xgm, tq_core; schematic rest |
+| psr | psr.psr_100k_db | ≥ 40 dB | 55.56 | 55.3 | 51 | 51 (fast_hot) | 11 dB | extracted tq_xgm, tq_core; schematic rest |
+| power | power.power_mw | ≤ 10 mW | 7.695 | — | — | 7.695 (tt) | 2.305 mW | extracted tq_xgm, tq_core; schematic rest |
+| pm_converter | loop_conv.pm_deg | ≥ 55 deg | 71.39 | 73.07 | 69.08 | 69.08 (fast_hot) | 14.08 deg | extracted tq_xgm, tq_core; schematic rest |
+| pm_bias | loop_bias.pm_min_deg | ≥ 55 deg | 73.16 | 74.23 | 72 | 72 (fast_hot) | 17 deg | extracted tq_xgm, tq_core; schematic rest |
+| startup | startup.settle_us | ≤ 50 us | 1.068 | 1.18 | 1.106 | 1.18 (slow_cold) | 48.82 us | extracted tq_xgm, tq_core; schematic rest |
+| function_tt | product.err_mv | ≤ 40 mV | 5.452 | — | — | 5.452 (tt) | 34.55 mV | extracted tq_xgm, tq_core; schematic rest |
+| function_corners | grid.err_mv | ≤ 80 mV | 4.62 | 35.6 | 35.97 | 35.97 (fast_hot) | 44.03 mV | extracted tq_xgm, tq_core; schematic rest |
 | model_dc | model.max_err_mv | ≤ 20 mV | — | — | — | not measured | — | — |
-| thd_typ | thd.thd_db | ≤ -50 dB (stretch) | -53.21 | — | — | -53.21 (tt) | 3.214 dB | schematic |
-| psr_1m | psr.psr_1m_db | ≥ 30 dB (stretch) | 35.38 | 36.34 | 34.69 | 34.69 (fast_hot) | 4.69 dB | schematic |
-| npn_vce | grid.vce_max_v | ≤ 1.4 V | 1.249 | 1.33 | 1.328 | 1.33 (slow_cold) | 0.07 V | schematic |
-| npn_vbc | grid.vbc_max_v | ≤ 0.3 V | 0.108 | 0.169 | 0.098 | 0.169 (slow_cold) | 0.131 V | schematic |
-| npn_vce_cold_high | headroom.vce_max_v | ≤ 1.4 V | — | 1.349 (vdd=3.6) | — | 1.349 (slow_cold vdd=3.6) | 0.051 V | schematic |
-| npn_vbc_cold_high | headroom.vbc_max_v | ≤ 0.3 V | — | 0.094 (vdd=3.6) | — | 0.094 (slow_cold vdd=3.6) | 0.206 V | schematic |
-| npn_vce_hot_low | grid.vce_max_v | ≤ 1.4 V | — | — | 1.177 (vdd=3.3) | 1.177 (fast_hot vdd=3.3) | 0.223 V | schematic |
-| npn_vbc_hot_low | grid.vbc_max_v | ≤ 0.3 V | — | — | 0.107 (vdd=3.3) | 0.107 (fast_hot vdd=3.3) | 0.193 V | schematic |
-| npn_vce_ramp | startup.vce_max_v | ≤ 1.4 V | 2.379 | 2.515 | 2.273 | 2.515 (slow_cold) **missed** | -1.115 V | schematic |
-| npn_vbe_rev | startup.vbe_rev_max_v | ≤ 1.0 V | 0.564 | 0.718 | 0.576 | 0.718 (slow_cold) | 0.282 V | schematic |
-| npn_vce_ramp_cold_high | startup.vce_max_v | ≤ 1.4 V | — | 2.611 (vdd=3.6) | — | 2.611 (slow_cold vdd=3.6) **missed** | -1.211 V | schematic |
-| npn_vbe_rev_cold_high | startup.vbe_rev_max_v | ≤ 1.0 V | — | 0.667 (vdd=3.6) | — | 0.667 (slow_cold vdd=3.6) | 0.333 V | schematic |
+| thd_typ | thd.thd_db | ≤ -50 dB (stretch) | -53.21 | — | — | -53.21 (tt) | 3.214 dB | extracted tq_xgm, tq_core; schematic rest |
+| psr_1m | psr.psr_1m_db | ≥ 30 dB (stretch) | 34.38 | 35.28 | 33.75 | 33.75 (fast_hot) | 3.751 dB | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce | grid.vce_max_v | ≤ 1.4 V | 1.249 | 1.33 | 1.328 | 1.33 (slow_cold) | 0.07 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbc | grid.vbc_max_v | ≤ 0.3 V | 0.108 | 0.169 | 0.098 | 0.169 (slow_cold) | 0.131 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_cold_high | headroom.vce_max_v | ≤ 1.4 V | — | 1.349 (vdd=3.6) | — | 1.349 (slow_cold vdd=3.6) | 0.051 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbc_cold_high | headroom.vbc_max_v | ≤ 0.3 V | — | 0.094 (vdd=3.6) | — | 0.094 (slow_cold vdd=3.6) | 0.206 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_hot_low | grid.vce_max_v | ≤ 1.4 V | — | — | 1.177 (vdd=3.3) | 1.177 (fast_hot vdd=3.3) | 0.223 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbc_hot_low | grid.vbc_max_v | ≤ 0.3 V | — | — | 0.107 (vdd=3.3) | 0.107 (fast_hot vdd=3.3) | 0.193 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbe_rev_grid | grid.vbe_rev_max_v | ≤ 1.0 V | 0.7 | 0.792 | 0.586 | 0.792 (slow_cold) | 0.208 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbe_rev_cold_high_grid | headroom.vbe_rev_max_v | ≤ 1.0 V | — | 0.792 (vdd=3.6) | — | 0.792 (slow_cold vdd=3.6) | 0.208 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_ramp | startup.vce_max_v | ≤ 1.4 V | 2.381 | 2.497 | 2.275 | 2.497 (slow_cold) **missed** | -1.097 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbe_rev | startup.vbe_rev_max_v | ≤ 1.0 V | 0.712 | 0.814 | 0.586 | 0.814 (slow_cold) | 0.186 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_ramp_cold_high | startup.vce_max_v | ≤ 1.4 V | — | 2.594 (vdd=3.6) | — | 2.594 (slow_cold vdd=3.6) **missed** | -1.194 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbe_rev_cold_high | startup.vbe_rev_max_v | ≤ 1.0 V | — | 0.81 (vdd=3.6) | — | 0.81 (slow_cold vdd=3.6) | 0.19 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_avalanche | avalanche.vce_01pct_v | ≥ 1.25 V | 1.458 | 1.597 | 1.294 | 1.294 (fast_hot) | 0.0443 V | one kit device, no block |
+| npn_vce_quad_hot | grid.vce_max_quad_v | ≤ 1.25 V | — | — | 1.083 | 1.083 (fast_hot) | 0.167 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_quad_hot_low | grid.vce_max_quad_v | ≤ 1.25 V | — | — | 0.951 (vdd=3.3) | 0.951 (fast_hot vdd=3.3) | 0.299 V | extracted tq_xgm, tq_core; schematic rest |
 
-Verdict of that run: SIGNOFF OPEN (exit 0). 20 of 23 items passed; the three that failed stand
-on signoff/pending: model_dc (the Verilog-A model is not built yet) and npn_vce_ramp /
-npn_vce_ramp_cold_high (the quad's VCE during the 1 µs VDD ramp, doc/design-notes.md note 25).
-Every other locked row is met at every corner, start-up included.
+### The drawn blocks alone (signoff/tq_core.toml, signoff/tq_xgm.toml)
 
-Simulation seconds per bench in that run (single-threaded ngspice runs, the sum over corners and
-samples): psr 2033, feedthrough 987, startup 808, product 665, loop_conv 585, offset 555, grid
-465, loop_bias 380, thd 207, scale 137, power 71, ybw 62, headroom 53; 7008 s in all. The wall
-time is set by the longest single run, psr at fast_hot (about 27 minutes): at X = Y = +0.5 V
-OUT = 2.5 V drives the next stage's X input into saturation, where ngspice takes small steps.
+| row | figure | limit | tt | slow_cold | fast_hot | worst (where) | margin | source |
+|---|---|---|---|---|---|---|---|---|
+| core_gain | core_fs.g_fs | ≥ 1.23 ≤ 1.36 V/V | 1.294 | 1.311 | 1.278 | 1.278 (fast_hot) | 0.04844 V/V | drawn layout (extracted) |
+| core_linearity | core_fs.lin_err_pct | ≤ 0.25 % | 0.006955 | 0.06764 | 0.03664 | 0.06764 (slow_cold) | 0.1824 % | drawn layout (extracted) |
+| ry_link | layout.ry_link_pct | ≤ 0.1 % | 0.09357 | 0.09357 | 0.09357 | 0.09357 (tt) | 0.006426 % | drawn layout (extracted) |
+| rla_link | layout.rla_link_pct | ≤ 0.1 % | 0.06 | 0.06 | 0.06 | 0.06 (tt) | 0.04 % | drawn layout (extracted) |
+| rlb_link | layout.rlb_link_pct | ≤ 0.1 % | 0.06 | 0.06 | 0.06 | 0.06 (tt) | 0.04 % | drawn layout (extracted) |
+| rl_legs | layout.rl_leg_diff_ohm | ≤ 1.0 Ohm | 0.01283 | 0.01283 | 0.01283 | 0.01283 (tt) | 0.9872 Ohm | drawn layout (extracted) |
+| feed_drop | layout.feed_drop_diff_uv | ≤ 50 uV | 0.003606 | 0.003606 | 0.003606 | 0.003606 (tt) | 50 uV | drawn layout (extracted) |
 
-Notes on the figures: K spans −3.5 % (fast_hot) to +3.4 % (slow_cold), centred by the
-converter's ratio 39/16; the 4VT·m loss of both pairs drifts with temperature, and an IX tempco
-that would shrink that spread is not built. The converter's phase margin (58.3° at fast_hot,
-worst of OUT = 0.5, 1.5 and 2.5 V) is the thinnest locked margin. In the operating range the
-worst VCE is 1.349 V (Y pair, −40 °C, 3.6 V), after the X collectors moved from 1.75 V to 1.70 V
-(note 24). During power-up the quad sees up to 2.6 V for about 0.6 µs while VD droops (note 25):
-not fixed yet.
+| row | figure | limit | tt | slow_cold | fast_hot | worst (where) | margin | source |
+|---|---|---|---|---|---|---|---|---|
+| xgm_index | xgm_fs.m_fs | ≥ 0.55 ≤ 0.61  | 0.5795 | 0.5885 | 0.5691 | 0.5691 (fast_hot) | 0.01912  | drawn layout (extracted) |
+| rx_link | layout.rx_link_pct | ≤ 0.1 % | 0.02698 | 0.02698 | 0.02698 | 0.02698 (tt) | 0.07302 % | drawn layout (extracted) |
+
+Verdicts of that run: SIGNOFF PASS tq_core: 6 passed; not applicable: lef, rebuilt, goals; SIGNOFF
+PASS tq_xgm: 5 passed; not applicable: lef, rebuilt, goals, faults; SIGNOFF OPEN tutquad (not signed
+off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults.
+
+ngspice CPU seconds of that run (each run's own process, sim/bench_times.py): startup 954, loop_conv
+610, feedthrough 558, offset 378, loop_bias 316, grid 228, psr 187, thd 119, scale 91, headroom 36,
+product 32, ybw 30, power 14, avalanche 1; 3555 s in all for signoff/tutquad.toml, 22 s for the two
+drawn blocks' configurations. The longest single run: startup/slow_cold (495 s).
+
+Notes on the figures. K spans −3.5 % (fast_hot) to +3.4 % (slow_cold), centred by the converter's
+ratio 39/16; the 4VT·m loss of both pairs drifts with temperature, and an IX tempco that would
+shrink that spread is not built.
+The extraction is capacitance only: the leads from the resistor strings to the core's ports add
+about 13.4 Ω to each RL leg, 16.7 Ω to RY and 10.8 Ω to RX (layout/draw.py), which would move K
+by about −0.55 % (design note 40); the links inside the strings are held under 0.1 % by rows. In
+the operating range the worst VCE is the Y pair's at −40 °C with 3.6 V. During power-up the quad
+sees up to 2.6 V for about 0.6 µs while VD droops (design notes 25 and 27): three attempts at a
+power-up order are recorded and the rows stay on signoff/pending.
+
+Other runs, outside CI, each recorded with its command and commit: mismatch at slow_cold and
+fast_hot (doc/design_review.rst, F2), each block's shortest bench at the crossings of supply,
+temperature and passives against transistors (doc/crossings.md), and each input's common-mode
+window (doc/window.md).
+
+## Layout
+
+tq_xgm and tq_core are drawn by layout/draw.py (`make layout`, GDS under build/gds/, never
+committed), a gdstk script that places the kit's npn13G2 cell and rsil units made by the kit's
+KLayout PCell (layout/rsil_unit.py) and wires them. The quad's four transistors (160 units each)
+alternate in rows on the YCA and YCB emitter tracks with their centroids coincident; D1 and D2
+alternate in two rows, and the X and Y pairs are interleaved in flipped rows, all in the middle of
+the array; dummies close every row and substrate ties run between the rows. YCA, YCB, VD, DA, DB,
+OP and ON are fed from Metal4 spines at the array's centre, and the resistor bank under the array
+holds RY and the two RL strings as straight units joined by short Metal1 links. The script prints
+each string's link resistance, the difference between the RL legs and the current-weighted feed
+drop between the OP-side and ON-side quad transistors, which signoff/tq_core.toml judges as rows.
+layout/rules.py measures the specification's two own rules (LU.b, wide-metal spacing) on both
+blocks in CI.
+
+![tq_core as drawn](doc/layout_core.png)
 
 ## The two commands
 
-Both do all set-up on a fresh machine of this kind (ngspice, the IHP kit and signoff come with it;
-the commands make a Python venv with numpy, scipy, matplotlib and pytest in .venv):
+Both do all set-up on a fresh machine of this kind (ngspice, KLayout, Magic, netgen, the IHP kit
+and signoff come with it; the commands make a Python venv with numpy, scipy, matplotlib, pytest
+and gdstk in .venv):
 
-    make product     # the main job: the whole circuit's product bench at typical, then its table
-    make test        # what CI runs: pytest, then `signoff run` on every configuration in signoff/
+    make product     # the main job: the drawn core, then the whole circuit's product bench at typical
+    make test        # what CI runs: pytest, the drawn blocks and their rule check, then
+                     # `signoff run` on every configuration in signoff/
 
-`.ci/run` installs what it uses, runs `make test`, prints signoff/pending and the wall time.
+`.ci/run` installs what it uses, runs `make test`, prints each configuration's ngspice CPU
+seconds, signoff/pending and the wall time.
 
 ## signoff
 
 The project needs `signoff` (on this machine's PATH, `signoff help`), the sign-off tool that
 judges every row of the specification at each corner and mismatch sample from the benches in
-signoff/tutquad.toml. The last line of `signoff run` is its verdict: only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, with its reason.
+signoff/tutquad.toml, and the drawn blocks' DRC, LVS, extraction and block rows in
+signoff/tq_core.toml and signoff/tq_xgm.toml. The last line of `signoff run` is its verdict: only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+signoff/pending, with its reason.
 
 ## Layout of the repository
 
 - ip/: one block a file (tq_xgm, tq_core, tq_tails, tq_opamp, tq_amp, tq_vmid; the parents
   tq_conv, tq_bias, tq_vd, tq_top, tutquad), and the two generators of unit arrays.
-- benches/: one plain ngspice deck per row figure (the DC walks typed out by benches/gen_walks.py, `make walks`), the shared fixture (benches/fixture.spice:
-  balanced drive through 1 kΩ, VREF through 1 kΩ, 5 pF and the next stage's X input on OUT), post
-  scripts (benches/post/); benches/blocks/ holds the block benches run outside CI.
-- meas/: the measurement module (tone amplitude, THD, rejection, product error, settling, the
-  npn13G2 groups' VCE and VBC) with its tests in tests/.
-- sim/: run_ngspice.sh (block benches outside signoff), bench_times.py (CPU seconds per bench,
-  printed by .ci/run) and results_table.py (the table above, from a run's values.csv).
+- layout/: the drawing of tq_xgm and tq_core (draw.py, wires.py, rsil_unit.py, plot.py) and the
+  own rule script (rules.py).
+- benches/: one plain ngspice deck per row figure (the DC walks typed out by benches/gen_walks.py,
+  `make walks`), the shared fixture (benches/fixture.spice: balanced drive through 1 kΩ, VREF
+  through 1 kΩ, 5 pF and the next stage's X input on OUT), the drawn blocks' decks (core_fs,
+  xgm_fs), the window and avalanche benches, post scripts (benches/post/); benches/blocks/ holds
+  the block benches run outside CI.
+- meas/: the measurement module (tone amplitude, THD, rejection, product error, settling) and
+  meas/netlist.py (every npn13G2 of the deck that ran, ngspice raw files), with tests in tests/.
+- sim/: run_ngspice.sh (block benches outside signoff), cpu_seconds.sh and bench_times.py (each
+  run's ngspice CPU seconds), results_table.py (the tables above), crossings.py (`make
+  crossings`), window.toml (`make window`).
 - sizing/: the gm/ID and fT table builder (`make tables`, output under build/tables/).
-- signoff/: the configuration, the locked limits (a copy) and signoff/pending.
-- doc/: design-review.md (the review table), design-notes.md (each failure met, its cause and
-  fix).
+- signoff/: the three configurations, the locked limits (copies) and signoff/pending.
+- doc/: design_review.rst (the review table), design-notes.md (each failure met, its cause and
+  fix), crossings.md, window.md, attempts/ (the recorded attempts of an unmet row),
+  layout_core.png.
