@@ -384,6 +384,15 @@ def quad_pattern(kind, phase):
     return units + [DUMMY, DUMMY]
 
 
+def pair_row(side_a, side_b, pad, phase):
+    """A row of an input pair: eight units alternating between the sides (name, c, b, e), `pad`
+    dummies at each end."""
+    a, b = (dict(unit("q", c, bb, e), name=n) for n, c, bb, e in (side_a, side_b))
+    units = [DUMMY] * pad + [(a, b)[(k + phase) % 2] for k in range(8)] + [DUMMY] * pad
+    return {"units": units, "e": [side_a[3], side_b[3]], "up": [side_a[1], side_b[1]],
+            "down": [side_a[2], side_b[2]], "up_bands": [(1.45, 2.35), (2.65, 3.55)]}
+
+
 def core_rows():
     """tq_core, bottom to top: a dummy row, ten quad rows, the diode row, two Y-pair rows, the
     second diode row, ten quad rows, a dummy row."""
@@ -411,11 +420,7 @@ def core_rows():
                 "up_bands": [(1.45, 2.45), (2.75, 3.55)]}
 
     def y_row(phase):
-        ya = dict(unit("q", "YCA", "Y1", "YEA"), name="YA")
-        yb = dict(unit("q", "YCB", "Y2", "YEB"), name="YB")
-        units = [DUMMY] * 14 + [(ya, yb)[(k + phase) % 2] for k in range(8)] + [DUMMY] * 14
-        return {"units": units, "e": ["YEA", "YEB"], "up": ["YCA", "YCB"], "down": ["Y1", "Y2"],
-                "up_bands": [(1.45, 2.35), (2.65, 3.55)]}
+        return pair_row(("YA", "YCA", "Y1", "YEA"), ("YB", "YCB", "Y2", "YEB"), 14, phase)
 
     dummy_row = {"units": [DUMMY] * 36}
     return ([dummy_row] + quads[:10] + [diode_row(0, "YCA"), y_row(0), y_row(1),
@@ -426,11 +431,7 @@ def xgm_rows():
     """tq_xgm: a dummy row, two rows of the X pair (alternating, the second row flipped), a dummy
     row."""
     def x_row(phase):
-        qa = dict(unit("q", "XCA", "X1", "XEA"), name="QA")
-        qb = dict(unit("q", "XCB", "X2", "XEB"), name="QB")
-        units = [DUMMY] * 2 + [(qa, qb)[(k + phase) % 2] for k in range(8)] + [DUMMY] * 2
-        return {"units": units, "e": ["XEA", "XEB"], "up": ["XCA", "XCB"], "down": ["X1", "X2"],
-                "up_bands": [(1.45, 2.35), (2.65, 3.55)]}
+        return pair_row(("QA", "XCA", "X1", "XEA"), ("QB", "XCB", "X2", "XEB"), 2, phase)
     dummy_row = {"units": [DUMMY] * 12}
     return [dummy_row, x_row(0), x_row(1), dummy_row]
 
