@@ -1,13 +1,5 @@
-* avalanche: one npn13G2 unit (Nx=1), the VCE at which its avalanche current reaches 0.1% of IC
-* The emitter current is forced and the base held at 1.0 V; the collector is swept from VCB = 0.
-* The avalanche current is the fall of base current from its value at VCB = 0 (holes made in the
-* base-collector junction leave by the base), over the collector current at that VCE.
-* The VBIC model's avalanche term (avc1, avc2) depends on the internal VCB alone, so at a given
-* VCE the unit with the least VBE, the one at the least current, multiplies most: the quad's
-* 0.3 uA is the worst operating current and gives vce_01pct_v. The lowest currents of the X pair
-* (8 uA) and the Y pair (32 uA) are printed beside it. The diodes sit at VCB = 0.
-* Prints: vce_01pct_v, vbe_v, aval_1v4_pct (avalanche current at VCE = 1.4 V, % of IC) at 0.3 uA;
-* vce_01pct_xpair_v, vce_01pct_ypair_v. {vdd} plays no part: one device, its own sources.
+* npn13G2 avalanche at low current
+* The avalanche current is the fall of base current from its value at VCB = 0, over IC.
 .param ie=0.3u
 
 vb b 0 1.0
@@ -18,7 +10,7 @@ xq c b e 0 npn13G2 Nx=1
 .control
 save all
 
-* quad, 0.3 uA (the worst)
+* quad, 0.3 uA
 dc vc 1.0 2.5 0.005
 let ib = -i(vb)
 let ic = -i(vc)

@@ -1,12 +1,6 @@
-* tq_core alone at full scale: the diodes driven by the X-pair currents 4 I_B (1 +/- x), the Y pair
-* through 1 kOhm a side, its tails 10 I_B each, OP and ON into the converter's network at its DC
-* point (RC = 9 Ru and RF = 29 Ru to 1.5 V). Bench stand-ins (not IP): I_B = 25 mV across one Ru
-* (VREF/R_B with R_B = 48 Ru, so it tracks the rsil corner), the current sinks that copy it, and
-* VD = VDD/2 + 1.5 VBE + 0.3 V (tq_vd's law, VBE of an npn13G2 unit at 10 uA).
-* Figures: g_fs, the four-point differential output at x = +/-0.6, Y = +/-0.5 V per (x * Y), a ratio
-* of rsil strings less the Y pair's VT loss: 2 (RL || (RC + RF)) / RY = 2 * 2.78 Ru / 4 Ru = 1.39 by
-* design; lin_err_pct, the output at x = 0.6 against twice that at x = 0.3 (Y = +0.5 V), in percent: the
-* diode/quad predistortion's error, to which the diode feed wires add.
+* tq_core full-scale gain and linearity
+* The bias, its current sinks and VD are bench stand-ins that follow the rsil corner as tq_bias and
+* tq_vd do.
 
 .subckt ru3 a b
 xr1 a n1 0 rsil w=1u l=70u
@@ -36,25 +30,25 @@ ibr vdd vbr 10u
 xqbr vbr vbr 0 0 npn13G2 Nx=1
 bvd vd 0 v = {vdd}/2 + 1.5*v(vbr) + 0.3
 
-* the walk: x and Y along a path s from (0, +0.5) through (+,+), (+,-), (-,-), (-,+)
+* the walk over x and Y
 vs s 0 0
 bx xs 0 v = pwl(v(s), 0,0, 1,0.3, 2,0.6, 3,0.6, 4,0.6, 5,0.6, 6,0.6, 7,0.3, 8,0, 9,-0.3, 10,-0.6, 11,-0.6, 12,-0.6, 13,-0.6, 14,-0.6)
 by ys 0 v = pwl(v(s), 0,0.5, 1,0.5, 2,0.5, 3,0.25, 4,0, 5,-0.25, 6,-0.5, 7,-0.5, 8,-0.5, 9,-0.5, 10,-0.5, 11,-0.25, 12,0, 13,0.25, 14,0.5)
 
-* diode currents (the X pair through its cascodes) and the Y tails
+* diode currents and Y tails
 bda da 0 i = -4*i(vrb)*(1 + v(xs))
 bdb db 0 i = -4*i(vrb)*(1 - v(xs))
 bya yea 0 i = -10*i(vrb)
 byb yeb 0 i = -10*i(vrb)
 
-* Y inputs balanced about 1.5 V through 1 kOhm
+* balanced Y inputs
 vcm cm 0 1.5
 ey1 y1s cm ys 0 0.5
 ey2 y2s cm ys 0 -0.5
 ry1 y1s y1 1k
 ry2 y2s y2 1k
 
-* converter network at its DC point
+* converter network at DC
 vref15 r15 0 1.5
 xrcp op rcp ru9
 xrfp rcp r15 ru29

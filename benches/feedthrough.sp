@@ -1,16 +1,17 @@
-* tutquad X feedthrough: X a 10 kHz full-scale sine, Y = 0; the output tone at the X frequency
-* against 1 V full scale (post/feedthrough.py); 10 us settling, then one coherent period
+* tutquad X feedthrough
 .include ../ip/tq_conv.spice
 .include ../ip/tq_bias.spice
 .include ../ip/tq_vd.spice
 .include ../ip/tq_top.spice
 .include ../ip/tutquad.spice
 .include fixture.spice
+
 vdd vdd 0 {vdd}
 vxd xd 0 dc 0 sin(0 0.5 10k)
 vyd yd 0 0
 xenv xd yd vdd vref x1 x2 y1 y2 out vmid 0 tqb_env
 xdut vdd 0 vref x1 x2 y1 y2 out vmid tutquad
+
 .control
 tran 0.1u 110u 0 0.5u
 wrdata feedthrough.txt v(out)

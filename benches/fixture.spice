@@ -1,10 +1,4 @@
-* Bench fixture of tutquad's benches: everything around the device under test, none of it IP.
-* Hand-written. A deck includes this file and the IP's parent files, then instantiates
-*   xenv XD YD VDD VREF X1 X2 Y1 Y2 OUT VMID 0 tqb_env
-* beside its DUT. XD and YD are the bench's differential input voltages X and Y (a source each).
-
-* tqb_bal: one input driven balanced about 1.5 V, P = 1.5 V + D/2 and N = 1.5 V - D/2, each through
-* 1 kOhm (the specification's source impedance). The E sources are the bench's signal generator.
+* one input balanced about 1.5 V through 1 kOhm
 .subckt tqb_bal D P N VSS
 vcm cm VSS 1.5
 ep ps cm D VSS 0.5
@@ -13,12 +7,9 @@ rp ps P 1k
 rn ns N 1k
 .ends tqb_bal
 
-* tqb_next: the next multiplier's X input, the load on OUT (architecture, Ports): tq_xgm with its
-* two X tails and cascodes (tq_tails), its own bias instance and its own supply source, which
-* copies the DUT's VDD (a stage on the same chip ramps and ripples with it) but draws nothing from
-* the DUT's source, so power counts the DUT alone. Its X2 takes the DUT's VMID through 1 kOhm, as
-* a chained stage would. The cascode drains go to the stage's own supply (its diodes are not
-* modelled: they do not load the DUT), and its Y tails idle with their drains at ground.
+* next stage's X input
+* Its supply copies the DUT's VDD, so it ramps and ripples with it, but draws nothing from the DUT's
+* source, so power counts the DUT alone.
 .subckt tqb_next IN REF VSUP VSS
 esup vddn VSS VSUP VSS 1
 vrefn vrs VSS 1.2
@@ -29,8 +20,7 @@ xtl xea xeb VSS VSS xca xcb vddn vddn nbx nby vcx VSS tq_tails
 xbi vrefn vdiv nbx nby nb vcx vddn VSS pgn pgn tq_bias
 .ends tqb_next
 
-* tqb_env: sources and loads of one DUT. VREF = 1.2 V through 1 kOhm (a gate: no DC load);
-* OUT into 5 pF and, through 1 kOhm, the next stage's X1 input.
+* sources and loads of one DUT
 .subckt tqb_env XD YD VDD VREF X1 X2 Y1 Y2 OUT VMID VSS
 vref vrs VSS 1.2
 rref vrs VREF 1k
@@ -41,29 +31,27 @@ rl OUT nin 1k
 xnext nin VMID VDD VSS tqb_next
 .ends tqb_env
 
-* tqb_open: tutquad's ports, with tq_top inside under tutquad's instance path (xdut.xtop) and a
-* Tian probe in each loop at the port pair tutquad joins: a 0 V source from the driver side to the
-* sense side and a current source into the sense side, both with AC magnitude 0 until a loop bench
-* alters them. At DC every probe is a short, so the operating point is tutquad's.
-*   converter  OUT -> FB  (vpc, ipc)     VMID buffer  VMID -> vms (vpm, ipm)
-*   VD loop    vd  -> vds (vpd, ipd)     V-I loop     pg   -> pgm (vpg, ipg)
+* tutquad with a Tian probe in each loop
+* The probes carry AC magnitude 0 until a loop bench alters them, so the operating point is tutquad's.
 .subckt tqb_open VDD VSS VREF X1 X2 Y1 Y2 OUT VMID
 xtop VDD VSS VREF X1 X2 Y1 Y2 OUT VMID fb vms vd vds pg pgm tq_top
+* converter
 vpc fb OUT dc 0 ac 0
 ipc VSS fb dc 0 ac 0
+* VMID buffer
 vpm vms VMID dc 0 ac 0
 ipm VSS vms dc 0 ac 0
+* VD regulator
 vpd vds vd dc 0 ac 0
 ipd VSS vds dc 0 ac 0
+* V-I loop
 vpg pgm pg dc 0 ac 0
 ipg VSS pgm dc 0 ac 0
 .ends tqb_open
 
-* A start that conducts: the operating point's first guess at the levels of X = Y = 0, typical
-* corner (from the schematic's operating point). With npn13G2 self-heating on, ngspice's gmin and
-* source stepping from an all-off guess failed on 6 of 30 mismatch samples (doc/design-notes.md);
-* these guesses are released after the first solution and do not move it. The fixture expects the
-* DUT as xdut (tutquad, or tqb_open) and its environment as xenv.
+* first guess at the X = Y = 0 levels
+* With npn13G2 self-heating on, stepping from an all-off guess failed on 6 of 30 mismatch samples.
+* The guesses expect the DUT as xdut and its environment as xenv.
 .nodeset v(out)=1.5 v(vmid)=1.5 v(xdut.vd)=3.04 v(xdut.pg)=2.6 v(xdut.xtop.da)=2.33 v(xdut.xtop.db)=2.33 v(xdut.xtop.op)=2.48
 + v(xdut.xtop.on)=2.48 v(xdut.xtop.vdiv)=1.5 v(xdut.xtop.nb)=0.925 v(xdut.xtop.nbx)=0.965
 + v(xdut.xtop.nby)=0.965 v(xdut.xtop.vcx)=2.90 v(xdut.xtop.xea)=0.75 v(xdut.xtop.xeb)=0.75

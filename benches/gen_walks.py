@@ -1,11 +1,7 @@
-"""Types out the input walks of the DC benches: the `bxd` and `byd` lines of grid.sp, scale.sp and
-headroom.sp, each a pwl of the path parameter s through (X, Y) in 125 mV steps, and the `vs` line
-of grid.sp and scale.sp, the staircase in time that steps s from one point to the next.
+"""Type out the input walks of grid.sp, scale.sp and headroom.sp (`make walks`).
 
-usage: python3 benches/gen_walks.py    (rewrites those lines in each deck, nothing else)
-
-A walk is a list of waypoints; between two waypoints one input moves in 125 mV steps while the
-other stays, so each point starts from its neighbour's solution (doc/design-notes.md, item 16).
+Between two waypoints one input moves in 125 mV steps while the other stays, so each point starts
+from its neighbour's solution. The `vs` line of grid.sp and scale.sp is the staircase in time.
 """
 import re
 from pathlib import Path

@@ -1,21 +1,20 @@
-* tutquad bias-generator loops, each opened at its probe with the real loads, X = Y = 0: the V-I
-* loop of tq_bias (amp output to follower gate), the VMID buffer (VMID to its sense) and the VD
-* regulator (VD to its sense). Each loop is printed; pm_min_deg is the worst.
-* Tian's method (Middlebrook's double injection) at the probes of tqb_open (benches/fixture.spice):
-* run a, series source on: Tv = -v(driver)/v(sense); run b, injected current on:
-* Ti = i(probe)/(1 - i(probe)); T = (Tv*Ti - 1)/(Tv + Ti + 2); phase margin = 180 + phase(T)
-* where |T| falls through 1 (0 dB). A loop that never crosses 0 dB fails its measure.
+* tutquad bias loops
+* Tian's method at the probes of tqb_open: T = (Tv*Ti - 1)/(Tv + Ti + 2).
+
 .include ../ip/tq_conv.spice
 .include ../ip/tq_bias.spice
 .include ../ip/tq_vd.spice
 .include ../ip/tq_top.spice
 .include fixture.spice
+
 vdd vdd 0 {vdd}
 vxd xd 0 0
 vyd yd 0 0
 xenv xd yd vdd vref x1 x2 y1 y2 out vmid 0 tqb_env
 xdut vdd 0 vref x1 x2 y1 y2 out vmid tqb_open
+
 .control
+* V-I loop
 alter v.xdut.vpg acmag = 1
 alter i.xdut.ipg acmag = 0
 ac dec 20 1 1g
@@ -34,6 +33,8 @@ let fc_vi_mhz = fc_vi/1e6
 let t0_vi_db = tdb[0]
 print pm_vi_deg fc_vi_mhz t0_vi_db
 alter i.xdut.ipg acmag = 0
+
+* VMID buffer
 alter v.xdut.vpm acmag = 1
 alter i.xdut.ipm acmag = 0
 ac dec 20 1 1g
@@ -52,6 +53,8 @@ let fc_vmid_mhz = fc_vmid/1e6
 let t0_vmid_db = tdb[0]
 print pm_vmid_deg fc_vmid_mhz t0_vmid_db
 alter i.xdut.ipm acmag = 0
+
+* VD regulator
 alter v.xdut.vpd acmag = 1
 alter i.xdut.ipd acmag = 0
 ac dec 20 1 1g
@@ -70,6 +73,7 @@ let fc_vd_mhz = fc_vd/1e6
 let t0_vd_db = tdb[0]
 print pm_vd_deg fc_vd_mhz t0_vd_db
 alter i.xdut.ipd acmag = 0
+
 compose pms values ac2.pm_vi_deg ac4.pm_vmid_deg pm_vd_deg
 let pm_min_deg = vecmin(pms)
 print pm_min_deg

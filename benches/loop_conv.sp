@@ -1,20 +1,20 @@
-* tutquad converter loop gain, opened at OUT/FB with the real load, at OUT = 0.5, 1.5 and 2.5 V set
-* by (X, Y) = (+0.5,-0.5), (0,0), (+0.5,+0.5); the lowest margin is pm_deg.
-* Tian's method (Middlebrook's double injection) at the probes of tqb_open (benches/fixture.spice):
-* run a, series source on: Tv = -v(driver)/v(sense); run b, injected current on:
-* Ti = i(probe)/(1 - i(probe)); T = (Tv*Ti - 1)/(Tv + Ti + 2); phase margin = 180 + phase(T)
-* where |T| falls through 1 (0 dB). A loop that never crosses 0 dB fails its measure.
+* tutquad converter loop
+* Tian's method at the probes of tqb_open: T = (Tv*Ti - 1)/(Tv + Ti + 2).
+
 .include ../ip/tq_conv.spice
 .include ../ip/tq_bias.spice
 .include ../ip/tq_vd.spice
 .include ../ip/tq_top.spice
 .include fixture.spice
+
 vdd vdd 0 {vdd}
 vxd xd 0 0.5
 vyd yd 0 -0.5
 xenv xd yd vdd vref x1 x2 y1 y2 out vmid 0 tqb_env
 xdut vdd 0 vref x1 x2 y1 y2 out vmid tqb_open
+
 .control
+* OUT = 0.5 V
 op
 let out_lo_v = v(out)
 print out_lo_v
@@ -36,6 +36,8 @@ let fc_lo_mhz = fc_lo/1e6
 let t0_lo_db = tdb[0]
 print pm_lo_deg fc_lo_mhz t0_lo_db
 alter i.xdut.ipc acmag = 0
+
+* OUT = 1.5 V
 alter vxd dc = 0
 alter vyd dc = 0
 op
@@ -59,6 +61,8 @@ let fc_mid_mhz = fc_mid/1e6
 let t0_mid_db = tdb[0]
 print pm_mid_deg fc_mid_mhz t0_mid_db
 alter i.xdut.ipc acmag = 0
+
+* OUT = 2.5 V
 alter vxd dc = 0.5
 alter vyd dc = 0.5
 op
@@ -82,6 +86,7 @@ let fc_hi_mhz = fc_hi/1e6
 let t0_hi_db = tdb[0]
 print pm_hi_deg fc_hi_mhz t0_hi_db
 alter i.xdut.ipc acmag = 0
+
 compose pms values ac2.pm_lo_deg ac4.pm_mid_deg pm_hi_deg
 let pm_deg = vecmin(pms)
 print pm_deg

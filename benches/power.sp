@@ -1,15 +1,17 @@
-* tutquad power from VDD at X = Y = 0, averaged over a short transient from the operating point
+* tutquad power
 .include ../ip/tq_conv.spice
 .include ../ip/tq_bias.spice
 .include ../ip/tq_vd.spice
 .include ../ip/tq_top.spice
 .include ../ip/tutquad.spice
 .include fixture.spice
+
 vdd vdd 0 {vdd}
 vxd xd 0 0
 vyd yd 0 0
 xenv xd yd vdd vref x1 x2 y1 y2 out vmid 0 tqb_env
 xdut vdd 0 vref x1 x2 y1 y2 out vmid tutquad
+
 .control
 tran 10n 5u 0 50n
 let pw = -v(vdd) * i(vdd)

@@ -1,17 +1,18 @@
-* tutquad four-quadrant product: X 10 kHz and Y 1 kHz full-scale sines, worst abs(OUT-1.5-4XY) over half a Y period
+* tutquad four-quadrant product
 .include ../ip/tq_conv.spice
 .include ../ip/tq_bias.spice
 .include ../ip/tq_vd.spice
 .include ../ip/tq_top.spice
 .include ../ip/tutquad.spice
 .include fixture.spice
+
 vdd vdd 0 {vdd}
 vxd xd 0 dc 0 sin(0 0.5 10k)
-* Y starts at its crest: over 0.5 ms it falls from +0.5 V to -0.5 V while X makes five periods, so
-* every (X, Y) pair of the full 1 ms record is met again at half its cost
+* Y starts at its crest, so half a Y period meets every (X, Y) pair of a full one.
 vyd yd 0 dc 0.5 sin(0 0.5 1k 0 0 90)
 xenv xd yd vdd vref x1 x2 y1 y2 out vmid 0 tqb_env
 xdut vdd 0 vref x1 x2 y1 y2 out vmid tutquad
+
 .control
 tran 0.1u 0.5m 0 0.5u
 let err = abs(v(out) - 1.5 - 4 * v(xd) * v(yd))

@@ -1,20 +1,25 @@
-* tutquad supply rejection: small-signal response of OUT to VDD at 100 kHz and 1 MHz, at X = Y = 0 and at X = Y = +0.5 V
+* tutquad supply rejection
+
 .include ../ip/tq_conv.spice
 .include ../ip/tq_bias.spice
 .include ../ip/tq_vd.spice
 .include ../ip/tq_top.spice
 .include ../ip/tutquad.spice
 .include fixture.spice
+
 vdd vdd 0 dc {vdd} ac 1
 vxd xd 0 0
 vyd yd 0 0
 xenv xd yd vdd vref x1 x2 y1 y2 out vmid 0 tqb_env
 xdut vdd 0 vref x1 x2 y1 y2 out vmid tutquad
+
 .control
-* the next stage's supply copies VDD, so it ripples with the DUT as on the chip
+* X = Y = 0
 ac lin 10 100k 1meg
 let psr_100k_zero_db = -db(v(out)[0])
 let psr_1m_zero_db = -db(v(out)[9])
+
+* X = Y = +0.5 V
 alter vxd dc = 0.5
 alter vyd dc = 0.5
 op
@@ -22,6 +27,8 @@ let out_full_v = v(out)
 ac lin 10 100k 1meg
 let psr_100k_full_db = -db(v(out)[0])
 let psr_1m_full_db = -db(v(out)[9])
+
+* worst of the two
 let psr_100k_zero_db = ac1.psr_100k_zero_db
 let psr_1m_zero_db = ac1.psr_1m_zero_db
 let out_full_v = op1.out_full_v

@@ -1,16 +1,17 @@
-* tutquad THD: X a 10 kHz full-scale (0.5 V) sine, Y = +0.5 V; two periods from the operating point,
-* the second analysed (post/thd.py: coherent DFT, harmonics 2 to 9)
+* tutquad THD
 .include ../ip/tq_conv.spice
 .include ../ip/tq_bias.spice
 .include ../ip/tq_vd.spice
 .include ../ip/tq_top.spice
 .include ../ip/tutquad.spice
 .include fixture.spice
+
 vdd vdd 0 {vdd}
 vxd xd 0 dc 0 sin(0 0.5 10k)
 vyd yd 0 0.5
 xenv xd yd vdd vref x1 x2 y1 y2 out vmid 0 tqb_env
 xdut vdd 0 vref x1 x2 y1 y2 out vmid tutquad
+
 .control
 tran 0.1u 200u 0 0.2u
 wrdata thd.txt v(out)

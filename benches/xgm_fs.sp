@@ -1,9 +1,5 @@
-* tq_xgm alone: the X pair's modulation index at full scale, m = (I(XCA) - I(XCB)) / (I(XCA) +
-* I(XCB)) at X = +0.5 V less that at -0.5 V, halved. X balanced about 1.5 V through 1 kOhm a side,
-* the tails 4 I_B each, the collectors held at 1.70 V (the cascodes' sources). Bench stand-ins
-* (not IP): I_B = 25 mV across one Ru (VREF/R_B with R_B = 48 Ru, tracking the rsil corner) and the
-* sinks that copy it. By design m = 2 X / (RX * IX) = 1 / 1.6 V * 0.5 V = 0.625 less the pair's
-* 4 VT m loss: a ratio of rsil strings, so it holds over the corners.
+* tq_xgm full-scale modulation index
+* The bias and its sinks are bench stand-ins that follow the rsil corner as tq_bias does.
 
 .option gmin=1e-10
 vdd vdd 0 {vdd}
@@ -12,14 +8,14 @@ vdd vdd 0 {vdd}
 vrb rbt 0 25m
 xrb rbt 0 0 rsil w=1u l=70u
 
-* tails and collector sources with ammeters
+* tails, collectors at 1.70 V
 bta xea 0 i = -4*i(vrb)
 btb xeb 0 i = -4*i(vrb)
 vcx cx 0 1.70
 vca cx xca 0
 vcb cx xcb 0
 
-* X balanced about 1.5 V through 1 kOhm, walked 0 -> +0.5 -> -0.5 V
+* balanced X, walked to +0.5 and -0.5 V
 vs s 0 0
 bx xs 0 v = pwl(v(s), 0,0, 1,0.25, 2,0.5, 3,0.25, 4,0, 5,-0.25, 6,-0.5)
 vcm cm 0 1.5

@@ -1,26 +1,25 @@
-* tutquad Y small-signal bandwidth at X = +0.5 V, into 5 pF and the next stage's X input
+* tutquad Y bandwidth
+
 .include ../ip/tq_conv.spice
 .include ../ip/tq_bias.spice
 .include ../ip/tq_vd.spice
 .include ../ip/tq_top.spice
 .include ../ip/tutquad.spice
 .include fixture.spice
-* starting guesses of the X = +0.5 V levels (the fixture's are those of X = 0), and the KLU solver:
-* with Sparse, the operating point on the extracted core fell into gmin stepping with NaN in an
-* npn13G2 thermal node at one corner or another whatever the gmin and iteration limits (12 minutes
-* and more); with KLU and these guesses it takes seconds at every corner
+
+* Guesses at the X = +0.5 V levels and KLU are used because with Sparse the operating point on the
+* extracted core fell into gmin stepping with NaN in an npn13G2 thermal node.
 .nodeset v(xdut.xtop.xea)=0.985 v(xdut.xtop.xeb)=0.522 v(xdut.xtop.da)=2.31 v(xdut.xtop.db)=2.352
 + v(xdut.xtop.xca)=1.645 v(xdut.xtop.xcb)=1.771
 .option klu
+
 vdd vdd 0 {vdd}
 vxd xd 0 0.5
 vyd yd 0 dc 0 ac 1
 xenv xd yd vdd vref x1 x2 y1 y2 out vmid 0 tqb_env
 xdut vdd 0 vref x1 x2 y1 y2 out vmid tutquad
+
 .control
-* operating point by a 10 us transient from all nodes at zero, the sources at their levels (the
-* forced-zero start of the startup bench): Newton and gmin stepping from the first guess fell into
-* NaN in an npn13G2 thermal node at X = +0.5 V on the extracted core and ran for over 12 minutes
 ac dec 40 1k 200meg
 let g = vdb(out) - vdb(out)[0]
 meas ac f3 when g=-3 fall=1

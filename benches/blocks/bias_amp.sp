@@ -1,14 +1,6 @@
-* bias_amp: tq_amp open-loop figures (block bench, hand-written)
-* The amp's tail copies NB from a tq_bias instance (as in the chip). Its output is held at {vo} by
-* a DC servo (OUT - (vo - vcm) -> 1 MH -> INN, 1 F to ground), which leaves the loop open above
-* ~0.2 Hz; ac drive on INP; load 5 pF (the V-I loop's compensation capacitor).
-* Prints: a0_cm1p2_db, gbw_cm1p2_hz (input CM 1.2 V, output 2.5 V: the V-I loop),
-* a0_cm1p65_db, gbw_cm1p65_hz (CM 1.65 V, output 2.3 V: the VD loop), a0_cm1p8_db (CM 1.8 V,
-* output 2.8 V: VD loop at 3.6 V), cm_min_v and cm_max_v (input CM range, 0.1 V steps, where A0 stays
-* within 6 dB and the tail current within 10% of their values at 1.5 V, output 2.4 V), out_min_v and out_max_v (output range, 0.1 V
-* steps, same criterion, CM 1.65 V and 1.2 V), vos_sys_mv (systematic input offset at CM 1.2 V,
-* output 2.5 V), iamp_ua (amp supply current).
-* Standalone corner header (signoff supplies models, temperature and vdd when it runs the deck):
+* tq_amp open loop
+* A DC servo (1 MH, 1 F) holds the output at {vo} and leaves the loop open above 0.2 Hz.
+* standalone corner, replaced by signoff
 .param vdd=3.3
 .temp 27
 .lib cornerMOShv.lib mos_tt

@@ -1,15 +1,5 @@
-* bias_dc: tq_bias DC levels, reference currents and line sensitivity (block bench, hand-written)
-* Loads: the tails' unit copies on NBX (8, IX) and NBY (20, IY) with drains at the X/Y emitter
-* level (0.78 V); on VCX the X-pair cascodes (4 a side) fed by 4 NBX unit tails a side, drains
-* at DA/DB (2.3 V); on NB six op-amp sink copies. VREF from 1.2 V through 1 kOhm; VDD through 1 Ohm.
-* Prints: i_b_ua (string current), ix_ua, iy_ua, inb_ua, ratios to I_B, vdiv_v, vcx_v, xc_v
-* (X-pair collector level), nb_v, nbx_v, nby_v, vsd_main_v (mirror main devices), vsd_ref_v,
-* vsd_vcx_v, vds_follower_v, su_v, start_vgs_v, istart_na and start_leak_pct (start device, % of
-* I_B; a device probe: needs the schematic netlist), ibias_ua (block supply current),
-* dib/dix/diy_pct_per_v (d ln I / d VDD over 3.3-3.6 V), dix_100k_pct_per_v and
-* diy_100k_pct_per_v (the same for a 100 kHz ripple on VDD).
-* I_B is v(TAP)/(48 Ru), Ru from a replica unit in the bench at the string's 25 mV.
-* Standalone corner header (signoff supplies models, temperature and vdd when it runs the deck):
+* tq_bias DC levels and line sensitivity
+* standalone corner, replaced by signoff
 .param vdd=3.3
 .temp 27
 .lib cornerMOShv.lib mos_tt
@@ -27,12 +17,11 @@ rref VREF0 VREF 1k
 vmeas VDD VDDB 0
 xbias VREF VDIV NBX NBY NB VCX VDDB 0 VIA VIA tq_bias
 
-* Ru replica in the bench at the string's 25 mV per unit: I_rep = 25 mV / Ru at this corner,
-* to turn v(TAP) into the string current v(TAP)/(48 Ru)
+* Ru replica at 25 mV, for the string current
 vrep REP 0 0.025
 xrr REP 0 0 rsil w=1u l=70u
 
-* IX: 8 tail units on NBX, drains at the X emitter level
+* IX, 8 tail units on NBX
 vex EX 0 0.78
 vix EX EXI 0
 xtx1 EXI NBX 0 0 sg13_hv_nmos w=60u l=8u ng=8
@@ -43,7 +32,7 @@ xtx5 EXI NBX 0 0 sg13_hv_nmos w=60u l=8u ng=8
 xtx6 EXI NBX 0 0 sg13_hv_nmos w=60u l=8u ng=8
 xtx7 EXI NBX 0 0 sg13_hv_nmos w=60u l=8u ng=8
 xtx8 EXI NBX 0 0 sg13_hv_nmos w=60u l=8u ng=8
-* IY: 20 tail units on NBY
+* IY, 20 tail units on NBY
 viy EX EYI 0
 xty01 EYI NBY 0 0 sg13_hv_nmos w=60u l=8u ng=8
 xty02 EYI NBY 0 0 sg13_hv_nmos w=60u l=8u ng=8
@@ -65,8 +54,7 @@ xty17 EYI NBY 0 0 sg13_hv_nmos w=60u l=8u ng=8
 xty18 EYI NBY 0 0 sg13_hv_nmos w=60u l=8u ng=8
 xty19 EYI NBY 0 0 sg13_hv_nmos w=60u l=8u ng=8
 xty20 EYI NBY 0 0 sg13_hv_nmos w=60u l=8u ng=8
-* VCX: X-pair cascodes, 4 a side (one side modelled, the other identical), drains at DA = 2.3 V,
-* sources (X collectors, node XC) fed by 4 NBX unit tails
+* VCX load, one side of X-pair cascodes
 vda DA 0 2.3
 xcx1 DA VCX XC 0 sg13_hv_nmos w=20u l=1u ng=2
 xcx2 DA VCX XC 0 sg13_hv_nmos w=20u l=1u ng=2
@@ -84,7 +72,7 @@ xtc5 XC NBX 0 0 sg13_hv_nmos w=60u l=8u ng=8
 xtc6 XC NBX 0 0 sg13_hv_nmos w=60u l=8u ng=8
 xtc7 XC NBX 0 0 sg13_hv_nmos w=60u l=8u ng=8
 xtc8 XC NBX 0 0 sg13_hv_nmos w=60u l=8u ng=8
-* NB: op-amp sink copies (drains at 1.5 V), one measured
+* NB, op-amp sink copies
 vsk SK 0 1.5
 vinb SK SKI 0
 xsk1 SKI NB 0 0 sg13_hv_nmos w=10u l=2u ng=2
@@ -116,7 +104,8 @@ let vsd_vcx_v = v(vddb)-v(vcx)
 let vds_follower_v = v(xbias.pc)-v(vdiv)
 let su_v = v(xbias.su)
 let start_vgs_v = v(xbias.su)-v(via)
-* start device's current (device probe: needs the schematic netlist)
+* start device current
+* The device probe needs the schematic netlist.
 let istart_na = 1e9*@n.xbias.xss.nsg13_hv_nmos[ids]
 let start_leak_pct = 100*1e-3*istart_na/i_b_ua
 let ibias_ua = 1e6*i(vmeas)
@@ -132,7 +121,7 @@ let dix_pct_per_v = 100*(ixd[1]-ixd[0])/0.3/ixd[0]
 let diy_pct_per_v = 100*(iyd[1]-iyd[0])/0.3/iyd[0]
 let dib_pct_per_v = 100*(ibd[1]-ibd[0])/0.3/ibd[0]
 print dib_pct_per_v dix_pct_per_v diy_pct_per_v
-* supply ripple at 100 kHz (1 V ac on VDD): |dIX|/IX and |dIY|/IY in %/V
+* supply ripple at 100 kHz
 ac lin 1 100k 100k
 let dix_100k_pct_per_v = 100*mag(i(vix))/($ixdc*1e-6)
 let diy_100k_pct_per_v = 100*mag(i(viy))/($iydc*1e-6)

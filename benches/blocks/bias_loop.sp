@@ -1,12 +1,6 @@
-* bias_loop: loop gain of tq_bias's V-I loop by Tian's method (block bench, hand-written)
-* The loop is opened at the port pair VIA (amp output, driver side) / VIG (follower gate, load
-* side): a 0 V source vt between them and a current source it into VIG. Run 1: vt = 1 (ac), it = 0;
-* run 2: vt = 0, it = 1. Tv = -v(VIA)/v(VIG), Ti = i(vt)/(1 - i(vt)),
-* T = (Tv*Ti - 1)/(Tv + Ti + 2) (Middlebrook's double injection; checked on an RC loop with a
-* known answer). Loads as in bias_dc (tail units on NBX/NBY, X cascodes on VCX, op-amp sinks on NB).
-* Prints: t0_vi_db (loop gain at 10 Hz), fc_vi_hz (crossover), pm_vi_deg (phase margin),
-* gm_vi_db (gain margin where the phase passes -180 deg; 200 when it does not below 1 GHz).
-* Standalone corner header (signoff supplies models, temperature and vdd when it runs the deck):
+* tq_bias V-I loop gain
+* Tian's method at VIA and VIG: T = (Tv*Ti - 1)/(Tv + Ti + 2).
+* standalone corner, replaced by signoff
 .param vdd=3.3
 .temp 27
 .lib cornerMOShv.lib mos_tt
@@ -24,7 +18,7 @@ rref VREF0 VREF 1k
 xbias VREF VDIV NBX NBY NB VCX VDD 0 VIA VIG tq_bias
 vt VIG VIA dc 0 ac 1
 it 0 VIG dc 0 ac 0
-* VDIV drives the VMID buffer's input gate (stand-in: 2 pF-class gate load)
+* VMID buffer gate load
 xwl VDIV 0 cparasitic c=1p
 
 vex EX 0 0.78
@@ -100,8 +94,7 @@ let t0_vi_db = tdb[0]
 meas ac fc_vi_hz when tmag=1 fall=1
 meas ac ph_at_fc find tph when tmag=1 fall=1
 let pm_vi_deg = 180+ph_at_fc
-* gain margin: -(loop gain in dB) where the phase is past -180 deg, taken at its largest;
-* 200 when the phase stays above -180 deg up to 1 GHz
+* gain margin, 200 when the phase stays above -180 deg
 let sel = tph lt -180
 let gmv = tdb*sel-200*(1-sel)
 let gm_vi_db = -vecmax(gmv)

@@ -1,19 +1,6 @@
-conv_loop -- tq_conv loop gain (Tian, loop opened at FB/OUT) and closed-loop bandwidth
-* The quad collectors are stood in for by their Thevenin equivalent: VDD-referenced sources at
-* VDD - 0.83 V -+ vd/2 behind the 3 Ru collector loads RL (as in tq_core), so the op-amp inputs
-* sit at their real common mode and follow VDD as they do on the chip. vd unbalances OP/ON to set
-* OUT = 1.5 + G vd = 0.5, 1.5, 2.5 V (G = 29/12). VMID is a 1.5 V source behind 20 Ohm (the
-* buffer's output impedance). OUT drives 5 pF and, through 1 kOhm, the next stage's X1 input
-* (stand-in: its X pair, 4 npn13G2 units a side, RX = 8 Ru, 4 tail units a side).
-* Tian's method: vinj (0 V, series, FB - OUT) and iinj (into FB); run 1 vinj = 1, run 2 iinj = 1.
-*   Tv = -v(OUT)/v(FB), Ti = i_y/i_x with i_y = i(vinj), i_x = 1 - i(vinj);
-*   T = (Tv Ti - 1)/(Tv + Ti + 2)   (exact for a bilateral loop).
-* Figures per OUT level (05, 15, 25 = 0.5, 1.5, 2.5 V): out_XX_v, fc_XX_mhz (crossover),
-*   pm_XX_deg, f3db_XX_mhz (OP/ON differential to OUT), gain_XX (low-frequency OUT/(vOP-vON));
-*   pm_min_deg, fc_min_mhz, f3db_min_mhz over the three; err_04_mv, err_26_mv: DC error of OUT
-*   against VMID + G vd at OUT = 0.4 and 2.6 V (the swing: finite loop gain, the op-amp's
-*   systematic offset x (1+G), and the base current of the next stage's X1 pair, which saturates
-*   (VBC > 0.3 V) once OUT passes ~2.05 V, outside its own input range).
+conv_loop: tq_conv loop gain and bandwidth
+* The quad collectors are VDD-referenced Thevenin sources behind RL, so the op-amp inputs sit at
+* their real common mode and follow VDD as on the chip.
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
@@ -24,18 +11,17 @@ conv_loop -- tq_conv loop gain (Tian, loop opened at FB/OUT) and closed-loop ban
 .option method=gear reltol=1e-4
 
 vdd   VDD 0 dc {vdd} ac 0
-* bias stand-in (bench only, for tq_bias): I_B = 25 mV across one Ru (= VREF/R_B, R_B = 48 Ru,
-* tracking the rsil corner and temperature, 51 uA at tt); NB = unit diode at 0.49 I_B (25 uA tt),
-* the next stage's tail diode at I_B
+* bias stand-in, 25 mV across one Ru
+* I_B tracks the rsil corner as VREF/R_B does; NB is a unit diode at 0.49 I_B.
 vrb   RBT 0 dc 25m
 xrb   RBT 0 0 rsil w=1u l=70u
 fnb   VDD NB vrb -0.49
 xmnb  NB NB 0 0 sg13_hv_nmos w=10u l=2u ng=2
-* VMID: 1.5 V behind the buffer's ~20 Ohm
+* VMID behind 20 Ohm
 vmid  VMS 0 dc 1.5
 rmid  VMS VMID 20
 
-* collector Thevenin sources (DC set by alter) and differential AC drive, then RL = 3 Ru
+* collector sources and RL
 vtp   VDD OPT dc 0.83
 vtn   VDD ONT dc 0.83
 vacp  OPT OPA dc 0 ac 0
@@ -46,25 +32,23 @@ xrlp3 p2 OP 0 rsil w=1u l=70u
 xrln1 ONA n1 0 rsil w=1u l=70u
 xrln2 n1 n2 0 rsil w=1u l=70u
 xrln3 n2 ON 0 rsil w=1u l=70u
-* quad collector capacitance (N_Q ~ 250 units x 3.4 fF) and wiring, ~1.5 pF a side
+* quad collector capacitance
 cop   OP 0 1.5p
 con   ON 0 1.5p
 
 vidd  VDD VDDA dc 0
 xconv OP ON VMID OUT FB NB VDDA 0 tq_conv
-* loop break for Tian's method: V(FB) - V(OUT) = vinj; iinj pushes current into FB
+* Tian probe at FB
 vinj  FB OUT dc 0 ac 0
 iinj  0 FB dc 0 ac 0
 
-* load: 5 pF and the next stage's X1 input through 1 kOhm
+* load
 cl    OUT 0 5p
 rnx   OUT NXB 1k
-* stand-in of the next stage's X pair (tq_xgm half circuits, RX = 8 Ru between the emitters,
-* 4 tail units at I_B a side); its X2 input at 1.5 V through 1 kOhm
+* next stage's X pair stand-in
 vnx2  NX2S 0 dc 1.5
 rnx2  NX2S NX2B 1k
-* X-pair collectors at 1.70 V, where tq_tails's cascodes hold them (VCE ~ 1 V; a collector
-* on VDD would put VCE > BVCEO)
+* X-pair collectors at 1.70 V, as the cascodes hold them
 vxc   NXC 0 dc 1.70
 xqa1  NXC NXB NXE 0 npn13G2 Nx=1
 xqa2  NXC NXB NXE 0 npn13G2 Nx=1
@@ -165,7 +149,7 @@ foreach tag 05 15 25
   end
   alter vacn acphase=0
 end
-* output swing: OUT at the ends of its range, error against VMID + G vd (mV)
+* output swing error
 foreach tag 04 26
   let vout = $tag/10
   let vd = (vout - 1.5)/g

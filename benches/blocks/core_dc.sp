@@ -1,12 +1,6 @@
-* core_dc: block bench of the signal path, tq_xgm + tq_core + tq_tails (DC transfer, headroom, scale)
-* Plain ngspice deck at tt (27 C, 3.3 V). benches/blocks/core_dc.py rewrites the lines marked
-* "corner" for the other corners, runs the deck and prints the figures from what it writes.
-* Bias stand-in (bench only, for tq_bias and tq_vd): I_B = 25 mV across one Ru (= VREF/R_B with
-* R_B = 48 Ru, tracking the rsil corner and temperature), copied by bench current sources into a
-* tail-unit diode for NBX and for NBY, and into a cascode-unit replica whose source sits at
-* 1.70 V for VCX; VD = VDD/2 + 1.5*VBE + c from a source, VBE of an npn13G2 unit at 10 uA.
-* Load: OP and ON each through RC = 9 Ru and RF = 29 Ru to a 1.5 V source (the converter's
-* network at its DC point). Inputs balanced about 1.5 V, each through 1 kohm.
+* tq_xgm, tq_core and tq_tails DC
+* benches/blocks/core_dc.py rewrites the corner lines and reads what the deck writes. The bias, VD
+* and the converter network are bench stand-ins.
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
@@ -14,8 +8,7 @@
 .temp 27
 .param vdd=3.3 cvd=0.3 vcxs=1.70 vcm=1.5
 .option method=gear reltol=1e-4 klu
-* KLU: 2.4x faster per iteration than Sparse on this deck (~750 VBIC units); at fast_hot each new
-* row of the grid (X steps back from +0.5 to -0.5 V) needs gmin stepping, which KLU makes bearable.
+* KLU, because each new grid row needs gmin stepping at fast_hot.
 
 .include ../../ip/tq_xgm.spice
 .include ../../ip/tq_core.spice
@@ -57,7 +50,7 @@ IBR VDD vbr 10u
 xqbr vbr vbr 0 0 npn13G2 Nx=1
 BVD VD 0 V = {vdd}/2 + 1.5*V(vbr) + {cvd}
 
-* balanced inputs through 1 kohm: X1,2 = vcm +/- X/2, Y1,2 = vcm +/- Y/2
+* balanced inputs through 1 kOhm
 VCM cm 0 {vcm}
 VX xin 0 0
 VY yin 0 0
@@ -70,7 +63,7 @@ RSX2 x2s X2 1k
 RSY1 y1s Y1 1k
 RSY2 y2s Y2 1k
 
-* the blocks (ammeters VIA/VIB between the cascode drains and the diode emitters)
+* the blocks, with diode ammeters
 xgm X1 X2 XCA XCB XEA XEB 0 tq_xgm
 xcore VDD VD DA DB Y1 Y2 YEA YEB OP ON 0 tq_core
 xtail XEA XEB YEA YEB XCA XCB DAT DBT NBX NBY VCX 0 tq_tails
@@ -92,7 +85,7 @@ xrfb inn vmid ru29
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-* one operating point at X = Y = 0, with its CPU time
+* operating point at X = Y = 0
 op
 rusage time totiter
 let ib = -i(VRB)
@@ -104,7 +97,7 @@ wrdata op.txt v(VD) v(DA) v(xcore.YCA) v(YEA) v(XCA) v(XEA) v(OP) v(NBX) v(NBY) 
 * 9 x 9 grid over +/-0.5 V
 dc VX -0.5 0.5 0.125 VY -0.5 0.5 0.125
 wrdata grid.txt v(X1) v(X2) v(Y1) v(Y2) v(XCA) v(XCB) v(XEA) v(XEB) v(DA) v(DB) v(VD) v(YEA) v(YEB) v(xcore.YCA) v(xcore.YCB) v(OP) v(ON) i(VIA) i(VIB)
-* fine X sweep at Y = +0.5 V (X-path linearity, predistortion)
+* fine X sweep at Y = +0.5 V
 alter VY dc=0.5
 dc VX -0.5 0.5 0.0125
 wrdata xsweep.txt v(OP) v(ON) i(VIA) i(VIB)

@@ -1,7 +1,4 @@
-* core_tran: CPU time of the signal path, tq_xgm + tq_core + tq_tails: one operating point and a
-* 100 us transient (one period of a 10 kHz full-scale X sine, Y = +0.5 V), tt, 27 C, 3.3 V.
-* Same stand-ins as core_dc.sp (bias from bench current sources and kit-device diodes, VD from a
-* source, the converter's RC/RF network to 1.5 V); the figures are CPU seconds and time points.
+* tq_xgm, tq_core and tq_tails CPU time
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
@@ -46,7 +43,7 @@ IBR VDD vbr 10u
 xqbr vbr vbr 0 0 npn13G2 Nx=1
 BVD VD 0 V = {vdd}/2 + 1.5*V(vbr) + {cvd}
 
-* X = 0.5 V sin(2 pi 10 kHz t), Y = +0.5 V, balanced about 1.5 V through 1 kohm
+* full-scale X sine, Y = +0.5 V
 VCM cm 0 {vcm}
 VX xin 0 sin(0 0.5 10k)
 VY yin 0 0.5

@@ -1,12 +1,5 @@
-opamp_ac -- tq_opamp open loop: gain, GBW, phase, PSR and CMRR at 100 kHz (input-referred)
-* OUT is held at 1.5 V by a DC-only servo (1 GOhm from a level-shifted copy of OUT into INN,
-* INN held to the AC source by 1 F), so the AC runs see the open loop. INP sits at the converter's
-* input common mode (2.19 V at 3.3 V, 2.40 V at 3.6 V). Load: 5 pF, RF1 (29 Ru) to a node at the
-* input common mode as in the converter, and through 1 kOhm the next stage's X1 input (stand-in:
-* its X pair, 4 npn13G2 units a side, RX = 8 Ru, 4 tail units a side).
-* Runs: (1) differential AC on INP, (2) AC on VDD, (3) AC common mode on INP and INN.
-* Figures: a0_db, ugf_mhz, pm_unity_deg, gbw_mhz (A0 x f_p1), psr_100k_db, cmrr_100k_db, idd_ua;
-* a0_cm20_db, a0_cm28_db: open-loop gain at the ends of the input common-mode range.
+opamp_ac: tq_opamp open loop
+* A DC-only servo holds OUT at 1.5 V, so the AC runs see the open loop.
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
@@ -15,19 +8,18 @@ opamp_ac -- tq_opamp open loop: gain, GBW, phase, PSR and CMRR at 100 kHz (input
 .include ../../ip/tq_opamp.spice
 .option method=gear reltol=1e-4
 
-* input common mode as in the converter: VMID + (VDD - 0.83 - VMID) 29/41 (2.19 V at 3.3 V)
+* input common mode as in the converter
 .param vcm='1.5 + (vdd - 2.33)*29/41'
 vdd   VDD 0 dc {vdd} ac 0
-* bias stand-in (bench only, for tq_bias): I_B = 25 mV across one Ru (= VREF/R_B, R_B = 48 Ru,
-* tracking the rsil corner and temperature, 51 uA at tt); NB = unit diode at 0.49 I_B (25 uA tt),
-* the next stage's tail diode at I_B
+* bias stand-in, 25 mV across one Ru
+* I_B tracks the rsil corner as VREF/R_B does; NB is a unit diode at 0.49 I_B.
 vrb   RBT 0 dc 25m
 xrb   RBT 0 0 rsil w=1u l=70u
 fnb   VDD NB vrb -0.49
 xmnb  NB NB 0 0 sg13_hv_nmos w=10u l=2u ng=2
 
 vinp  INP 0 dc {vcm} ac 1
-* DC servo: INN = OUT + V(INP) - 1.5 at DC (OUT held at 1.5 V), AC-held to the CM source
+* DC servo
 efb   FBS SH OUT 0 1
 esh   SH SH1 INP 0 1
 vsh   SH1 0 dc -1.5
@@ -38,7 +30,7 @@ vcmac CMAC 0 dc 0 ac 0
 vidd  VDD VDDA dc 0
 xdut  INP INN OUT NB VDDA 0 tq_opamp
 
-* load: 5 pF, RF1 to the inverting-input level, next stage's X1 input through 1 kOhm
+* load
 cl    OUT 0 5p
 vrf   RFE 0 dc {vcm}
 xrf1  OUT r1 0 rsil w=1u l=70u
@@ -71,12 +63,10 @@ xrf27 r26 r27 0 rsil w=1u l=70u
 xrf28 r27 r28 0 rsil w=1u l=70u
 xrf29 r28 RFE 0 rsil w=1u l=70u
 rnx   OUT NXB 1k
-* stand-in of the next stage's X pair (tq_xgm half circuits, RX = 8 Ru between the emitters,
-* 4 tail units at I_B a side); its X2 input at 1.5 V through 1 kOhm
+* next stage's X pair stand-in
 vnx2  NX2S 0 dc 1.5
 rnx2  NX2S NX2B 1k
-* X-pair collectors at 1.70 V, where tq_tails's cascodes hold them (VCE ~ 1 V; a collector
-* on VDD would put VCE > BVCEO)
+* X-pair collectors at 1.70 V, as the cascodes hold them
 vxc   NXC 0 dc 1.70
 xqa1  NXC NXB NXE 0 npn13G2 Nx=1
 xqa2  NXC NXB NXE 0 npn13G2 Nx=1
@@ -146,7 +136,7 @@ let acm = db(v(out))
 meas ac acm100k_db find acm at=100k
 let cmrr_100k_db = $s_a100k - acm100k_db
 set s_cmrr = "$&cmrr_100k_db"
-* input common-mode range: open-loop gain at 2.0 V and 2.8 V
+* gain at 2.0 and 2.8 V common mode
 alter vcmac acmag=0
 foreach tag 20 28
   let cmv = $tag/10

@@ -1,10 +1,6 @@
-opamp_offset -- tq_opamp input offset (one sample; run with mismatch samples)
-* Unity-gain follower through a level shift: INN = OUT + V(INP) - 1.5 V, so OUT sits at 1.5 V
-* with INP at the converter's input common mode; vos_mv = V(INP) - V(INN). Load: 20 kOhm and
-* 5 pF. The bench's NB diode has no mismatch of its own (mm_ok=0): it is tq_bias's.
-* Run standalone with the kit's mos_tt_mismatch section and one ngspice seed per sample
-* (build/h2 used seeds 1..40: sigma 1.02 mV at tt).
-* Figures: vos_mv, idd_ua.
+opamp_offset: tq_opamp input offset
+* Run standalone with mos_tt_mismatch and one seed a sample. The NB diode has no mismatch of its
+* own (mm_ok=0) because it belongs to tq_bias.
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ

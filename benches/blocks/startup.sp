@@ -1,13 +1,5 @@
-* startup: start-up of tq_bias and tq_vd (block bench, hand-written)
-* Three starts: VDD ramps of 1 us and 100 us from 0 (after 1 us at 0 V), and VDD present from
-* t = 0 with every node forced to zero (uic). VREF = 1.2 V through 1 kOhm from t = 0 (the
-* reference may be there before VDD). Loads as in vd_dc (diodes and tails for VD, on NBX/NBY).
-* Settle time of a signal: from VDD reaching its level until the signal stays within 1% of its
-* final value (value at the end of the run), for I_B (string current, as v(TAP)), VD and the
-* supply current. Prints per start (suffix _r1, _r100, _z): settle_ib_us, settle_vd_us,
-* settle_idd_us, ib_end_ua (v(TAP)/(48 Ru), Ru from a replica unit), vd_end_v, idd_end_ma; and
-* settle_us, the worst settle time of all (0 when a signal is settled by the end of the ramp).
-* Standalone corner header (signoff supplies models, temperature and vdd when it runs the deck):
+* tq_bias and tq_vd start-up
+* standalone corner, replaced by signoff
 .param vdd=3.3
 .temp 27
 .lib cornerMOShv.lib mos_tt
@@ -19,11 +11,11 @@
 .include ../../ip/tq_vd.spice
 .option method=gear reltol=1e-4
 .param tr=1u zs=0
-* Ru replica at the string's 25 mV per unit: I_B = v(TAP)/(48 Ru) = v(TAP)*I_rep/1.2 V
+* Ru replica at 25 mV
 vrep REP 0 0.025
 xrr REP 0 0 rsil w=1u l=70u
 
-* VDD: 0 until 1 us, then a linear ramp of {tr} to {vdd}; zs = 1: at {vdd} from t = 0 (forced zero)
+* VDD ramp, or a forced-zero start with zs = 1
 vsup SUP 0 pwl(0 {zs*vdd} 1u {zs*vdd} {1u+tr} {vdd})
 rsup SUP VDD 1
 vref0 VREF0 0 1.2
@@ -75,7 +67,7 @@ xty19 DL NBY 0 0 sg13_hv_nmos w=60u l=8u ng=8
 xty20 DL NBY 0 0 sg13_hv_nmos w=60u l=8u ng=8
 
 .control
-* ---- start r1 ----
+* start r1
 alterparam tr=1e-06
 reset
 tran 20n 62u 
@@ -115,7 +107,7 @@ if settle_idd_us_r1 > worst
   let worst = settle_idd_us_r1
 end
 set sw_r1 = "$&worst"
-* ---- start r100 ----
+* start r100
 alterparam tr=0.0001
 reset
 tran 20n 161u 
@@ -155,7 +147,7 @@ if settle_idd_us_r100 > worst
   let worst = settle_idd_us_r100
 end
 set sw_r100 = "$&worst"
-* ---- start z ----
+* start z
 alterparam tr=1e-09
 alterparam zs=1
 reset

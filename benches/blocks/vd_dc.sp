@@ -1,14 +1,7 @@
-* vd_dc: tq_vd DC: VD against VDD (3.3/3.6 V) and temperature, headroom to VDD (block bench,
-* hand-written). tq_bias (with tq_amp) makes NB and the load's tail gates, as in the chip.
-* Load (stand-in for the core, kit devices): VD -> 8 npn13G2 diode units -> DL -> 28 tail units
-* (8 on NBX, 20 on NBY: IX + IY ~ 1.43 mA at tt, the plan's budget); param yl = 0 turns the 20 NBY
-* units off (IX alone, ~0.41 mA: the load if RL sits on VDD).
-* Prints: vd_v, headroom_mv (VDD - VD), iload_ma, pgv_v (pass gate), vsg_pass_v, fbn_v, half_v,
-* vce_q_v (multiplier npn), ireg_ua (regulator's own supply current, without the load), at {vdd};
-* vd_33_v, vd_36_v, headroom_33_mv, headroom_36_mv, dvd_dvdd (VD over VDD 3.3 -> 3.6 V);
-* vd_m40_v, vd_27_v, vd_105_v (temperature sweep at {vdd}, this corner's process);
-* vd_light_v, headroom_light_mv (IX-only load).
-* Standalone corner header (signoff supplies models, temperature and vdd when it runs the deck):
+* tq_vd DC levels
+* The load is a stand-in for the core: 8 diode units over 28 tail units, and yl = 0 turns the 20
+* NBY units off.
+* standalone corner, replaced by signoff
 .param vdd=3.3
 .temp 27
 .lib cornerMOShv.lib mos_tt
@@ -102,7 +95,7 @@ let iload_light_ma = 1000*i(vil)
 print vd_light_v headroom_light_mv iload_light_ma
 alterparam yl=1
 reset
-* temperature sweep last (it changes the run's temperature)
+* temperature sweep last, since it changes the temperature
 option temp=-40
 op
 let vd_m40_v = v(vd)

@@ -1,13 +1,6 @@
-* vd_loop: loop gain of the VD regulator by Tian's method (block bench, hand-written)
-* The loop is opened at tq_vd's sense port VS (joined to VD in tutquad.spice): a 0 V source vt
-* from VS (load side) to VD (driver side) and a current source it into VS. Run 1: vt = 1, it = 0;
-* run 2: vt = 0, it = 1. Tv = -v(VD)/v(VS), Ti = i(vt)/(1 - i(vt)), T = (Tv*Ti - 1)/(Tv + Ti + 2).
-* tq_bias (with tq_amp) makes NB and the load's tail gates, as in the chip.
-* Load (stand-in for the core, kit devices): VD -> 8 npn13G2 diode units -> DL -> 28 tail units
-* (8 on NBX, 20 on NBY: IX + IY ~ 1.43 mA at tt); param yl = 0 turns the 20 NBY units off (IX alone).
-* Prints: t0_vd_db, fc_vd_hz, pm_vd_deg (full load), and t0_vd_light_db, fc_vd_light_hz,
-* pm_vd_light_deg (IX-only load).
-* Standalone corner header (signoff supplies models, temperature and vdd when it runs the deck):
+* tq_vd loop gain
+* Tian's method at the sense port VS: T = (Tv*Ti - 1)/(Tv + Ti + 2).
+* standalone corner, replaced by signoff
 .param vdd=3.3
 .temp 27
 .lib cornerMOShv.lib mos_tt
@@ -29,7 +22,7 @@ rmid VMID0 VMID 100
 xbias VREF VDIV NBX NBY NB VCX VDD 0 VIA VIA tq_bias
 vmr VDD VDDR 0
 xvd VD VS VMID NB VDDR 0 tq_vd
-* loop break at the sense input: driver side VD, load side VS
+* Tian probe at VS
 vt VS VD dc 0 ac 1
 it 0 VS dc 0 ac 0
 

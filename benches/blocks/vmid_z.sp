@@ -1,16 +1,6 @@
-vmid_z -- tq_vmid output impedance, supply rejection, sink/source range and loop margin (Tian)
-* IN is driven from 1.5 V through 4.7 kOhm (the Thevenin resistance of tq_bias's divider tap,
-* 12 Ru || 48 Ru). Load on VMID as on the chip: the converter's RF2 network (RL + RC + RF =
-* 41 Ru from the collector Thevenin source at VDD - 0.83 V, so its current and its supply ripple
-* are the real ones), the next stage's X2 input through 1 kOhm (stand-in: its X pair, 4 npn13G2
-* units a side, RX = 8 Ru, 4 tail units a side; its X1 at 1.5 V through 1 kOhm), 2 pF wiring.
-* Tian's method at the sense port: vinj (0 V, series, FB - OUT) and iinj (into FB).
-*   Tv = -v(OUT)/v(FB), Ti = i(vinj)/(1 - i(vinj)), T = (Tv Ti - 1)/(Tv + Ti + 2).
-* Figures: vmid_v, offset_mv (VMID - VDIV source), irf2_ua (RF2 current into VMID), idd_ua,
-*   zout_100k_ohm, zout_1m_ohm, vmid_supply_100k_mv_per_v (VMID ripple per VDD ripple, with the
-*   network's ripple current), isink_max_ua / isource_max_ua (the buffer's own sink / source
-*   current, RF2's included, at which VMID has moved 10 mV; the sweep ends at a 2 mA extra sink,
-*   so 2000 + irf2 means 'at least'), t_1k_db (loop gain), fc_mhz, pm_deg.
+vmid_z: tq_vmid output impedance, rejection and loop
+* The RF2 network comes from a collector Thevenin source, so its current and supply ripple are
+* the real ones.
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
@@ -20,9 +10,8 @@ vmid_z -- tq_vmid output impedance, supply rejection, sink/source range and loop
 .option method=gear reltol=1e-4
 
 vdd   VDD 0 dc {vdd} ac 0
-* bias stand-in (bench only, for tq_bias): I_B = 25 mV across one Ru (= VREF/R_B, R_B = 48 Ru,
-* tracking the rsil corner and temperature, 51 uA at tt); NB = unit diode at 0.49 I_B (25 uA tt),
-* the next stage's tail diode at I_B
+* bias stand-in, 25 mV across one Ru
+* I_B tracks the rsil corner as VREF/R_B does; NB is a unit diode at 0.49 I_B.
 vrb   RBT 0 dc 25m
 xrb   RBT 0 0 rsil w=1u l=70u
 fnb   VDD NB vrb -0.49
@@ -39,7 +28,7 @@ iinj  0 FB dc 0 ac 0
 iz    0 VMID dc 0 ac 0
 xwm   VMID 0 cparasitic c=2p
 
-* RF2 network: collector Thevenin source VDD - 0.83 V, then 41 Ru (3 RL + 9 RC + 29 RF2)
+* RF2 network, 41 Ru
 vtp   VDD OPT dc 0.83
 virf  OPT OPS dc 0
 xr01 OPS r01 0 rsil w=1u l=70u
@@ -84,12 +73,11 @@ xr39 r38 r39 0 rsil w=1u l=70u
 xr40 r39 r40 0 rsil w=1u l=70u
 xr41 r40 VMID 0 rsil w=1u l=70u
 
-* next stage: its X2 input on VMID through 1 kOhm, its X1 at 1.5 V through 1 kOhm
+* next stage's X2 input
 rnx   VMID NXB 1k
 vnx1  NX1S 0 dc 1.5
 rnx1  NX1S NX1B 1k
-* X-pair collectors at 1.70 V, where tq_tails's cascodes hold them (VCE ~ 1 V; a collector
-* on VDD would put VCE > BVCEO)
+* X-pair collectors at 1.70 V, as the cascodes hold them
 vxc   NXC 0 dc 1.70
 xqa1  NXC NXB NXE 0 npn13G2 Nx=1
 xqa2  NXC NXB NXE 0 npn13G2 Nx=1
@@ -129,7 +117,7 @@ set s_vm = "$&vm"
 set s_off = "$&offs"
 set s_irf = "$&irf"
 set s_idd = "$&idd"
-* sink / source range: extra DC current into VMID (positive = the buffer sinks more)
+* sink and source range
 dc iz -300u 2m 5u
 let dv = v(vmid) - $s_vm
 let sw = -300u + 5u*vector(length(dv))
@@ -137,7 +125,7 @@ let isink = (vecmax(sw*(dv lt 0.01)))*1e6 + $s_irf
 let isource = -(vecmin(sw*(dv gt -0.01)))*1e6 - $s_irf
 set s_isink = "$&isink"
 set s_isource = "$&isource"
-* output impedance (loop closed)
+* output impedance
 alter iz acmag=1
 ac dec 40 100 1G
 let zm = mag(v(vmid))
@@ -145,7 +133,7 @@ meas ac z100k find zm at=100k
 meas ac z1m find zm at=1meg
 set s_z100k = "$&z100k"
 set s_z1m = "$&z1m"
-* supply: VMID ripple per VDD ripple (the RF2 network's ripple current included)
+* supply ripple
 alter iz acmag=0
 alter vdd acmag=1
 ac dec 40 100 1G

@@ -1,4 +1,4 @@
-"""Post script of benches/feedthrough.sp: OUT's tone at the X frequency against 1 V full scale."""
+"""OUT's tone at the X frequency against 1 V full scale, from benches/feedthrough.sp."""
 import math
 import os
 import sys

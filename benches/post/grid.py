@@ -1,11 +1,8 @@
-"""Post script of benches/grid.sp and benches/headroom.sp: worst VCE and VBC of every npn13G2.
+"""Worst VCE, VBC and reverse VBE of every npn13G2 group, from grid.raw or headroom.raw.
 
-Arguments: the deck's raw file and what it must hold: a DC sweep's number of points, or `--until T`
-for a transient walk that must reach time T (benches/grid.sp writes grid.raw, 1700 us: the 9 by 9
-grid and the walk to its first row, 85 points; benches/headroom.sp writes headroom.raw, 730 us).
-Every npn13G2 instance under the DUT is read, found from the deck that ran (meas.netlist); a group
-is a block's devices on the same three nets. Rules (architecture, headroom and breakdown): VCE <= 1.4 V,
-VBC <= +0.3 V, reverse VBE <= 1.0 V (the power-up clamps sit reverse-biased by a quad VBE).
+usage: grid.py RAW (NPOINTS | --until T)
+
+A group is a block's devices on the same three nets, found from the deck that ran.
 """
 import os
 import re

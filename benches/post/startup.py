@@ -1,19 +1,9 @@
-"""Post script of benches/startup.sp: settling after each start, the worst reverse VBE, and every
-npn13G2's worst VCE and forward VBC.
+"""Settling after each start of benches/startup.sp, and every npn13G2 group's worst reverse VBE,
+VCE and forward VBC over the ramps.
 
-The junction voltages are read over the whole of both ramps, from the operating point with VDD at
-0 V and the inputs driven (design-review R11), through the ramp, to the end. Rules (architecture,
-headroom and breakdown): reverse VBE <= 1.0 V also during power-up; VCE <= 1.4 V. The forward VBC
-is printed, not judged here: with the inputs at 1.5 V before VDD, the Y and X pairs' base-collector
-junctions conduct at under-voltage, limited by the 1 kOhm drives; the 0.3 V rule is one of the
-operating range, held by the grid and headroom benches.
-
-Every npn13G2 instance under the DUT is read from the ramps' raw files, found from the deck that
-ran (meas.netlist); a group is a block's devices on the same three nets.
-
-The target line of the deck gives OUT and I(VDD) of the operating point at full VDD with
-X = +0.5 V, Y = -0.5 V; that point must be the live state (OUT within 0.25 V of 0.5 V), or the run
-fails.
+The forward VBC is printed and not judged, because with the inputs present before VDD the pairs'
+base-collector junctions conduct at under-voltage. The target must be the live state (OUT within
+0.25 V of 0.5 V) or the run fails.
 """
 import os
 import re

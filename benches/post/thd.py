@@ -1,4 +1,4 @@
-"""Post script of benches/thd.sp: THD of OUT over the second 10 kHz period, harmonics 2 to 9."""
+"""THD of OUT over the second 10 kHz period, harmonics 2 to 9, from benches/thd.sp."""
 import os
 import sys
 from pathlib import Path

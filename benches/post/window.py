@@ -1,21 +1,11 @@
 """Input common-mode window of tutquad, from benches/window.sp.
 
-For X and for Y, the range of input common mode over which the product error at the four corners of
-the full-scale grid (X, Y = +-0.5 V; error = abs(OUT - 1.5 V - 4 X Y)) stays within 80 mV and every
-npn13G2 under the DUT, found from the deck that ran (meas.netlist), stays inside its rules (VCE at
-most 1.4 V, VBC at most +0.3 V), with VREF nominal, 1 % low and 1 % high.
-
     python3 benches/post/window.py walk          the deck's walk (bxd, byd, bxc, byc lines)
-    python3 benches/post/window.py               post script: reads $SIGNOFF_DIR/window_*.txt, *.raw, run.sp
-    python3 benches/post/window.py table LOG...  doc/window.md from the run logs of `make window`
+    python3 benches/post/window.py               post script on $SIGNOFF_DIR
+    python3 benches/post/window.py table LOG...  doc/window.md from the logs of `make window`
 
-The walk: from X = Y = 0 with both common modes at 1.5 V, for each input in turn and each corner of
-the grid, to the corner in 125 mV steps, then that input's common mode from 1.5 V down to LOW, up
-to HIGH and back to 1.5 V in STEP steps, then back to the centre (a cold operating point away from
-X = 0 is not reliably found with npn13G2 self-heating on, doc/design-notes.md).
-An end lies between the last common mode that passes and the first that fails, walking out from
-1.5 V; it is placed where the first criterion to fail crosses its limit (linear between the two
-points). An end that reaches the walk's edge still passing is printed as the edge and flagged.
+An end is placed where the first criterion to fail crosses its limit, linear between the last
+passing and the first failing common mode. An end at the walk's edge still passing is flagged.
 """
 from __future__ import annotations
 
