@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PY ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: venv tables blocks test pytest signoff product units walks mismatch window window-table layout rules crossings clean
+.PHONY: venv tables blocks test pytest signoff product units walks mismatch window window-table layout rules crossings curves datasheet clean
 VENV := .venv
 PYV := $(VENV)/bin/python
 
@@ -76,6 +76,24 @@ window-table: venv ## doc/window.md from the post logs of the four runs under bu
 	  "slow_cold (−40 °C, 3.3 V)=build/window/slow_cold.log" "fast_hot (105 °C, 3.6 V)=build/window/fast_hot.log" \
 	  "−40 °C, 3.6 V (slow_cold)=build/window/cold_high.log" > doc/window.md
 	cat doc/window.md
+
+# curves: the benches whose figures the datasheet plots but which CI runs without a raw file, at
+# each corner, outside CI; each run folder is copied with the commit it ran on
+CURVE_BENCHES := ybw psr
+CURVE_CORNERS := tt slow_cold fast_hot
+curves: venv layout ## ybw and psr raw files at the three corners -> build/curves/BENCH/CORNER/
+	export PATH="$$PWD/$(VENV)/bin:$$PATH"; rev="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches || echo '+')"; \
+	for b in $(CURVE_BENCHES); do for c in $(CURVE_CORNERS); do \
+	  signoff sim signoff/tutquad.toml $$b --corner $$c -j 1 > build/curves_$${b}_$$c.log 2>&1 || { tail -n 3 build/curves_$${b}_$$c.log; exit 1; }; \
+	  rm -rf build/curves/$$b/$$c; mkdir -p build/curves/$$b; cp -r build/signoff/tutquad.sim.$$b/spec/$$b/$$c build/curves/$$b/$$c; \
+	  echo "signoff sim signoff/tutquad.toml $$b --corner $$c -j 1 on commit $$rev" > build/curves/$$b/$$c/run.txt; \
+	  tail -n 2 build/curves_$${b}_$$c.log; done; done
+
+# datasheet: doc/datasheet.md and doc/img/ from the records of one whole run of `make test`
+RUN ?= build/signoff
+DATASHEET_FLAGS ?=
+datasheet: venv    ## doc/datasheet.md from RUN (default build/signoff), build/curves and build/model
+	$(PYV) doc/mkdatasheet.py $(RUN) --curves build/curves --model build/model $(DATASHEET_FLAGS)
 
 clean:
 	rm -rf build

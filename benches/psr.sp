@@ -41,6 +41,7 @@ if psr_1m_full_db < psr_1m_zero_db
   let psr_1m_db = psr_1m_full_db
 end
 print out_full_v psr_100k_zero_db psr_1m_zero_db psr_100k_full_db psr_1m_full_db psr_100k_db psr_1m_db
+write psr.raw ac1.v(out) ac2.v(out)
 shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

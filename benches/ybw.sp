@@ -21,6 +21,7 @@ xdut vdd 0 vref x1 x2 y1 y2 out vmid tutquad
 
 .control
 ac dec 40 1k 200meg
+write ybw.raw v(out)
 let g = vdb(out) - vdb(out)[0]
 meas ac f3 when g=-3 fall=1
 let f3db_mhz = f3 / 1e6
