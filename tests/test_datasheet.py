@@ -203,3 +203,52 @@ def test_pipe_in_conditions_is_escaped():
     row = {"name": "xgm_index", "figure": "xgm_fs.m_fs", "min": 0.55, "max": 0.61, "about": "index at |X| = 0.5 V"}
     line = ds.electrical_table([row], {"xgm_index": [("tt", 0.58, "", "layout")]}, [], block=True).splitlines()[-1]
     assert "\\|X\\|" in line and line.count(" | ") == 8
+
+
+def model_case(tmp_path, error_header="x_v,y_v,err_mv"):
+    log = tmp_path / "run/tutquad/spec/model/tt/command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("fitting\nk_per_v = 4.012\nvmid_v = 1.5\nmax_err_mv = 3.1\n")
+    model = tmp_path / "model"
+    model.mkdir()
+    rows = [f"{x},{y},{1000 * 0.001 * x * y:.3f}" for x in (-0.5, 0, 0.5) for y in (-0.5, 0, 0.5)]
+    (model / "error_map.csv").write_text(error_header + "\n" + "\n".join(rows) + "\n")
+    (model / "thd_amplitude.csv").write_text("amplitude_v,thd_db\n0.1,-80\n0.3,-65\n0.5,-53.5\n")
+    return tmp_path / "run", model
+
+
+def test_model_records(tmp_path):
+    run, model = model_case(tmp_path)
+    m = ds.read_model(run, model)
+    assert m["params"]["tt"] == {"k_per_v": 4.012, "vmid_v": 1.5, "max_err_mv": 3.1}
+    amp, thd = ds.read_columns(m["thd"], ["amp", "thd"])
+    assert list(amp) == [0.1, 0.3, 0.5] and list(thd) == [-80, -65, -53.5]
+    img = tmp_path / "img"
+    img.mkdir()
+    assert ds.plot_model(m, img, "test") == ["model_error.png", "model_thd.png"]
+    assert (img / "model_error.png").stat().st_size > 1000
+
+
+def test_model_without_error_map_fails(tmp_path):
+    run, model = model_case(tmp_path, error_header="a,b,c")
+    with pytest.raises(ds.DatasheetError, match="no error_map csv"):
+        ds.read_model(run, model)
+
+
+def test_grid_points_read_at_the_end_of_each_hold():
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    import gen_walks
+    pts = gen_walks.walk(gen_walks.WALKS["grid.sp"])
+    hold = gen_walks.HOLD_US * 1e-6
+    t = np.arange(0, hold * (len(pts) + 1) + 1e-12, hold / 4)
+    k = np.clip(np.floor(t / hold + 1e-9).astype(int) - 1, 0, len(pts) - 1)
+    x = np.array([p[0] for p in pts])[k]
+    y = np.array([p[1] for p in pts])[k]
+    raw = {"time": t, "v(xd)": x, "v(yd)": y, "v(out)": 1.5 + 4 * x * y}
+    gx, gy, out = ds.grid_points(raw)
+    assert len(gx) == 85
+    assert np.allclose(gx, [p[0] for p in pts]) and np.allclose(gy, [p[1] for p in pts])
+    assert np.allclose(out, 1.5 + 4 * gx * gy)
+    with pytest.raises(ds.DatasheetError, match="before the walk's last point"):
+        ds.grid_points({n: v[: len(t) // 2] for n, v in raw.items()})
