@@ -1,6 +1,4 @@
 * tq_core full-scale gain and linearity
-* The bias, its current sinks and VD are bench stand-ins that follow the rsil corner as tq_bias and
-* tq_vd do.
 
 .subckt ru3 a b
 xr1 a n1 0 rsil w=1u l=70u

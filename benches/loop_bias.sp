@@ -1,5 +1,4 @@
 * tutquad bias loops
-* Tian's method at the probes of tqb_open: T = (Tv*Ti - 1)/(Tv + Ti + 2).
 
 .include ../ip/tq_conv.spice
 .include ../ip/tq_bias.spice

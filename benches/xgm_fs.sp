@@ -1,5 +1,4 @@
 * tq_xgm full-scale modulation index
-* The bias and its sinks are bench stand-ins that follow the rsil corner as tq_bias does.
 
 .option gmin=1e-10
 vdd vdd 0 {vdd}

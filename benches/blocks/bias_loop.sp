@@ -1,5 +1,4 @@
 * tq_bias V-I loop gain
-* Tian's method at VIA and VIG: T = (Tv*Ti - 1)/(Tv + Ti + 2).
 * standalone corner, replaced by signoff
 .param vdd=3.3
 .temp 27

@@ -1,5 +1,4 @@
 * tq_vd loop gain
-* Tian's method at the sense port VS: T = (Tv*Ti - 1)/(Tv + Ti + 2).
 * standalone corner, replaced by signoff
 .param vdd=3.3
 .temp 27
