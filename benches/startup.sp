@@ -53,6 +53,8 @@ alter @vdd[pwl] = [ 0 0 5u 0 105u $vlevel ]
 tran 20n 165u 0 0.2u
 wrdata startup_ramp100.txt v(vdd) v(out) i(vdd)
 write startup_ramp100.raw
+* the forced-zero start by gear: trap lost its time step there in the next stage's X pair at slow_cold
+option method=gear
 alter @vdd[pwl] = [ 0 0 10n $vlevel ]
 tran 20n 60u 0 0.2u
 wrdata startup_zero.txt v(vdd) v(out) i(vdd)

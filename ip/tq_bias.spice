@@ -123,14 +123,14 @@ xny NBY NBY VSS VSS sg13_hv_nmos w=60u l=8u ng=8
 xmb sb PG VDD VDD sg13_hv_pmos w=40u l=2u ng=4
 xcb NB PC sb VDD sg13_hv_pmos w=10u l=0.5u ng=1
 xnb NB NB VSS VSS sg13_hv_nmos w=10u l=2u ng=2
-* VCX leg: uncascoded (VCX = 2.91 V at tt, bias_dc bench; about 50 mV below the 2.96/3.04/2.89 V
+* VCX leg: uncascoded (VCX = 2.82 V at tt, bias_dc bench; about 130 mV below the 2.96/3.04/2.89 V
 * of the former 70 Ru drop, which left 0.26 V at slow_cold: no room for a cascode;
 * its copy error only moves VCX by mV); the replica of the X-pair
-* cascodes (w=20u l=1u ng=2 at I_B, bulk at VSS like them) with its source on a 68 Ru drop:
-* 68/48*VREF = 1.70 V, six segments of 10 Ru and one of 8 Ru (8*70 um + 9 um for the 14 heads a
-* single piece leaves out; not ratio-critical: a bias level). 1.70 V, not 1.75 V: the X pair's
-* VCE at -40 C, 3.6 V falls from 1.391 V to 1.343 V (BVCEO 1.4 V minimum) while its VBC rises
-* to +0.11 V at most (headroom and grid benches, doc/design-notes.md)
+* cascodes (w=20u l=1u ng=2 at I_B, bulk at VSS like them) with its source on a 65 Ru drop:
+* 65/48*VREF = 1.625 V, six segments of 10 Ru and one of 5 Ru (5*70 um + 5 um for the 8 heads a
+* single piece leaves out; not ratio-critical: a bias level). 1.625 V centres the X input's
+* common-mode window on 1.5 V: at 1.70 V it spanned 1.459-1.689 V at -40 C, 3.6 V, its low end
+* set by the X pair's VCE (doc/window.md, doc/design-notes.md)
 xmv VCX PG VDD VDD sg13_hv_pmos w=80u l=2u ng=8
 xnv VCX VCX xs VSS sg13_hv_nmos w=20u l=1u ng=2
 xrv1 xs v1 VSS rsil w=1u l=710u
@@ -139,7 +139,7 @@ xrv3 v2 v3 VSS rsil w=1u l=710u
 xrv4 v3 v4 VSS rsil w=1u l=710u
 xrv5 v4 v5 VSS rsil w=1u l=710u
 xrv6 v5 v6 VSS rsil w=1u l=710u
-xrv7 v6 VSS VSS rsil w=1u l=569u
+xrv7 v6 VSS VSS rsil w=1u l=355u
 
 * ---- start-up -------------------------------------------------------------------------------
 * weak pull-up on SU: two PMOS w=0.5u l=10u in series, gate at VSS (~1-2 uA: the leg's only

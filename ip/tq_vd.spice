@@ -1,10 +1,11 @@
 * tq_vd: VD regulator of tutquad (supply of the linearizing diodes). Hand-written.
-*   VD = VDD/2 + 1.5*VBE + c, c = RC*I_NB = (24 Ru)*(I_B/2) = (24/96)*VREF = 0.30 V.
+*   VD = VDD/2 + 1.5*VBE + c, c = RC*I_NB = (21 Ru)*(I_B/2) = (21/96)*VREF = 0.2625 V.
 *   The excess of supply and temperature splits between the quad and the Y pair (R6); VD stays
 *   >= 100 mV under VDD at slow_cold 3.3 V, where VBE is largest. Simulated (benches/blocks/vd_dc.sp):
-*   VD = 3.04 V tt; 3.16 V slow_cold (134 mV under VDD); 3.04 V fast_hot 3.6 V, 2.89 V at 105 C
-*   3.3 V; 3.32 V at -40 C 3.6 V; dVD/dVDD = 0.505; own current 67 uA at tt (divider 15, sense 26,
-*   amp 25). Loop phase margin 72-75 deg, crossover 1.8-4.1 MHz (vd_loop.sp, full and IX-only load).
+*   VD = 3.00 V tt; 3.13 V slow_cold (171 mV under VDD); 3.01 V fast_hot 3.6 V, 2.85 V at 105 C
+*   3.3 V; 3.28 V at -40 C 3.6 V (vd_dc through sim/crossings.py); dVD/dVDD = 0.505; own current
+*   67 uA at tt (divider 15, sense 26, amp 25). Loop phase margin 72-75 deg, crossover 1.8-4.1 MHz
+*   (vd_loop.sp, full and IX-only load).
 *   Sense leg from VS: RC, then a VBE multiplier (npn13G2 unit, R2/R1 = 1/2 -> 1.5*VBE), then an NB
 *   unit sink: FBN = VS - c - 1.5*VBE. tq_amp compares FBN with VDD/2 from a matched rsil divider
 *   and drives a PMOS pass device VDD -> VD.
@@ -38,9 +39,11 @@ xrl7 l6 l7 VSS rsil w=1u l=2000u
 xrl8 l7 VSS VSS rsil w=1u l=2000u
 
 * ---- sense leg: VS -> RC -> VBE multiplier -> FBN -> NB unit sink (I_B/2 = 25 uA at tt) ----
-* RC: 2 segments of 12 Ru length = 24 Ru: c = 24 Ru * I_B/2 = 0.30 V, VREF-referred (no tempco)
+* RC: segments of 12 and 9 Ru length = 21 Ru: c = 21 Ru * I_B/2 = 0.2625 V, VREF-referred (no
+* tempco). 21 Ru, not 24: the Y collectors 37 mV lower centre the Y input's common-mode window
+* (its low end at -40 C, 3.6 V was 1.453 V, set by the Y pair's VCE; doc/window.md)
 xrc1 VS rc1 VSS rsil w=1u l=840u
-xrc2 rc1 TM VSS rsil w=1u l=840u
+xrc2 rc1 TM VSS rsil w=1u l=630u
 * VBE multiplier: VCE = VBE*(1 + R2/R1) = 1.5*VBE. R1 = 6, R2 = 3 segments of 16 Ru length
 * (7.8 kOhm): R1 = 47 kOhm carries VBE/R1 = 15.5 uA at tt, the npn the rest, ~10 uA:
 * VBE(10 uA) = 0.73/0.81/0.62 V tt/slow_cold/fast_hot (tables npn_*.csv); VCE = 1.1-1.2 V < 1.4 V
