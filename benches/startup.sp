@@ -47,6 +47,9 @@ wrdata startup_ramp100.txt v(vdd) v(out) i(vdd)
 write startup_ramp100.raw
 
 * forced-zero start
+* Gear integration here, because trap lost its time step 0.4 us after the step in the next
+* stage's X pair at slow_cold.
+option method=gear
 alter @vdd[pwl] = [ 0 0 10n $vlevel ]
 tran 20n 60u 0 0.2u
 wrdata startup_zero.txt v(vdd) v(out) i(vdd)

@@ -103,9 +103,9 @@ xcb NB PC sb VDD sg13_hv_pmos w=10u l=0.5u ng=1
 xnb NB NB VSS VSS sg13_hv_nmos w=10u l=2u ng=2
 
 * VCX replica
-* The leg is uncascoded because VCX (2.91 V) leaves no room for a cascode at slow_cold; its copy
-* error moves VCX by millivolts only. The source sits on a 68 Ru drop (1.70 V, not ratio-critical),
-* which holds the X pair's VCE at -40 C, 3.6 V to 1.343 V.
+* The leg is uncascoded because VCX (2.82 V at tt) leaves no room for a cascode at slow_cold; its copy
+* error moves VCX by millivolts only. The source sits on a 65 Ru drop (1.625 V, not ratio-critical),
+* which centres the X input's common-mode window on 1.5 V.
 xmv VCX PG VDD VDD sg13_hv_pmos w=80u l=2u ng=8
 xnv VCX VCX xs VSS sg13_hv_nmos w=20u l=1u ng=2
 xrv1 xs v1 VSS rsil w=1u l=710u
@@ -114,7 +114,7 @@ xrv3 v2 v3 VSS rsil w=1u l=710u
 xrv4 v3 v4 VSS rsil w=1u l=710u
 xrv5 v4 v5 VSS rsil w=1u l=710u
 xrv6 v5 v6 VSS rsil w=1u l=710u
-xrv7 v6 VSS VSS rsil w=1u l=569u
+xrv7 v6 VSS VSS rsil w=1u l=355u
 
 * start-up
 * weak pull-up, 1-2 uA

@@ -20,9 +20,9 @@ xrl7 l6 l7 VSS rsil w=1u l=2000u
 xrl8 l7 VSS VSS rsil w=1u l=2000u
 
 * sense leg
-* RC = 24 Ru: c = 0.30 V, VREF-referred
+* RC = 21 Ru: c = 0.2625 V, VREF-referred; 21 Ru centres the Y input's common-mode window
 xrc1 VS rc1 VSS rsil w=1u l=840u
-xrc2 rc1 TM VSS rsil w=1u l=840u
+xrc2 rc1 TM VSS rsil w=1u l=630u
 
 * VBE multiplier, 1.5 VBE
 * R1 = 47 kOhm takes 15.5 uA, leaving the npn13G2 about 10 uA; its VCE stays at 1.1-1.2 V.

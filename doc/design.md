@@ -63,10 +63,10 @@ loss, with a modulation index mX = 2X/(RX·IX) = 0.62 at |X| = 0.5 V.
 | X cascode unit | sg13_hv_nmos w=20u l=1u ng=2, 4 a side | one per I_B, vdsat 0.21 V at tt |
 
 The cascode gates take VCX from a replica in tq_bias, so the X collectors (XCA, XCB) sit near
-1.70 V whatever the diode level, and the cascodes see VDS = DA − XCA of 0.55 to 0.65 V. The
-low-current side rises because the cascode VGS falls with its current. The X pair's worst VCE is
-1.343 V at −40 °C and 3.6 V against the 1.4 V rule, with VBC up to +0.11 V (headroom and grid
-benches, schematic).
+1.625 V whatever the diode level, and the cascodes see VDS = DA − XCA of 0.55 to 0.65 V. The
+low-current side rises because the cascode VGS falls with its current. 1.625 V, together with the VD offset c below, centres both inputs' common-mode windows on 1.5 V
+(doc/window.md). The worst VCE of any npn13G2 at −40 °C and 3.6 V is 1.312 V against the 1.4 V
+rule (headroom bench, extracted core, design note 42).
 
 ### Core (tq_core)
 
@@ -92,14 +92,14 @@ That reverse-biased the quad base-emitters by 1.03 V at tt, past BVEBO (1.0 V mi
 holds the difference to one forward drop at microamps; in operation it sits at VBE = −0.7 V and
 carries only leakage.
 
-Levels at tt, 3.3 V, X = Y = 0 (benches/blocks/core_dc.sp):
+Levels at tt, 3.3 V, X = Y = 0 (VD from benches/blocks/vd_dc.sp; the diode and Y-collector levels from core_dc.sp before the centring, moved with VD):
 
 | node | level |
 |---|---|
-| VD | 3.04 V |
-| DA, DB | VD − 0.71 V = 2.33 V |
-| XCA, XCB | about 1.70 V |
-| YCA, YCB | 1.65 V |
+| VD | 3.00 V |
+| DA, DB | VD − 0.71 V = 2.29 V |
+| XCA, XCB | about 1.625 V |
+| YCA, YCB | VD − 2·VBE, about 1.61 V |
 | YEA, YEB | 0.72 V |
 | OP, ON | VDD − 0.82 V, ± 0.19 V at full scale |
 
@@ -161,7 +161,7 @@ The mirror gate PG is a diode node that rides on VDD, so VDD ripple does not rea
 | mirror cascode | sg13_hv_pmos w=20u l=0.5u ng=2 | small, because every fF from PC or PG to ground draws ripple current that all copies repeat (IX ripple 0.39 %/V with w=80u l=1u, 0.13 %/V now; budget 0.2 %/V) |
 | RPC | rsil w=1u l=1120u (16 Ru) | I_B·RPC = 0.4 V sets every main device at VSD of about 0.32 V; drawn over an n-well on VDD |
 | NB leg | half a unit | I_B/2 = 25 µA into the NB unit diode |
-| VCX replica | X cascode unit over 68 Ru | 68/48·VREF = 1.70 V; uncascoded, since VCX (2.91 V) leaves no room |
+| VCX replica | X cascode unit over 65 Ru | 65/48·VREF = 1.625 V; uncascoded, since VCX (2.82 V) leaves no room |
 
 Start-up uses a weak pull-up (two sg13_hv_pmos w=0.5u l=10u, 1 to 2 µA) that sets SU high while NB
 is dead. SU turns on an NMOS from VDD into the follower gate, so the follower conducts and the
@@ -219,9 +219,9 @@ The buffer draws 104 µA simulated at tt (budget 200 µA). Its offset is σ = 1.
 
 ### VD regulator (tq_vd)
 
-VD supplies the diodes D1 and D2 and is set to VD = VDD/2 + 1.5·VBE + c with c = 24 Ru·I_B/2 =
-0.30 V, VREF-referred. The excess of supply and temperature splits between the quad and the Y
-pair. The sense leg runs from VS through RC (24 Ru) and a VBE multiplier (npn13G2 unit,
+VD supplies the diodes D1 and D2 and is set to VD = VDD/2 + 1.5·VBE + c with c = 21 Ru·I_B/2 =
+0.2625 V, VREF-referred. The excess of supply and temperature splits between the quad and the Y
+pair. The sense leg runs from VS through RC (21 Ru) and a VBE multiplier (npn13G2 unit,
 R2/R1 = 1/2) to an NB unit sink, so FBN = VS − c − 1.5·VBE. tq_amp compares FBN with VDD/2 from a
 matched rsil divider (16 segments of 13.9 kΩ, 15 µA at 3.3 V) and drives a PMOS pass device from
 VDD. The load is a current sink, so VD is a high-impedance node: the loop is Miller-compensated
