@@ -141,8 +141,8 @@ them (D rows). ``CI`` is the ``signoff run`` of the README's table.
    * - F4
      - input common-mode window thin at both ends
      - medium
-     - measured per input, corner and VREF (benches/window.sp, make window): X 1.459–1.689 V and Y 1.453–1.788 V at −40 °C with 3.6 V. A centring (X collectors at 1.625 V, VD offset 21 Ru) gave at least 85 mV either side of 1.5 V at every corner but was undone, because the start-up bench could no longer be simulated through (design notes 28, 42). Widening (an X-cascode level that follows the input common mode, tails with less VDS) is not built
-     - doc/window.md (schematic, commit 0e9d310); open, on signoff/pending
+     - measured per input, corner and VREF (benches/window.sp, make window) and centred: the X collectors at 1.625 V (VCX replica on 65 Ru) and the VD offset c = 21 Ru put at least 85 mV either side of 1.5 V at every corner and at VREF ± 1 % (X 1.376–1.608 V at slow_cold, Y 1.415–1.751 V at −40 °C with 3.6 V). The start-up bench's forced-zero start is integrated by gear, with which it runs at every corner (design notes 42, 43). The widths (232 mV for X when cold) are set by the 1.4 V VCE rule and the +0.3 V VBC rule against fixed collector levels. An X-cascode level that follows the input common mode is not built: by hand, the X pair's emitters at X = ±0.5 V sit 0.41 V above VSS at 1.5 V and −40 °C, so the tails' VDS would then set the low end near today's, and the gain would be at the high end only
+     - doc/window.md (schematic, commit 73f8bcd); the datasheet's window table
    * - F5
      - LU.b and the wide-metal spacing rules need an own measurement
      - medium

@@ -280,3 +280,19 @@ the schematic (no block is drawn yet) unless stated otherwise.
     an X-pair unit of the next stage while VDD was still held at 0 V (slow_cold at gmin 100 pS; tt
     and fast_hot at 1 nS; with the VCX change alone undone, the start-up walk at −40 °C with 3.6 V
     ran past nine minutes), so the start-up rows could not be judged. Both changes were undone.
+43. The centring of note 42, adopted with the forced-zero start integrated by gear. With the
+    centred levels the start-up bench stopped in its third start (VDD stepped in 10 ns from every
+    bias node at 0 V), 0.38 µs after the step, with 'timestep too small' in an X-pair unit of the
+    next stage, at slow_cold; the two ramps ran through. A deck with that start alone ran through
+    at slow_cold with gear integration and with gmin 1 nS, and stopped at the same point with trap
+    at a 0.05 µs maximum step (`signoff sim` on scratch decks, extracted core). gmin 1 nS had lost
+    other corners before (note 41), so the third start is integrated by gear and the two ramps by
+    trap as before (gear lost the 100 µs ramp, note 20). `signoff sim signoff/tutquad.toml startup`
+    on 73f8bcd then ran at all four points: settling 1.065 / 1.14 / 1.09 µs at tt / slow_cold /
+    fast_hot; the worst VCE over the ramps rose from 2.38 / 2.50 / 2.27 V to 2.39 / 2.53 / 2.28 V,
+    and at −40 °C with 3.6 V from 2.61 V to 2.69 V (rows npn_vce_ramp and npn_vce_ramp_cold_high,
+    still unmet and listed). `make window` on 73f8bcd (schematic): every window holds at least
+    85 mV either side of 1.5 V at every corner and at VREF ± 1 % (X 1.376–1.608 V at slow_cold,
+    Y 1.415–1.751 V at −40 °C with 3.6 V). The widths are unchanged (232 mV for X cold), because
+    they are set by the 1.4 V VCE rule at one end and the +0.3 V VBC rule at the other against
+    collector levels that do not follow the input common mode.
