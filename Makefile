@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PY ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: venv tables blocks test pytest signoff product units walks mismatch window window-table layout rules crossings clean
+.PHONY: venv tables blocks test pytest signoff product units walks mismatch window window-table layout rules crossings clean model model-maps
 VENV := .venv
 PYV := $(VENV)/bin/python
 
@@ -32,7 +32,7 @@ walks:             ## type out the DC benches' input walks again
 pytest: venv
 	$(PYV) -m pytest -q tests
 
-signoff: venv layout
+signoff: venv layout model
 	export PATH="$$PWD/$(VENV)/bin:$$PATH"; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; signoff run $$c || exit 1; done
 
 test: pytest rules signoff
@@ -79,6 +79,21 @@ window-table: venv ## doc/window.md from the post logs of the four runs under bu
 
 clean:
 	rm -rf build
+
+model: build/model/tutquad.osdi ## the Verilog-A model, compiled by OpenVAF
+build/model/tutquad.osdi: model/tutquad.va
+	mkdir -p build/model
+	openvaf model/tutquad.va -o $@
+
+# model-maps: what the model alone gives at each corner (outside CI): the blocks fitted at the
+# corner as the model bench does, then the 41 by 41 error map, THD and X feedthrough from the model
+MODEL_CORNERS := tt slow_cold fast_hot
+model-maps: venv layout model ## model error maps, THD and feedthrough -> build/model/, doc/img/model_*.png
+	export PATH="$$PWD/$(VENV)/bin:$$PATH"; for c in $(MODEL_CORNERS); do \
+	  signoff sim signoff/tutquad.toml model --corner $$c -j 1 > build/model/fit_$$c.log 2>&1 || { tail -n 5 build/model/fit_$$c.log; exit 1; }; \
+	  cp build/signoff/tutquad.sim.model/spec/model/$$c/model_card.spice build/model/card_$$c.spice; \
+	  cp build/signoff/tutquad.sim.model/spec/model/$$c/command.log build/model/bench_$$c.log; done
+	$(PYV) model/maps.py --cards build/model --out build/model --img doc/img $(MODEL_CORNERS)
 
 PDK_ROOT ?= /opt/pdk
 layout: venv       ## the drawn blocks: build/gds/tq_xgm.gds, build/gds/tq_core.gds, and their wire figures

@@ -1,0 +1,51 @@
+* model record 3: the converter's transresistance, offset and swing
+* tq_conv (op-amp, RC, RF) with its VMID from tq_vmid and NB from tq_bias (VREF = 1.2 V through
+* 1 kOhm). The quad stands in as two current sinks of IY/2 = 10 I_B each (I_B = 25 mV across one
+* Ru, tracking the rsil corner) on RL legs of 3 Ru from VDD, as in tq_core; a current source
+* between OP and ON unbalances them by 2 ID (I(OP) - I(ON) = 2 ID). OUT drives 5 pF and, through
+* 1 kOhm, the next stage's X input (benches/fixture.spice), FB joined to OUT as in tutquad.
+* model/bench.py puts the corner's header and the cells' netlist in front of this text.
+* Writes conv.txt (ID sweep: out vmid op on).
+.include ../../ip/tq_bias.spice
+.include ../../ip/tq_conv.spice
+.include ../fixture.spice
+
+vdd VDD 0 {vdd}
+vref vrs 0 1.2
+rref vrs VREF 1k
+xbias VREF VDIV NBX NBY NB VCX VDD 0 PG PG tq_bias
+xvmid VDIV VMID VMID NB VDD 0 tq_vmid
+
+* the quad's stand-in
+vrb rbt 0 25m
+xrb rbt 0 0 rsil w=1u l=70u
+xrla1 VDD rla1 0 rsil w=1u l=70u
+xrla2 rla1 rla2 0 rsil w=1u l=70u
+xrla3 rla2 OP 0 rsil w=1u l=70u
+xrlb1 VDD rlb1 0 rsil w=1u l=70u
+xrlb2 rlb1 rlb2 0 rsil w=1u l=70u
+xrlb3 rlb2 ON 0 rsil w=1u l=70u
+fop OP 0 vrb -10
+fon ON 0 vrb -10
+id OP ON 0
+
+* the block and its load
+xconv OP ON VMID OUT OUT NB VDD 0 tq_conv
+cl OUT 0 5p
+rl OUT nin 1k
+xnext nin VMID VDD 0 tqb_next
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+op
+dc id -300u 300u 10u
+let out = v(OUT)
+let vmid = v(VMID)
+let op = v(OP)
+let on = v(ON)
+wrdata conv.txt out vmid op on
+echo model_block_done
+.endc
+.end

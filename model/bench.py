@@ -1,0 +1,261 @@
+#!/usr/bin/env python3
+"""The model bench: fits model/tutquad.va at one corner from the block records and judges it
+against the whole circuit on the 9 by 9 DC grid.
+
+Run by signoff as the command of bench `model` (signoff/tutquad.toml), from the project root, with
+$SIGNOFF_HEADER (the corner), $SIGNOFF_NETLIST (the leaf cells, the drawn ones extracted) and
+$SIGNOFF_DIR set. Steps:
+  1. the block decks of benches/model/ (xgm.sp: x against X, IX, IY, VMID; core.sp: the core's
+     differential collector current on the 9 by 9 grid; conv.sp: the converter), and beside them
+     the whole circuit (tutquad in benches/fixture.spice) on the walk of benches/grid.sp;
+  2. the fit of the model's parameters from the block records alone (model/fit.py);
+  3. the model on the same walk in the same fixture;
+  4. prints max_err_mv (worst abs(W_model - W_transistors) over the 81 points) and the fitted
+     parameters as `name = number`. gconv is the converter's transresistance in ohm (V/A).
+Two ngspice runs at most at a time, one thread each. Exits non-zero when a run, a record or a fit
+fails. Writes nothing outside $SIGNOFF_DIR.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import fit as mf  # noqa: E402
+
+OSDI = ROOT / "build/model/tutquad.osdi"
+GRID_DECK = ROOT / "benches/grid.sp"
+GRID_POINTS = 81
+DONE = "model_block_done"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def resolve_includes(text: str, folder: Path) -> list[str]:
+    out = []
+    for line in text.splitlines():
+        m = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.I)
+        if m and not os.path.isabs(m.group(1)):
+            line = f".include {(folder / m.group(1)).resolve()}"
+        out.append(line)
+    return out
+
+
+def grid_walk() -> list[str]:
+    """The walk's source lines of benches/grid.sp (typed out by benches/gen_walks.py)."""
+    walk = [ln for ln in GRID_DECK.read_text().splitlines() if re.match(r"(vs|bxd|byd)\s", ln)]
+    if len(walk) != 3:
+        raise BenchError(f"{GRID_DECK}: {len(walk)} walk lines where vs, bxd and byd are written")
+    return walk
+
+
+def block_deck(template: Path, header: str, netlist: str) -> str:
+    lines = resolve_includes(template.read_text(), template.parent)
+    lines = [ln2 for ln in lines for ln2 in (grid_walk() if ln.strip() == "* walk" else [ln])]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+
+
+def model_card(params: dict) -> str:
+    keys = sorted(params)
+    body = " ".join(f"{k}={params[k]:.10g}" for k in keys)
+    return f".model tqmodel tutquad {body}"
+
+
+def grid_deck(header: str, netlist: str, params: dict | None) -> str:
+    """benches/grid.sp with this run's header, netlist and control; the model in place of the
+    circuit when params are given."""
+    lines = resolve_includes(GRID_DECK.read_text(), GRID_DECK.parent)
+    body, in_control = [], False
+    for line in lines[1:]:
+        low = line.strip().lower()
+        if low.startswith(".control"):
+            in_control = True
+        if in_control:
+            if low.startswith(".endc"):
+                in_control = False
+            continue
+        if low == ".end":
+            continue
+        if params is not None and re.match(r"xdut\s", low):
+            line = "ndut vdd 0 vref x1 x2 y1 y2 out vmid tqmodel\n" + model_card(params)
+        body.append(line)
+    if params is not None and not any(ln.startswith("ndut ") for ln in body):
+        raise BenchError(f"{GRID_DECK}: no xdut line to put the model in")
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=8",
+               "tran 20u 1700u 0 2.5u", "linearize v(out) v(xd) v(yd)",
+               "let w = v(out)", "let xdv = v(xd)", "let ydv = v(yd)",
+               "wrdata grid.txt w xdv ydv", f"echo {DONE}", ".endc", ".end"]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body + control) + "\n"
+
+
+def run_deck(name: str, text: str, top: Path, osdi: bool = False) -> Path:
+    """Runs one deck in top/name with the kit's .spiceinit; fails on a non-zero exit, a log
+    without the deck's last line, or a log that reports an error."""
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    run = top / name
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
+    init = (Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
+    init += "\nset num_threads=1\n"
+    if osdi:
+        init += f"osdi '{OSDI}'\n"
+    (run / ".spiceinit").write_text(init)
+    (run / "deck.sp").write_text(text)
+    env = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2")
+    proc = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "run.log"], cwd=run, env=env,
+                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, timeout=3600)
+    log = (run / "run.log").read_text(errors="replace") if (run / "run.log").exists() else ""
+    if proc.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited {proc.returncode} (see {run}/run.log)")
+    if DONE not in log:
+        raise BenchError(f"{name}: the run stopped before its end (see {run}/run.log)")
+    for bad in ("simulation(s) aborted", "doAnalyses: TRAN:  Timestep too small",
+                "Error: no such vector", "could not find a valid modelname"):
+        if bad.lower() in log.lower():
+            raise BenchError(f"{name}: '{bad}' in {run}/run.log")
+    return run
+
+
+def walk_reads(t, count: int, where, first: int = 0) -> list[int]:
+    """Indices of the walk's read times t = 20 us (k + 1), k = first .. first + count - 1."""
+    ks = range(first, first + count)
+    idx = [int(np.argmin(np.abs(t - 20e-6 * (k + 1)))) for k in ks]
+    if max(abs(t[i] - 20e-6 * (k + 1)) for i, k in zip(idx, ks)) > 1e-9:
+        raise mf.RecordError(f"{where}: the record does not hold the walk's read times")
+    return idx
+
+
+def read_grid(run: Path):
+    rec = mf.read_record(run / "grid.txt", ["w", "xdv", "ydv"], 86)
+    # the grid is the walk from s = 4 on; point k is read at the end of its hold
+    idx = walk_reads(rec["scale"], GRID_POINTS, run / "grid.txt", first=4)
+    w, x, y = rec["w"][idx], rec["xdv"][idx], rec["ydv"][idx]
+    grid = np.linspace(-0.5, 0.5, 9)
+    if sorted(set(np.round(x, 6))) != list(np.round(grid, 6)) or \
+            sorted(set(np.round(y, 6))) != list(np.round(grid, 6)):
+        raise mf.RecordError(f"{run}/grid.txt: the read points are not the 9 by 9 grid")
+    return x, y, w
+
+
+def fit_blocks(rx_run: Path, core_run: Path, conv_run: Path, temp_c: float, vdd: float):
+    """All parameters of the model from the three block records; returns (params, figures)."""
+    vt = mf.thermal_voltage(temp_c)
+    bias = mf.read_record(rx_run / "bias.txt", ["ix", "iy", "vmid", "vrefv", "ibase"], 1)
+    ix, iy = float(bias["ix"][0]), float(bias["iy"][0])
+    ibase = float(bias["ibase"][0])
+    if not (ix > 0 and iy > 0 and ibase > 0):
+        raise mf.FitError(f"bias record: IX {ix:.4g} A, IY {iy:.4g} A, base current {ibase:.4g} A")
+    beta = ix / 2 / ibase
+    gq = (beta / (beta + 1)) ** 2
+    vmid_at = float(bias["vmid"][0])
+
+    xr = mf.read_record(rx_run / "xgm.txt", ["x1", "x2", "ia", "ib"], 49)
+    xm = (xr["ia"] - xr["ib"]) / (xr["ia"] + xr["ib"])
+    px, rms_x = mf.fit_x(xr["x1"] - xr["x2"], xm, ix, vt)
+
+    vr = mf.read_record(rx_run / "vmid.txt", ["vrefv", "vmid", "iyv"], 5)
+    pv, rms_v = mf.fit_vmid(vr["vrefv"], vr["vmid"])
+
+    cr = mf.read_record(conv_run / "conv.txt", ["out", "vmid", "op", "on"], 61)
+    pc, rms_c = mf.fit_conv(2 * cr["scale"], cr["out"], cr["vmid"], vdd)
+
+    co = mf.read_record(core_run / "core.txt",
+                        ["x1", "x2", "y1", "y2", "iop", "ion", "ida", "idb", "iya", "iyb"], 86)
+    # the walk's settled points: the end of each hold, t = 20 us (k + 1)
+    reads = walk_reads(co["scale"], 85, core_run / "core.txt")
+    co = {k: v[reads] for k, v in co.items()}
+    # the sources on OP and ON take the RL current less the quad's; equal RL legs at one level
+    didiff = -(co["iop"] - co["ion"])
+    xd = (co["ida"] - co["idb"]) / (co["ida"] + co["idb"])
+    iy_core = float(np.mean(co["iya"] + co["iyb"]))
+    pk, rms_k = mf.fit_core(xd, co["y1"] - co["y2"], didiff, iy_core, gq, vt, pc["gconv"])
+
+    params = {"vref_nom": mf.VREF_NOM, "ix": ix, "iy": iy_core, "beta": beta}
+    params.update(px)
+    params.update(pk)
+    params.update(pc)
+    params.update(pv)
+    figures = {
+        "vmid_v": vmid_at,
+        "ix_ua": 1e6 * ix,
+        "iy_ua": 1e6 * iy_core,
+        "iy_bias_ua": 1e6 * iy,
+        "rx_ohm": px["rx"],
+        "ry_ohm": pk["ry"],
+        "nx": px["nx"],
+        "ny": pk["ny"],
+        "beta": beta,
+        "gq": gq,
+        "dq": pk["dq"],
+        "gconv": pc["gconv"],
+        "vout_off_mv": 1000 * pc["vout_off"],
+        "out_lo_v": pc["out_lo"],
+        "out_hi_v": vdd - pc["out_hi_drop"],
+        "kvmid": pv["kvmid"],
+        "k_blocks_per_v": mf.four_point_k(params, vt),
+        "offset_mv": 1000 * (float(mf.model_dc(0.0, 0.0, params, vt)) - mf.VMID_NOM),
+        "fit_rms_x_mv": rms_x,
+        "fit_rms_core_mv": rms_k,
+        "fit_rms_conv_mv": rms_c,
+        "fit_rms_vmid_mv": rms_v,
+    }
+    return params, figures
+
+
+def main() -> int:
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    top = Path(os.environ["SIGNOFF_DIR"])
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if not OSDI.is_file():
+        raise BenchError(f"{OSDI}: no compiled model (make model)")
+    blocks = {n: block_deck(ROOT / f"benches/model/{n}.sp", header, netlist)
+              for n in ("xgm", "core", "conv")}
+
+    def blocks_in_turn():
+        return {n: run_deck(n, t, top) for n, t in blocks.items()}
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        circuit = pool.submit(run_deck, "circuit", grid_deck(header, netlist, None), top)
+        runs = pool.submit(blocks_in_turn).result()
+        params, figures = fit_blocks(runs["xgm"], runs["core"], runs["conv"], temp_c, vdd)
+        model_run = run_deck("model", grid_deck(header, netlist, params), top, osdi=True)
+        circuit_run = circuit.result()
+
+    xm_, ym_, w_model = read_grid(model_run)
+    xc_, yc_, w_circ = read_grid(circuit_run)
+    if not (np.allclose(xm_, xc_) and np.allclose(ym_, yc_)):
+        raise mf.RecordError("the model's and the circuit's walks differ")
+    err = np.abs(w_model - w_circ)
+    worst = int(np.argmax(err))
+    print(f"max_err_mv = {mf.max_err_mv(w_model, w_circ):.3f}")
+    print(f"max_err_x_v = {xc_[worst]:.3f}")
+    print(f"max_err_y_v = {yc_[worst]:.3f}")
+    ideal = 1.5 + 4 * xc_ * yc_
+    print(f"circuit_err_mv = {1000 * np.max(np.abs(w_circ - ideal)):.3f}")
+    print(f"model_err_mv = {1000 * np.max(np.abs(w_model - ideal)):.3f}")
+    for k, v in figures.items():
+        print(f"{k} = {v:.6g}")
+    (top / "model_card.spice").write_text(model_card(params) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, mf.RecordError, mf.FitError, KeyError, OSError, ValueError,
+            subprocess.TimeoutExpired) as exc:
+        sys.exit(f"model bench: {exc}")

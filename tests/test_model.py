@@ -1,0 +1,169 @@
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests/cases"))
+from model import bench  # noqa: E402
+from model import fit as mf  # noqa: E402
+import gen_model_cases as known  # noqa: E402
+
+CASES = ROOT / "tests/cases/model_blocks"
+GRID = ROOT / "tests/cases/model_grid.txt"
+
+
+def fitted(folder=CASES):
+    return bench.fit_blocks(folder, folder, folder, known.TEMP_C, known.VDD)
+
+
+# known answer
+
+def test_fit_gives_back_the_known_parameters():
+    p, fig = fitted()
+    k = known.KNOWN
+    for name in ("rx", "ry", "gconv", "ix", "iy", "kvmid"):
+        assert p[name] == pytest.approx(k[name], rel=2e-3), name
+    assert p["beta"] == pytest.approx(k["beta"], rel=1e-6)
+    assert p["nx"] == pytest.approx(k["nx"], abs=0.01)
+    assert p["ny"] == pytest.approx(k["ny"], abs=0.02)
+    assert p["vos_x"] == pytest.approx(k["vos_x"], abs=5e-5)
+    assert p["vos_y"] == pytest.approx(k["vos_y"], abs=5e-5)
+    assert p["vout_off"] == pytest.approx(k["vout_off"], abs=5e-5)
+    assert p["vmid_off"] == pytest.approx(k["vmid_off"], abs=1e-4)
+    assert p["out_lo"] == pytest.approx(k["out_lo"], abs=1e-6)
+    assert known.VDD - p["out_hi_drop"] == pytest.approx(k["out_hi"], abs=1e-6)
+    assert fig["gconv"] > 0 and fig["ry_ohm"] > 0 and fig["rx_ohm"] > 0
+
+
+def test_k_from_blocks_is_the_known_one():
+    p, fig = fitted()
+    k = dict(known.KNOWN, gq=(known.KNOWN["beta"] / (known.KNOWN["beta"] + 1)) ** 2)
+    k["dq"] = known.KNOWN["dq"]
+    expect = mf.four_point_k(dict(k, vref_nom=1.2), known.VT)
+    assert fig["k_blocks_per_v"] == pytest.approx(expect, rel=2e-3)
+    assert 3.5 < fig["k_blocks_per_v"] < 4.5
+    assert fig["offset_mv"] == pytest.approx(1000 * (float(mf.model_dc(0, 0, p, known.VT)) - 1.5))
+
+
+def test_model_dc_tracks_the_ideal_product():
+    p, _ = fitted()
+    for xv, yv in ((0.5, 0.5), (-0.5, 0.5), (0.25, -0.5)):
+        w = float(mf.model_dc(xv, yv, p, known.VT))
+        assert w - 1.5 == pytest.approx(4 * xv * yv, abs=0.05)
+
+
+def test_collector_currents_swapped_do_not_fit(tmp_path):
+    folder = tmp_path / "rec"
+    shutil.copytree(CASES, folder)
+    rec = (folder / "core.txt").read_text().splitlines()
+    head = rec[0].split()
+    i, j = head.index("iop"), head.index("ion")
+    swapped = [rec[0]]
+    for line in rec[1:]:
+        v = line.split()
+        v[i], v[j] = v[j], v[i]
+        swapped.append(" ".join(v))
+    (folder / "core.txt").write_text("\n".join(swapped) + "\n")
+    with pytest.raises(mf.FitError):
+        fitted(folder)
+
+
+def test_a_factor_of_two_in_the_x_record_shows():
+    rec = mf.read_record(CASES / "xgm.txt", ["x1", "x2", "ia", "ib"], 49)
+    x = (rec["ia"] - rec["ib"]) / (rec["ia"] + rec["ib"])
+    p, _ = mf.fit_x(rec["x1"] - rec["x2"], x, known.KNOWN["ix"], known.VT)
+    p2, _ = mf.fit_x(2 * (rec["x1"] - rec["x2"]), x, known.KNOWN["ix"], known.VT)
+    assert p["rx"] == pytest.approx(known.KNOWN["rx"], rel=2e-3)
+    assert p2["rx"] > 1.8 * known.KNOWN["rx"]
+
+
+def test_pair_index_solves_its_equation():
+    v = np.linspace(-0.6, 0.6, 13)
+    u = mf.pair_index(v, 0.8, 0.95, known.VT, 1e-3)
+    assert np.all(np.abs(u) < 1)
+    assert mf.pair_input(u, 0.8, 0.95, known.VT, 1e-3) == pytest.approx(v, abs=1e-12)
+    assert mf.pair_index(np.array([0.3]), 0.8, 1.0, known.VT, 0.0)[0] > 0
+
+
+# the worst error
+
+def test_max_error_picks_the_worst_in_either_order():
+    model = [1.500, 2.510, 0.497, 1.4995]
+    circuit = [1.500, 2.500, 0.500, 1.5]
+    assert mf.max_err_mv(model, circuit) == pytest.approx(10.0)
+    assert mf.max_err_mv(model[::-1], circuit[::-1]) == pytest.approx(10.0)
+    assert mf.max_err_mv([1.0, 1.003, 2.0], [1.0, 1.0, 1.99]) == pytest.approx(10.0)
+    assert mf.max_err_mv([2.0, 1.003, 1.0], [1.99, 1.0, 1.0]) == pytest.approx(10.0)
+
+
+def test_max_error_refuses_unequal_or_nan():
+    with pytest.raises(mf.RecordError):
+        mf.max_err_mv([1.0, 2.0], [1.0])
+    with pytest.raises(mf.RecordError):
+        mf.max_err_mv([1.0, float("nan")], [1.0, 1.0])
+    with pytest.raises(mf.RecordError):
+        mf.max_err_mv([], [])
+
+
+def test_grid_record_gives_the_81_points_and_the_worst(tmp_path):
+    run = tmp_path / "circuit"
+    run.mkdir()
+    shutil.copy(GRID, run / "grid.txt")
+    x, y, w = bench.read_grid(run)
+    assert len(w) == 81
+    assert sorted(set(np.round(x, 3))) == sorted(set(np.round(np.linspace(-0.5, 0.5, 9), 3)))
+    assert w[np.argmax(x * y)] == pytest.approx(2.5, abs=0.05)
+
+
+# missing and garbled records
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(mf.RecordError):
+        mf.read_record(tmp_path / "none.txt", ["a"], 1)
+    folder = tmp_path / "rec"
+    shutil.copytree(CASES, folder)
+    (folder / "conv.txt").unlink()
+    with pytest.raises(mf.RecordError):
+        fitted(folder)
+
+
+def test_garbled_record_fails(tmp_path):
+    with pytest.raises(mf.RecordError):
+        mf.read_record(ROOT / "tests/cases/model_garbled.txt", ["x1", "x2", "ia", "ib"], 3)
+
+
+def test_short_record_fails(tmp_path):
+    folder = tmp_path / "rec"
+    shutil.copytree(CASES, folder)
+    lines = (folder / "xgm.txt").read_text().splitlines()
+    (folder / "xgm.txt").write_text("\n".join(lines[:20]) + "\n")
+    with pytest.raises(mf.RecordError):
+        fitted(folder)
+
+
+def test_wrong_columns_or_nan_fail(tmp_path):
+    p = tmp_path / "r.txt"
+    p.write_text(" v-sweep  out  vmid\n 0 1 2\n 1 nan 2\n")
+    with pytest.raises(mf.RecordError):
+        mf.read_record(p, ["out", "vmid"], 2)
+    with pytest.raises(mf.RecordError):
+        mf.read_record(p, ["vmid", "out"], 1)
+
+
+def test_grid_record_short_of_the_walk_fails(tmp_path):
+    run = tmp_path / "circuit"
+    run.mkdir()
+    lines = GRID.read_text().splitlines()
+    (run / "grid.txt").write_text("\n".join(lines[:60]) + "\n")
+    with pytest.raises(mf.RecordError):
+        bench.read_grid(run)
+
+
+def test_a_flat_converter_record_fails(tmp_path):
+    idiff = np.linspace(-6e-4, 6e-4, 61)
+    with pytest.raises(mf.FitError):
+        mf.fit_conv(idiff, np.full(61, 1.5), np.full(61, 1.5), 3.3)
