@@ -6,7 +6,8 @@ Run by signoff as the command of bench `model` (signoff/tutquad.toml), from the 
 $SIGNOFF_HEADER (the corner), $SIGNOFF_NETLIST (the leaf cells, the drawn ones extracted) and
 $SIGNOFF_DIR set. Steps:
   1. the block decks of benches/model/ (xgm.sp: x against X, IX, IY, VMID; core.sp: the core's
-     differential collector current on the 9 by 9 grid; conv.sp: the converter), and beside them
+     differential collector current on the 9 by 9 grid; conv.sp: the converter; ypath.sp: the Y
+     path's pole), and beside them
      the whole circuit (tutquad in benches/fixture.spice) on the walk of benches/grid.sp;
   2. the fit of the model's parameters from the block records alone (model/fit.py);
   3. the model on the same walk in the same fixture;
@@ -149,7 +150,8 @@ def read_grid(run: Path):
     return x, y, w
 
 
-def fit_blocks(rx_run: Path, core_run: Path, conv_run: Path, temp_c: float, vdd: float):
+def fit_blocks(rx_run: Path, core_run: Path, conv_run: Path, temp_c: float, vdd: float,
+               ypath_run: Path):
     """All parameters of the model from the three block records; returns (params, figures)."""
     vt = mf.thermal_voltage(temp_c)
     bias = mf.read_record(rx_run / "bias.txt", ["ix", "iy", "vmid", "vrefv", "ibase"], 1)
@@ -182,7 +184,15 @@ def fit_blocks(rx_run: Path, core_run: Path, conv_run: Path, temp_c: float, vdd:
     iy_core = float(np.mean(co["iya"] + co["iyb"]))
     pk, rms_k = mf.fit_core(xd, co["y1"] - co["y2"], didiff, iy_core, gq, vt, pc["gconv"])
 
-    params = {"vref_nom": mf.VREF_NOM, "ix": ix, "iy": iy_core, "beta": beta}
+    # the poles: the converter's from OUT per ampere, the Y path's from the collector voltages
+    # per volt of Y (each taken as one pole at its -3 dB frequency)
+    wac = mf.read_record(conv_run / "conv_ac.txt", ["gw"], 41)
+    yac = mf.read_record(ypath_run / "ypath_ac.txt", ["gy"], 41)
+    fp_w = mf.f3db(wac["scale"], wac["gw"])
+    fp_y = mf.f3db(yac["scale"], yac["gy"])
+
+    params = {"vref_nom": mf.VREF_NOM, "ix": ix, "iy": iy_core, "beta": beta,
+              "fp_w": fp_w, "fp_y": fp_y}
     params.update(px)
     params.update(pk)
     params.update(pc)
@@ -204,6 +214,8 @@ def fit_blocks(rx_run: Path, core_run: Path, conv_run: Path, temp_c: float, vdd:
         "out_lo_v": pc["out_lo"],
         "out_hi_v": vdd - pc["out_hi_drop"],
         "kvmid": pv["kvmid"],
+        "fp_y_mhz": 1e-6 * fp_y,
+        "fp_w_mhz": 1e-6 * fp_w,
         "k_blocks_per_v": mf.four_point_k(params, vt),
         "offset_mv": 1000 * (float(mf.model_dc(0.0, 0.0, params, vt)) - mf.VMID_NOM),
         "fit_rms_x_mv": rms_x,
@@ -223,7 +235,7 @@ def main() -> int:
     if not OSDI.is_file():
         raise BenchError(f"{OSDI}: no compiled model (make model)")
     blocks = {n: block_deck(ROOT / f"benches/model/{n}.sp", header, netlist)
-              for n in ("xgm", "core", "conv")}
+              for n in ("xgm", "core", "conv", "ypath")}
 
     def blocks_in_turn():
         return {n: run_deck(n, t, top) for n, t in blocks.items()}
@@ -231,7 +243,8 @@ def main() -> int:
     with ThreadPoolExecutor(max_workers=2) as pool:
         circuit = pool.submit(run_deck, "circuit", grid_deck(header, netlist, None), top)
         runs = pool.submit(blocks_in_turn).result()
-        params, figures = fit_blocks(runs["xgm"], runs["core"], runs["conv"], temp_c, vdd)
+        params, figures = fit_blocks(runs["xgm"], runs["core"], runs["conv"], temp_c, vdd,
+                                     runs["ypath"])
         model_run = run_deck("model", grid_deck(header, netlist, params), top, osdi=True)
         circuit_run = circuit.result()
 

@@ -199,6 +199,20 @@ def fit_vmid(vref, vmid):
     return {"kvmid": a, "vmid_off": b}, rms
 
 
+def f3db(freq, mag) -> float:
+    """The -3 dB frequency of a low-pass magnitude record (log interpolation between points)."""
+    freq, mag = np.asarray(freq, dtype=float), np.asarray(mag, dtype=float)
+    if len(freq) < 3 or np.any(freq <= 0) or np.any(mag <= 0):
+        raise FitError("AC record: fewer than 3 points or a magnitude that is not positive")
+    edge = mag[0] / math.sqrt(2)
+    below = np.nonzero(mag < edge)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise FitError(f"AC record: no -3 dB point within {freq[0]:.3g} .. {freq[-1]:.3g} Hz")
+    i = int(below[0])
+    a = (math.log(mag[i - 1]) - math.log(edge)) / (math.log(mag[i - 1]) - math.log(mag[i]))
+    return float(math.exp(math.log(freq[i - 1]) + a * (math.log(freq[i]) - math.log(freq[i - 1]))))
+
+
 def model_dc(xv, yv, p, vt, vref=VREF_NOM, vmid=None):
     """The model's DC output on the pin voltages X and Y (model/tutquad.va without the load)."""
     ix = p["ix"] * vref / VREF_NOM

@@ -17,7 +17,7 @@ GRID = ROOT / "tests/cases/model_grid.txt"
 
 
 def fitted(folder=CASES):
-    return bench.fit_blocks(folder, folder, folder, known.TEMP_C, known.VDD)
+    return bench.fit_blocks(folder, folder, folder, known.TEMP_C, known.VDD, folder)
 
 
 # known answer
@@ -37,6 +37,16 @@ def test_fit_gives_back_the_known_parameters():
     assert p["out_lo"] == pytest.approx(k["out_lo"], abs=1e-6)
     assert known.VDD - p["out_hi_drop"] == pytest.approx(k["out_hi"], abs=1e-6)
     assert fig["gconv"] > 0 and fig["ry_ohm"] > 0 and fig["rx_ohm"] > 0
+    assert p["fp_w"] == pytest.approx(k["fp_w"], rel=0.01)
+    assert p["fp_y"] == pytest.approx(k["fp_y"], rel=0.01)
+
+
+def test_f3db_of_one_pole_and_none():
+    f = 10 ** np.arange(3, 9.01, 0.05)
+    assert mf.f3db(f, 5 / np.hypot(1, f / 2e6)) == pytest.approx(2e6, rel=0.005)
+    assert mf.f3db(f, 5 / np.hypot(1, f / 4e6)) == pytest.approx(4e6, rel=0.005)
+    with pytest.raises(mf.FitError):
+        mf.f3db(f, np.full(len(f), 5.0))
 
 
 def test_k_from_blocks_is_the_known_one():

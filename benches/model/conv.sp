@@ -5,7 +5,7 @@
 * between OP and ON unbalances them by 2 ID (I(OP) - I(ON) = 2 ID). OUT drives 5 pF and, through
 * 1 kOhm, the next stage's X input (benches/fixture.spice), FB joined to OUT as in tutquad.
 * model/bench.py puts the corner's header and the cells' netlist in front of this text.
-* Writes conv.txt (ID sweep: out vmid op on).
+* Writes conv.txt (ID sweep: out vmid op on) and conv_ac.txt (OUT per ampere of ID at balance).
 .include ../../ip/tq_bias.spice
 .include ../../ip/tq_conv.spice
 .include ../fixture.spice
@@ -27,7 +27,7 @@ xrlb2 rlb1 rlb2 0 rsil w=1u l=70u
 xrlb3 rlb2 ON 0 rsil w=1u l=70u
 fop OP 0 vrb -10
 fon ON 0 vrb -10
-id OP ON 0
+id OP ON dc 0 ac 1
 
 * the block and its load
 xconv OP ON VMID OUT OUT NB VDD 0 tq_conv
@@ -46,6 +46,9 @@ let vmid = v(VMID)
 let op = v(OP)
 let on = v(ON)
 wrdata conv.txt out vmid op on
+ac dec 10 10k 1g
+let gw = mag(v(OUT))
+wrdata conv_ac.txt gw
 echo model_block_done
 .endc
 .end

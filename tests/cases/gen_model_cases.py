@@ -21,7 +21,7 @@ KNOWN = {
     "ry": 1975.0, "ny": 0.9, "vos_y": -0.5e-3, "dq": 0.004,
     "fx": 2e-7, "fy": -1e-7, "i0": 3e-7,
     "gconv": 3580.0, "vout_off": -0.8e-3, "out_lo": 0.05, "out_hi": 2.78,
-    "kvmid": 1.248, "vmid_off": 0.002,
+    "kvmid": 1.248, "vmid_off": 0.002, "fp_w": 30e6, "fp_y": 60e6,
 }
 
 
@@ -62,6 +62,12 @@ def main():
         out = min(max(out, k["out_lo"]), k["out_hi"])
         rows.append([idv, out, vmid, 2.49 - 1470 * idv, 2.49 + 1470 * idv])
     write("conv.txt", ["i-sweep", "out", "vmid", "op", "on"], rows)
+
+    freq = 10 ** np.arange(4, 9.01, 0.1)
+    write("conv_ac.txt", ["frequency", "gw"],
+          [[f, 2 * k["gconv"] / math.hypot(1, f / k["fp_w"])] for f in freq])
+    write("ypath_ac.txt", ["frequency", "gy"],
+          [[f, 0.78 / math.hypot(1, f / k["fp_y"])] for f in freq])
 
     gq = (k["beta"] / (k["beta"] + 1)) ** 2
     grid = np.linspace(-0.5, 0.5, 9)
