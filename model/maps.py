@@ -88,7 +88,7 @@ def tone_run(card, corner, folder, amp, freq, ydc):
     period = 1 / freq
     step = period / 256
     text = deck(card, corner, f"dc 0 sin(0 {amp} {freq})", f"{ydc}",
-                [f"tran {step:.6g} {PERIODS * period:.6g} 0 {step:.6g}",
+                [f"tran {step:.6g} {(PERIODS + 0.05) * period:.6g} 0 {step:.6g}",
                  f"linearize v(out)", "let w = v(out)"], "w")
     rec = mf.read_record(run(text, folder), ["w"], 4 * 256)
     return rec["scale"], rec["w"], period
@@ -168,7 +168,7 @@ def plots(a, rev, maps, thd_a, thd_f, ft_f):
         ax.set_xlabel("X (V)")
         ax.set_ylabel("Y (V)")
     fig.colorbar(im, ax=axes, label="W − (1.5 V + 4XY) (mV)")
-    fig.suptitle(f"Verilog-A model, error map (model alone, commit {rev})", fontsize=9)
+    fig.suptitle(f"model alone, error map, commit {rev}", fontsize=8)
     fig.savefig(a.img / "model_error_maps.png", dpi=80)
     plt.close(fig)
 
