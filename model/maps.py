@@ -154,7 +154,7 @@ def plots(a, rev, maps, thd_a, thd_f, ft_f):
 
     a.img.mkdir(parents=True, exist_ok=True)
     n = len(maps)
-    fig, axes = plt.subplots(1, n, figsize=(3.3 * n, 3.0), constrained_layout=True)
+    fig, axes = plt.subplots(1, n, figsize=(3.3 * n, 3.5), constrained_layout=True)
     axes = np.atleast_1d(axes)
     lim = max(1000 * np.max(np.abs(e)) for _, _, e in maps.values())
     for ax, (c, (x, y, err)) in zip(axes, maps.items()):
