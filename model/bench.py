@@ -36,6 +36,7 @@ OSDI = ROOT / "build/model/tutquad.osdi"
 GRID_DECK = ROOT / "benches/grid.sp"
 GRID_POINTS = 81
 DONE = "model_block_done"
+CPU_SECONDS: dict[str, float] = {}
 
 
 class BenchError(RuntimeError):
@@ -114,9 +115,13 @@ def run_deck(name: str, text: str, top: Path, osdi: bool = False) -> Path:
     (run / ".spiceinit").write_text(init)
     (run / "deck.sp").write_text(text)
     env = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2")
-    proc = subprocess.run(["ngspice", "-b", "deck.sp", "-o", "run.log"], cwd=run, env=env,
-                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT, timeout=3600)
+    proc = subprocess.Popen(["ngspice", "-b", "deck.sp", "-o", "run.log"], cwd=run, env=env,
+                            stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL,
+                            stderr=subprocess.DEVNULL)
+    # the run's own CPU seconds, from the kernel's count for that process
+    _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
     log = (run / "run.log").read_text(errors="replace") if (run / "run.log").exists() else ""
     if proc.returncode != 0:
         raise BenchError(f"{name}: ngspice exited {proc.returncode} (see {run}/run.log)")
@@ -262,6 +267,9 @@ def main() -> int:
     print(f"model_err_mv = {1000 * np.max(np.abs(w_model - ideal)):.3f}")
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")
+    for k, v in CPU_SECONDS.items():
+        print(f"cpu_s_{k} = {v:.1f}")
+    print(f"ngspice_cpu_s = {sum(CPU_SECONDS.values()):.1f}")
     (top / "model_card.spice").write_text(model_card(params) + "\n")
     return 0
 
@@ -269,6 +277,5 @@ def main() -> int:
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, mf.RecordError, mf.FitError, KeyError, OSError, ValueError,
-            subprocess.TimeoutExpired) as exc:
+    except (BenchError, mf.RecordError, mf.FitError, KeyError, OSError, ValueError) as exc:
         sys.exit(f"model bench: {exc}")

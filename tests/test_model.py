@@ -177,3 +177,27 @@ def test_a_flat_converter_record_fails(tmp_path):
     idiff = np.linspace(-6e-4, 6e-4, 61)
     with pytest.raises(mf.FitError):
         mf.fit_conv(idiff, np.full(61, 1.5), np.full(61, 1.5), 3.3)
+
+
+# the bench's decks
+
+def test_model_deck_puts_the_model_in_place_of_the_circuit():
+    p, _ = fitted()
+    text = bench.grid_deck("/h.spice", "/n.spice", p)
+    assert "\nndut vdd 0 vref x1 x2 y1 y2 out vmid tqmodel\n" in text
+    assert ".model tqmodel tutquad " in text and f"rx={p['rx']:.10g}" in text
+    assert not any(ln.lower().startswith("xdut ") for ln in text.splitlines())
+    circuit = bench.grid_deck("/h.spice", "/n.spice", None)
+    assert any(ln.startswith("xdut ") for ln in circuit.splitlines())
+    for deck in (text, circuit):
+        lines = deck.splitlines()
+        assert lines[1:3] == [".include /h.spice", ".include /n.spice"]
+        assert "tran 20u 1700u 0 2.5u" in lines and lines[-1] == ".end"
+
+
+def test_core_deck_takes_the_walk_of_the_grid_bench():
+    text = bench.block_deck(ROOT / "benches/model/core.sp", "/h.spice", "/n.spice")
+    walk = [ln for ln in text.splitlines() if ln.startswith(("vs ", "bxd ", "byd "))]
+    assert len(walk) == 3
+    assert "* walk" not in text.splitlines()
+    assert all(ln.split()[1].startswith("/") for ln in text.splitlines() if ln.startswith(".include"))
