@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """What the model alone gives (`make model-maps`, outside CI): at each corner, with the parameters
 that the model bench fitted there (build/model/card_CORNER.spice), the 41 by 41 error map against
-1.5 V + 4XY, THD against X amplitude and against frequency (Y = +0.5 V), and X feedthrough against
-frequency (Y = 0). Every run is the compiled model (build/model/tutquad.osdi) alone in plain
+1.5 V + 4XY, THD against X amplitude and against frequency (Y = +0.5 V), X feedthrough against
+frequency (Y = 0) and the Y bandwidth (X = +0.5 V). Every run is the compiled model (build/model/tutquad.osdi) alone in plain
 ngspice decks: inputs balanced about 1.5 V through 1 kOhm, VREF 1.2 V through 1 kOhm, OUT into
 5 pF. Writes CSV files under --out and three PNG figures under --img, each naming its commit and
 corners.
@@ -84,6 +84,13 @@ def error_map(card, corner, folder):
     return rec["xv"], rec["yv"], err
 
 
+def y_bandwidth(card, corner, folder):
+    """The -3 dB frequency of OUT per volt of Y at X = +0.5 V (Hz)."""
+    text = deck(card, corner, "0.5", "dc 0 ac 1", ["ac dec 20 1k 1g", "let g = mag(v(out))"], "g")
+    rec = mf.read_record(run(text, folder), ["g"], 100)
+    return mf.f3db(rec["scale"], rec["g"])
+
+
 def tone_run(card, corner, folder, amp, freq, ydc):
     period = 1 / freq
     step = period / 256
@@ -105,7 +112,7 @@ def main() -> int:
         sys.exit(f"{OSDI}: no compiled model (make model)")
     table = corners()
     rev = commit()
-    maps, thd_a, thd_f, ft_f = {}, {}, {}, {}
+    maps, thd_a, thd_f, ft_f, ybw = {}, {}, {}, {}, {}
     for c in a.corner:
         card_file = a.cards / f"card_{c}.spice"
         card = card_file.read_text().strip()
@@ -119,6 +126,7 @@ def main() -> int:
             w.writerow([f"# model error map, corner {c}, commit {rev}: X (V), Y (V), W - (1.5 + 4XY) (mV)"])
             for row in zip(x, y, 1000 * err):
                 w.writerow([f"{v:.6g}" for v in row])
+        ybw[c] = y_bandwidth(card, table[c], work / "ybw")
         thd_a[c] = []
         for amp in AMPLITUDES:
             t, wv, period = tone_run(card, table[c], work / f"thd_a{amp}", amp, 1e4, 0.5)
@@ -131,7 +139,8 @@ def main() -> int:
             amp_f = tqmeas.amplitude(t, wv, f, PERIODS * period - 2 * period, 2)
             ft_f[c].append(20 * math.log10(max(amp_f, 1e-12) / 1.0))
         print(f"{c}: map worst {1000 * np.max(np.abs(err)):.2f} mV; THD at 0.5 V, 10 kHz "
-              f"{thd_a[c][-1]:.1f} dB; feedthrough at 10 kHz {ft_f[c][1]:.1f} dB")
+              f"{thd_a[c][-1]:.1f} dB; feedthrough at 10 kHz {ft_f[c][1]:.1f} dB; "
+              f"Y bandwidth {1e-6 * ybw[c]:.2f} MHz")
 
     with open(a.out / "model_thd_feedthrough.csv", "w", newline="") as fh:
         w = csv.writer(fh)
@@ -143,6 +152,7 @@ def main() -> int:
                 w.writerow([c, "thd_vs_frequency_0.5v", f, f"{v:.2f}"])
             for f, v in zip(FREQUENCIES, ft_f[c]):
                 w.writerow([c, "x_feedthrough_vs_frequency", f, f"{v:.2f}"])
+            w.writerow([c, "y_bandwidth_hz_at_x_0.5v", "", f"{ybw[c]:.4g}"])
     plots(a, rev, maps, thd_a, thd_f, ft_f)
     return 0
 
