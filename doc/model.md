@@ -39,7 +39,8 @@ are written as currents on internal nodes, scaled by 1 mS.
 ## Parameters
 
 These are the values fitted by the model bench at each corner. They come from the three runs of
-`make model-maps` on commit 174cae2 (build/model/bench_CORNER.log). The drawn tq_xgm and tq_core
+`make model-maps` on commit 35238cc (build/model/bench_CORNER.log). Commit 174cae2 gave the same
+values. The drawn tq_xgm and tq_core
 were extracted (capacitance only); every other block is from its schematic. Parameters without a
 corner value are not fitted: they keep the defaults in the .va file.
 
@@ -109,7 +110,9 @@ at most two ngspice runs at a time, each on one thread.
    fitted equations), `offset_mv` (the model's W − 1.5 V at X = Y = 0) and `vmid_v`.
 
 Results of the model bench (row model_dc, limit 20 mV), `signoff sim signoff/tutquad.toml model
---corner C -j 1` (extracted tq_xgm and tq_core, schematic rest), commit 174cae2:
+--corner C -j 1` (extracted tq_xgm and tq_core, schematic rest). The runs were inside `make
+model-maps` on commit 35238cc; 174cae2 gave the same figures. Each corner takes about 1 min wall
+and 65 to 100 ngspice CPU-s (`ngspice_cpu_s`); the whole circuit's walk is about 40 of those.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -122,8 +125,8 @@ Results of the model bench (row model_dc, limit 20 mV), `signoff sim signoff/tut
 
 ## What the model alone gives
 
-These come from `make model-maps`, outside CI. Its three bench runs were on commit 174cae2, and
-`model/maps.py` redrew the figures on 2bfd40a (figure size only). Every run is the compiled model
+These come from `make model-maps`, outside CI. Its three bench runs were on commit 35238cc, and
+`model/maps.py` (with the Y bandwidth added) ran again on 45ad2e4 with those cards. Every run is the compiled model
 alone, with each corner's fitted card (build/model/card_CORNER.spice). The inputs are balanced
 about 1.5 V through 1 kΩ and OUT drives 5 pF. The numbers are in build/model/model_map_CORNER.csv
 and build/model/model_thd_feedthrough.csv.
@@ -141,6 +144,10 @@ at fast_hot. The transistors' thd row gives −53.2, −54.5 and −51.6 dB. The
 1.5 dB worse.
 
 ![X feedthrough](img/model_feedthrough.png)
+
+The model's Y bandwidth at X = +0.5 V, from an AC run of the model alone, is 26.17 MHz at tt,
+31.81 MHz at slow_cold and 21.48 MHz at fast_hot. The transistors' ybw row gives 26.16, 32.37 and
+21.98 MHz.
 
 X feedthrough at Y = 0 stays below −159 dB at every corner. A corner's fit carries no mismatch,
 so this is a matched circuit's feedthrough. The transistors' row (−46 dB worst) comes from the
