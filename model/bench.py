@@ -155,11 +155,11 @@ def read_grid(run: Path):
     return x, y, w
 
 
-def fit_blocks(rx_run: Path, core_run: Path, conv_run: Path, temp_c: float, vdd: float,
+def fit_blocks(xgm_run: Path, core_run: Path, conv_run: Path, temp_c: float, vdd: float,
                ypath_run: Path):
-    """All parameters of the model from the three block records; returns (params, figures)."""
+    """All parameters of the model from the block records; returns (params, figures)."""
     vt = mf.thermal_voltage(temp_c)
-    bias = mf.read_record(rx_run / "bias.txt", ["ix", "iy", "vmid", "vrefv", "ibase"], 1)
+    bias = mf.read_record(xgm_run / "bias.txt", ["ix", "iy", "vmid", "vrefv", "ibase"], 1)
     ix, iy = float(bias["ix"][0]), float(bias["iy"][0])
     ibase = float(bias["ibase"][0])
     if not (ix > 0 and iy > 0 and ibase > 0):
@@ -168,65 +168,67 @@ def fit_blocks(rx_run: Path, core_run: Path, conv_run: Path, temp_c: float, vdd:
     gq = (beta / (beta + 1)) ** 2
     vmid_at = float(bias["vmid"][0])
 
-    xr = mf.read_record(rx_run / "xgm.txt", ["x1", "x2", "ia", "ib"], 49)
-    xm = (xr["ia"] - xr["ib"]) / (xr["ia"] + xr["ib"])
-    px, rms_x = mf.fit_x(xr["x1"] - xr["x2"], xm, ix, vt)
+    x_record = mf.read_record(xgm_run / "xgm.txt", ["x1", "x2", "ia", "ib"], 49)
+    x_index = (x_record["ia"] - x_record["ib"]) / (x_record["ia"] + x_record["ib"])
+    x_fit, rms_x = mf.fit_x(x_record["x1"] - x_record["x2"], x_index, ix, vt)
 
-    vr = mf.read_record(rx_run / "vmid.txt", ["vrefv", "vmid", "iyv"], 5)
-    pv, rms_v = mf.fit_vmid(vr["vrefv"], vr["vmid"])
+    vmid_record = mf.read_record(xgm_run / "vmid.txt", ["vrefv", "vmid", "iyv"], 5)
+    vmid_fit, rms_vmid = mf.fit_vmid(vmid_record["vrefv"], vmid_record["vmid"])
 
-    cr = mf.read_record(conv_run / "conv.txt", ["out", "vmid", "op", "on"], 61)
-    pc, rms_c = mf.fit_conv(2 * cr["scale"], cr["out"], cr["vmid"], vdd)
+    conv_record = mf.read_record(conv_run / "conv.txt", ["out", "vmid", "op", "on"], 61)
+    conv_fit, rms_conv = mf.fit_conv(2 * conv_record["scale"], conv_record["out"],
+                                     conv_record["vmid"], vdd)
 
-    co = mf.read_record(core_run / "core.txt",
-                        ["x1", "x2", "y1", "y2", "iop", "ion", "ida", "idb", "iya", "iyb"], 86)
+    core_names = ["x1", "x2", "y1", "y2", "iop", "ion", "ida", "idb", "iya", "iyb"]
+    core_record = mf.read_record(core_run / "core.txt", core_names, 86)
     # the walk's settled points: the end of each hold, t = 20 us (k + 1)
-    reads = walk_reads(co["scale"], 85, core_run / "core.txt")
-    co = {k: v[reads] for k, v in co.items()}
+    reads = walk_reads(core_record["scale"], 85, core_run / "core.txt")
+    core_record = {k: v[reads] for k, v in core_record.items()}
     # the sources on OP and ON take the RL current less the quad's; equal RL legs at one level
-    didiff = -(co["iop"] - co["ion"])
-    xd = (co["ida"] - co["idb"]) / (co["ida"] + co["idb"])
-    iy_core = float(np.mean(co["iya"] + co["iyb"]))
-    pk, rms_k = mf.fit_core(xd, co["y1"] - co["y2"], didiff, iy_core, gq, vt, pc["gconv"])
+    didiff = -(core_record["iop"] - core_record["ion"])
+    x_diode = (core_record["ida"] - core_record["idb"]) / (core_record["ida"] + core_record["idb"])
+    iy_core = float(np.mean(core_record["iya"] + core_record["iyb"]))
+    core_fit, rms_core = mf.fit_core(x_diode, core_record["y1"] - core_record["y2"], didiff,
+                                     iy_core, gq, vt, conv_fit["gconv"])
 
     # the poles: the converter's from OUT per ampere, the Y path's from the collector voltages
     # per volt of Y (each taken as one pole at its -3 dB frequency)
-    wac = mf.read_record(conv_run / "conv_ac.txt", ["gw"], 41)
-    yac = mf.read_record(ypath_run / "ypath_ac.txt", ["gy"], 41)
-    fp_w = mf.f3db(wac["scale"], wac["gw"])
-    fp_y = mf.f3db(yac["scale"], yac["gy"])
+    conv_ac = mf.read_record(conv_run / "conv_ac.txt", ["gw"], 41)
+    ypath_ac = mf.read_record(ypath_run / "ypath_ac.txt", ["gy"], 41)
+    fp_w = mf.f3db(conv_ac["scale"], conv_ac["gw"])
+    fp_y = mf.f3db(ypath_ac["scale"], ypath_ac["gy"])
 
     params = {"vref_nom": mf.VREF_NOM, "ix": ix, "iy": iy_core, "beta": beta,
               "fp_w": fp_w, "fp_y": fp_y}
-    params.update(px)
-    params.update(pk)
-    params.update(pc)
-    params.update(pv)
+    params.update(x_fit)
+    params.update(core_fit)
+    params.update(conv_fit)
+    params.update(vmid_fit)
     figures = {
         "vmid_v": vmid_at,
         "ix_ua": 1e6 * ix,
         "iy_ua": 1e6 * iy_core,
         "iy_bias_ua": 1e6 * iy,
-        "rx_ohm": px["rx"],
-        "ry_ohm": pk["ry"],
-        "nx": px["nx"],
-        "ny": pk["ny"],
+        "rx_ohm": x_fit["rx"],
+        "ry_ohm": core_fit["ry"],
+        "nx": x_fit["nx"],
+        "ny": core_fit["ny"],
         "beta": beta,
         "gq": gq,
-        "dq": pk["dq"],
-        "gconv": pc["gconv"],
-        "vout_off_mv": 1000 * pc["vout_off"],
-        "out_lo_v": pc["out_lo"],
-        "out_hi_v": vdd - pc["out_hi_drop"],
-        "kvmid": pv["kvmid"],
+        "dq": core_fit["dq"],
+        "gconv": conv_fit["gconv"],
+        "vout_off_mv": 1000 * conv_fit["vout_off"],
+        "out_lo_v": conv_fit["out_lo"],
+        "out_hi_v": vdd - conv_fit["out_hi_drop"],
+        "kvmid": vmid_fit["kvmid"],
         "fp_y_mhz": 1e-6 * fp_y,
         "fp_w_mhz": 1e-6 * fp_w,
         "k_blocks_per_v": mf.four_point_k(params, vt),
         "offset_mv": 1000 * (float(mf.model_dc(0.0, 0.0, params, vt)) - mf.VMID_NOM),
         "fit_rms_x_mv": rms_x,
-        "fit_rms_core_mv": rms_k,
-        "fit_rms_conv_mv": rms_c,
-        "fit_rms_vmid_mv": rms_v,
+        "fit_rms_core_mv": rms_core,
+        "fit_rms_conv_mv": rms_conv,
+        "fit_rms_vmid_mv": rms_vmid,
     }
     return params, figures
 
