@@ -1,17 +1,3 @@
-// tutquad: behavioural model of the linearized four-quadrant multiplier (Gilbert's technique).
-// Compiled by `make model` with OpenVAF into build/model/tutquad.osdi; ngspice loads it with osdi.
-// Ports as the top cell. Parameters hold one corner's values, fitted from the block benches
-// (model/bench.py); VT follows $temperature, everything else is the corner's as fitted.
-//
-//   X pair:  V(X1,X2) - vos_x = (rx*IX/2)*x + 2*nx*VT*atanh(x)        (x on node xn)
-//   Y pair:  V(Y1,Y2) - vos_y = (ry*IY/2)*y + 2*ny*VT*atanh(y)        (y on node yn)
-//   diodes and quad:  I(OP) - I(ON) = -gq*IY*xq*y - fx*x - fy*y - i0,  xq = tanh(atanh(x) + dq*x)
-//   converter:  OUT = V(VMID) + vout_off + gconv*(I(ON) - I(OP)), within out_lo .. VDD - out_hi_drop
-//   bias:  IX = ix*V(VREF)/vref_nom, IY = iy*V(VREF)/vref_nom (both VREF/R_B by the resistor string)
-//   VMID = kvmid*V(VREF) + vmid_off, behind rvmid
-// Outside its common-mode window each input loses gain smoothly (wx, wy multiply x and y in the
-// product). The Y path and the converter each have one pole (ddt on an internal node).
-
 `include "constants.vams"
 `include "disciplines.vams"
 
@@ -54,8 +40,8 @@ module tutquad(VDD, VSS, VREF, X1, X2, Y1, Y2, OUT, VMID);
     parameter real rout = 5.0 from (0:inf);           // output resistance (ohm)
 
     // common-mode windows and poles
-    parameter real x_cm_lo = 1.35, x_cm_hi = 1.69;    // X window (V)
-    parameter real y_cm_lo = 1.29, y_cm_hi = 1.70;    // Y window (V)
+    parameter real x_cm_lo = 1.28, x_cm_hi = 1.62;    // X window at tt (V)
+    parameter real y_cm_lo = 1.25, y_cm_hi = 1.67;    // Y window at tt (V)
     parameter real cm_edge = 0.03 from (0:inf);       // width of the gain loss at each end (V)
     parameter real fp_y = 30e6 from (0:inf);          // Y path pole (Hz)
     parameter real fp_w = 10e6 from (0:inf);          // converter pole (Hz)
@@ -63,7 +49,8 @@ module tutquad(VDD, VSS, VREF, X1, X2, Y1, Y2, OUT, VMID);
     real vt, ixb, iyb, vx, vy, x, y, xa, ya, xq, wx, wy, cmx, cmy, didiff, w, hi, tmp;
     real gnorm;
 
-    // atanh with a straight continuation past |u| = 0.995, so that Newton may step outside (-1, 1)
+    // atanh continued straight past |u| = 0.995
+    // Newton may step outside (-1, 1) on the way to a solution.
     analog function real satanh;
         input u;
         real u, uc, a;

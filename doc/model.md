@@ -68,8 +68,8 @@ corner value are not fitted: they keep the defaults in the .va file.
 | vmid_off | VMID offset (mV) | 1.97 | 2.07 | 1.92 | xgm.sp |
 | fp_y | Y path pole (MHz) | 59.9 | 64.1 | 58.5 | ypath.sp, −3 dB of V(OP) − V(ON) per volt of Y |
 | fp_w | converter pole (MHz) | 31.8 | 40.9 | 24.7 | conv.sp, −3 dB of OUT per ampere |
-| x_cm_lo, x_cm_hi | X window (V) | 1.35, 1.69 | — | — | default from doc/window.md (tt, VREF nominal); not fitted |
-| y_cm_lo, y_cm_hi | Y window (V) | 1.29, 1.70 | — | — | as above |
+| x_cm_lo, x_cm_hi | X window (V) | 1.28, 1.62 | — | — | default from doc/window.md (tt, VREF nominal); not fitted |
+| y_cm_lo, y_cm_hi | Y window (V) | 1.25, 1.67 | — | — | as above |
 | cm_edge | width of the window's gain loss (V) | 0.03 | — | — | default |
 | rout, rvmid | OUT and VMID output resistance (Ω) | 5, 12 | — | — | defaults (rvmid from tq_vmid's head comment) |
 | idd | supply current (mA) | 2.3 | — | — | default (power row at tt, 7.7 mW) |
