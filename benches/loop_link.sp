@@ -1,0 +1,102 @@
+* tq_link loop gain, opened at its amplifier's output A / feedback end FB, at IN = 0.5, 1.5 and 2.5 V; the lowest margin is pm_deg
+* IN and REF stand for the first cell's OUT and VMID: sources with the 5 pF that OUT carries. The
+* converter's and the VMID buffer's closed-loop output impedances sit in series with 39 kOhm strings
+* and the amplifier's non-inverting gate, so they leave the loop alone (the chain with both cells
+* gave 59.2 / 68.5 / 72.2 deg at tt for the first cut of the link, 426 CPU-s; this deck: seconds).
+* P and N drive the next cell's X input: its X pair with RX, tails and cascodes, own bias.
+* Tian's method at the probe vpl (0 V, from A to FB) and ipl (into FB): run a, series source on:
+* Tv = -v(a)/v(fb); run b, injected current on: Ti = i(vpl)/(1 - i(vpl));
+* T = (Tv*Ti - 1)/(Tv + Ti + 2); phase margin = 180 + phase(T) where |T| falls through 0 dB.
+.include ../ip/tq_bias.spice
+vdd vdd 0 {vdd}
+vin in 0 0.5
+vrefm ref 0 1.5
+cin in 0 5p
+xlink in ref p n a fb vdd 0 tq_link
+vpl fb a dc 0 ac 0
+ipl 0 fb dc 0 ac 0
+
+* the next cell's X input
+vrefn vrs 0 1.2
+rrefn vrs vrefn 1k
+xgm p n xca xcb xea xeb 0 tq_xgm
+xtl xea xeb 0 0 xca xcb vdd vdd nbx nby vcx 0 tq_tails
+xbi vrefn vdiv nbx nby nb vcx vdd 0 pgn pgn tq_bias
+.nodeset v(a)=1.5 v(fb)=1.5 v(p)=1.5 v(n)=1.5 v(xlink.pb)=2.34 v(xlink.t)=2.4 v(xlink.x)=0.83
++ v(xlink.d)=0.83 v(xlink.inn)=1.5 v(xca)=1.69 v(xcb)=1.69 v(xea)=0.75 v(xeb)=0.75 v(nbx)=0.965
++ v(vcx)=2.90 v(nb)=0.925 v(vdiv)=1.5 v(pgn)=2.6 v(xbi.pg)=2.355 v(xbi.pc)=1.96 v(xbi.tap)=1.2
++ v(xbi.su)=0.01
+.control
+save in a fb vpl#branch
+
+* IN low
+op
+alter vpl acmag = 1
+alter ipl acmag = 0
+ac dec 20 1k 1g
+let tv = -v(a)/v(fb)
+alter vpl acmag = 0
+alter ipl acmag = 1
+ac dec 20 1k 1g
+let ti = i(vpl)/(1 - i(vpl))
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fc_lo when tdb=0 fall=1
+meas ac ph_lo find tph at=fc_lo
+let pm_lo_deg = 180 + ph_lo
+let fc_lo_mhz = fc_lo/1e6
+let t0_lo_db = tdb[0]
+print pm_lo_deg fc_lo_mhz t0_lo_db
+alter ipl acmag = 0
+
+* IN at VMID
+alter vin dc = 1.5
+op
+alter vpl acmag = 1
+alter ipl acmag = 0
+ac dec 20 1k 1g
+let tv = -v(a)/v(fb)
+alter vpl acmag = 0
+alter ipl acmag = 1
+ac dec 20 1k 1g
+let ti = i(vpl)/(1 - i(vpl))
+let t = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fc_mid when tdb=0 fall=1
+meas ac ph_mid find tph at=fc_mid
+let pm_mid_deg = 180 + ph_mid
+let fc_mid_mhz = fc_mid/1e6
+let t0_mid_db = tdb[0]
+print pm_mid_deg fc_mid_mhz t0_mid_db
+alter ipl acmag = 0
+
+* IN high
+alter vin dc = 2.5
+op
+alter vpl acmag = 1
+alter ipl acmag = 0
+ac dec 20 1k 1g
+let tv = -v(a)/v(fb)
+alter vpl acmag = 0
+alter ipl acmag = 1
+ac dec 20 1k 1g
+let ti = i(vpl)/(1 - i(vpl))
+let t = (ac5.tv*ti - 1)/(ac5.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fc_hi when tdb=0 fall=1
+meas ac ph_hi find tph at=fc_hi
+let pm_hi_deg = 180 + ph_hi
+let fc_hi_mhz = fc_hi/1e6
+let t0_hi_db = tdb[0]
+print pm_hi_deg fc_hi_mhz t0_hi_db
+alter ipl acmag = 0
+
+compose pms values ac2.pm_lo_deg ac4.pm_mid_deg pm_hi_deg
+let pm_deg = vecmin(pms)
+print pm_deg
+shell sh $ROOT/sim/cpu_seconds.sh
+.endc
+.end
