@@ -2,10 +2,13 @@
 *   P = REF + (IN - REF)/4 (passive divider), N = REF - (IN - REF)/4 (inverting amplifier about REF),
 *   so the next cell sees X = (IN - REF)/2 at common mode REF, inside its X window at every corner.
 *   A single-ended drive (X1 from OUT, X2 on VMID) moves the common mode by 0.25 V and leaves it.
+*   Over the chain bench's 27 points the common mode of P and N stayed within 1.4976-1.4988 V and
+*   P - N within 2.4 mV of (IN - REF)/2 at tt, slow_cold and fast_hot (benches/chain.sp; extracted
+*   tq_xgm and tq_core, every other block from its schematic).
+*   Supply current by ratio: PB 25 uA, tail 25 uA, M7 100 uA.
 * Rk = rsil w=1u l=700u (~4.9 kOhm tt); each ratio-critical resistor is a string of whole Rk.
 * A is the amplifier's output and FB the far end of its feedback string, brought out so the loop
 * can be opened for Tian's method; a chain joins FB to A.
-* Ports: IN REF P N A FB VDD VSS
 .subckt tq_link IN REF P N A FB VDD VSS
 
 * divider: 6 Rk over 2 Rk, 1/4 of IN - REF; 8 Rk (39 kOhm) to REF loads OUT with 26 uA at 1 V
@@ -38,7 +41,9 @@ xrs3 s1 N VSS rsil w=1u l=700u
 
 * bias: PMOS diode PB fed from VSS by 19 Rk (93 kOhm): 25 uA at tt and 3.3 V, since tutquad
 * brings out no bias line. (VDD - VSG)/Rb moves +13 % at 3.6 V and with rsil's +3100 ppm/K about
-* -20 % at 105 C; the loop only needs its margin, which it keeps at every corner (loop_link)
+* -20 % at 105 C; the loop only needs its margin: 72.0 / 72.9 / 70.7 deg at tt / slow_cold /
+* fast_hot, 73.6 deg at -40 C with 3.6 V and 70.5 deg at 105 C with 3.3 V (loop_link; the link
+* from its schematic)
 xmpb PB PB VDD VDD sg13_hv_pmos w=36u l=2u ng=4
 xrb01 PB b01 VSS rsil w=1u l=700u
 xrb02 b01 b02 VSS rsil w=1u l=700u
