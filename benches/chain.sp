@@ -1,6 +1,6 @@
 * tutquad chain: two cells and tq_link forming W2 = 1.5 + 8 X Y1 Y2, worst abs(W2 - 1.5 - 8 X Y1 Y2) over a staircase walk
 * W1 = VMID + K X Y1 from the first cell, driven as in the fixture; tq_link gives the second cell
-* X = (W1 - VMID)/2 at common mode VMID; W2 = VMID + K X Y2. The three sources walk the 27
+* X = (W1 - VMID)/2 at common mode VMID; W2 = VMID + K X Y2. A path parameter s walks the 27
 * points of X, Y1, Y2 in {-0.5, 0, +0.5} V, one input stepping 0.5 V at a time, 20 us a point (a
 * 5 us ramp, then the hold; each point read at the end of its hold), from (0, 0, -0.5), where
 * both cells' X sides are balanced. No path through all 27 points can start at X = Y1 = Y2 = 0
@@ -13,9 +13,10 @@
 .include fixture.spice
 .include chain_fixture.spice
 vdd vdd 0 {vdd}
-vxd xd 0 pwl(0 0 20u 0 25u -0.5 40u -0.5 45u -0.5 60u -0.5 65u 0 80u 0 85u 0.5 100u 0.5 105u 0.5 120u 0.5 125u 0.5 140u 0.5 145u 0 160u 0 165u -0.5 180u -0.5 185u -0.5 200u -0.5 205u 0 220u 0 225u 0.5 240u 0.5 245u 0.5 260u 0.5 265u 0 280u 0 285u -0.5 300u -0.5 305u -0.5 320u -0.5 325u 0 340u 0 345u 0.5 360u 0.5 365u 0.5 380u 0.5 385u 0 400u 0 405u -0.5 420u -0.5 425u -0.5 440u -0.5 445u 0 460u 0 465u 0.5 480u 0.5 485u 0.5 500u 0.5 505u 0 520u 0 525u -0.5 540u -0.5)
-vy1d y1d 0 pwl(0 0 20u 0 25u 0 40u 0 45u -0.5 60u -0.5 65u -0.5 80u -0.5 85u -0.5 100u -0.5 105u 0 120u 0 125u 0.5 140u 0.5 145u 0.5 160u 0.5 165u 0.5 180u 0.5 185u 0.5 200u 0.5 205u 0.5 220u 0.5 225u 0.5 240u 0.5 245u 0 260u 0 265u 0 280u 0 285u 0 300u 0 305u -0.5 320u -0.5 325u -0.5 340u -0.5 345u -0.5 360u -0.5 365u -0.5 380u -0.5 385u -0.5 400u -0.5 405u -0.5 420u -0.5 425u 0 440u 0 445u 0 460u 0 465u 0 480u 0 485u 0.5 500u 0.5 505u 0.5 520u 0.5 525u 0.5 540u 0.5)
-vy2d y2d 0 pwl(0 -0.5 20u -0.5 25u -0.5 40u -0.5 45u -0.5 60u -0.5 65u -0.5 80u -0.5 85u -0.5 100u -0.5 105u -0.5 120u -0.5 125u -0.5 140u -0.5 145u -0.5 160u -0.5 165u -0.5 180u -0.5 185u 0 200u 0 205u 0 220u 0 225u 0 240u 0 245u 0 260u 0 265u 0 280u 0 285u 0 300u 0 305u 0 320u 0 325u 0 340u 0 345u 0 360u 0 365u 0.5 380u 0.5 385u 0.5 400u 0.5 405u 0.5 420u 0.5 425u 0.5 440u 0.5 445u 0.5 460u 0.5 465u 0.5 480u 0.5 485u 0.5 500u 0.5 505u 0.5 520u 0.5 525u 0.5 540u 0.5)
+vs s 0 pwl(0 0 20u 0 25u 1 40u 1 45u 2 60u 2 65u 3 80u 3 85u 4 100u 4 105u 5 120u 5 125u 6 140u 6 145u 7 160u 7 165u 8 180u 8 185u 9 200u 9 205u 10 220u 10 225u 11 240u 11 245u 12 260u 12 265u 13 280u 13 285u 14 300u 14 305u 15 320u 15 325u 16 340u 16 345u 17 360u 17 365u 18 380u 18 385u 19 400u 19 405u 20 420u 20 425u 21 440u 21 445u 22 460u 22 465u 23 480u 23 485u 24 500u 24 505u 25 520u 25 525u 26 540u 26)
+bxd xd 0 v = pwl(v(s), 0,0, 1,-0.5, 2,-0.5, 3,0, 4,0.5, 5,0.5, 6,0.5, 7,0, 8,-0.5, 9,-0.5, 10,0, 11,0.5, 12,0.5, 13,0, 14,-0.5, 15,-0.5, 16,0, 17,0.5, 18,0.5, 19,0, 20,-0.5, 21,-0.5, 22,0, 23,0.5, 24,0.5, 25,0, 26,-0.5)
+by1 y1d 0 v = pwl(v(s), 0,0, 1,0, 2,-0.5, 3,-0.5, 4,-0.5, 5,0, 6,0.5, 7,0.5, 8,0.5, 9,0.5, 10,0.5, 11,0.5, 12,0, 13,0, 14,0, 15,-0.5, 16,-0.5, 17,-0.5, 18,-0.5, 19,-0.5, 20,-0.5, 21,0, 22,0, 23,0, 24,0.5, 25,0.5, 26,0.5)
+by2 y2d 0 v = pwl(v(s), 0,-0.5, 1,-0.5, 2,-0.5, 3,-0.5, 4,-0.5, 5,-0.5, 6,-0.5, 7,-0.5, 8,-0.5, 9,0, 10,0, 11,0, 12,0, 13,0, 14,0, 15,0, 16,0, 17,0, 18,0.5, 19,0.5, 20,0.5, 21,0.5, 22,0.5, 23,0.5, 24,0.5, 25,0.5, 26,0.5)
 xenv xd y1d y2d vdd vref x1 x2 y1 y2 yb1 yb2 out out2 vmid2 0 tqc_env
 xdut vdd 0 vref x1 x2 y1 y2 out vmid tutquad
 xlink out vmid xb1 xb2 la la vdd 0 tq_link
