@@ -1,10 +1,6 @@
-* tutquad chain: two cells and tq_link forming W2 = 1.5 + 8 X Y1 Y2, worst abs(W2 - 1.5 - 8 X Y1 Y2) over a staircase walk
-* W1 = VMID + K X Y1 from the first cell, driven as in the fixture; tq_link gives the second cell
-* X = (W1 - VMID)/2 at common mode VMID; W2 = VMID + K X Y2. A path parameter s walks the 27
-* points of X, Y1, Y2 in {-0.5, 0, +0.5} V, one input stepping 0.5 V at a time, 20 us a point (a
-* 5 us ramp, then the hold; each point read at the end of its hold), from (0, 0, -0.5), where
-* both cells' X sides are balanced. No path through all 27 points can start at X = Y1 = Y2 = 0
-* (the grid is bipartite with 14 and 13 points, and the centre is in the smaller part).
+* tutquad chain, two cells and tq_link
+* No path through all 27 points starts at X = Y1 = Y2 = 0 (the grid splits 14 and 13 and the centre
+* is in the smaller part), so the walk starts at (0, 0, -0.5), where both cells' X sides balance.
 .include ../ip/tq_conv.spice
 .include ../ip/tq_bias.spice
 .include ../ip/tq_vd.spice

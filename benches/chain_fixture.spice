@@ -1,11 +1,3 @@
-* Chain fixture: two tutquad cells joined by tq_link, forming W2 = VMID + K (W1 - VMID)/2 Y2 with
-* W1 = VMID + K X Y1. A deck includes benches/fixture.spice (tqb_bal, tqb_next and the first
-* cell's start levels) and this file, then instantiates
-*   xenv XD Y1D Y2D VDD VREF X1 X2 Y1 Y2 YB1 YB2 OUT OUT2 VMID2 0 tqc_env
-*   xdut VDD 0 VREF X1 X2 Y1 Y2 OUT VMID tutquad
-*   xlink OUT VMID XB1 XB2 LA LA VDD 0 tq_link
-*   xdut2 VDD 0 VREF XB1 XB2 YB1 YB2 OUT2 VMID2 tutquad
-
 * tqc_env: the first cell's X and Y and the second cell's Y driven balanced through 1 kOhm, one
 * VREF for both cells through 1 kOhm; 5 pF on each OUT, and the second cell's OUT into the next
 * stage's X input through 1 kOhm as in the fixture

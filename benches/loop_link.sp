@@ -1,13 +1,7 @@
-* tq_link loop gain, opened at its amplifier's output A / feedback end FB, at IN = 0.5, 1.5 and 2.5 V; the lowest margin is pm_deg
-* IN and REF stand for the first cell's OUT and VMID: sources with the 5 pF that OUT carries. The
-* converter's and the VMID buffer's closed-loop output impedances sit in series with 39 kOhm strings
-* and the amplifier's non-inverting gate, so they leave the loop alone: for the link's first cut
-* (M7 at 50 uA) the loop opened in the chain with both cells gave 59.2 / 68.5 / 72.2 deg at tt
-* (426 CPU-s) and this deck 59.4 / 68.7 / 72.4 deg (3 CPU-s).
-* P and N drive the next cell's X input: its X pair with RX, tails and cascodes, own bias.
-* Tian's method at the probe vpl (0 V, from A to FB) and ipl (into FB): run a, series source on:
-* Tv = -v(a)/v(fb); run b, injected current on: Ti = i(vpl)/(1 - i(vpl));
-* T = (Tv*Ti - 1)/(Tv + Ti + 2); phase margin = 180 + phase(T) where |T| falls through 0 dB.
+* tq_link loop gain
+* IN and REF are sources with the 5 pF that OUT carries: the converter's and the VMID buffer's output
+* impedances sit in series with 39 kOhm strings and leave the loop alone (in the chain, the link's
+* first cut gave 59.2 / 68.5 / 72.2 deg at tt, this deck 59.4 / 68.7 / 72.4 deg).
 .include ../ip/tq_bias.spice
 vdd vdd 0 {vdd}
 vin in 0 0.5

@@ -1,14 +1,3 @@
-* tq_link: balanced drive of the next tutquad's X input from one cell's OUT and VMID. Hand-written.
-*   P = REF + (IN - REF)/4 (passive divider), N = REF - (IN - REF)/4 (inverting amplifier about REF),
-*   so the next cell sees X = (IN - REF)/2 at common mode REF, inside its X window at every corner.
-*   A single-ended drive (X1 from OUT, X2 on VMID) moves the common mode by 0.25 V and leaves it.
-*   Over the chain bench's 27 points the common mode of P and N stayed within 1.4976-1.4988 V and
-*   P - N within 2.4 mV of (IN - REF)/2 at tt, slow_cold and fast_hot (benches/chain.sp; extracted
-*   tq_xgm and tq_core, every other block from its schematic).
-*   Supply current by ratio: PB 25 uA, tail 25 uA, M7 100 uA.
-* Rk = rsil w=1u l=700u (~4.9 kOhm tt); each ratio-critical resistor is a string of whole Rk.
-* A is the amplifier's output and FB the far end of its feedback string, brought out so the loop
-* can be opened for Tian's method; a chain joins FB to A.
 .subckt tq_link IN REF P N A FB VDD VSS
 
 * divider: 6 Rk over 2 Rk, 1/4 of IN - REF; 8 Rk (39 kOhm) to REF loads OUT with 26 uA at 1 V

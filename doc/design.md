@@ -235,18 +235,38 @@ from VD to the pass gate, and 8 pF feed-forward across the sense leg removes the
 | CFF | cap_cmim 73 × 73 µm (8 pF) | sense path capacitive above about 1 MHz |
 | R1, R2 | 6 and 3 segments of 16 Ru | R1 = 47 kΩ carries 15.5 µA, the npn13G2 about 10 µA, VCE 1.1 to 1.2 V |
 
-Simulated (benches/blocks/vd_dc.sp, vd_loop.sp):
+Simulated with c = 21 Ru (benches/blocks/vd_dc.sp, the last two through sim/crossings.py; loop figures from vd_loop.sp):
 
 | condition | VD |
 |---|---|
-| tt, 3.3 V | 3.04 V |
-| slow_cold, 3.3 V | 3.16 V (134 mV under VDD) |
-| fast_hot, 3.6 V | 3.04 V |
-| 105 °C, 3.3 V | 2.89 V |
-| −40 °C, 3.6 V | 3.32 V |
+| tt, 3.3 V | 3.00 V |
+| slow_cold, 3.3 V | 3.13 V (171 mV under VDD) |
+| fast_hot, 3.6 V | 3.01 V |
+| 105 °C, 3.3 V | 2.85 V |
+| −40 °C, 3.6 V | 3.28 V |
 
 dVD/dVDD is 0.505, the regulator's own current 67 µA at tt (divider 15 µA, sense 26 µA, amplifier
 25 µA), and the loop has 72° to 75° at a crossover of 1.8 to 4.1 MHz with full and IX-only load.
+
+## Chain link (tq_link)
+
+tq_link lets one cell's OUT and VMID drive the next cell's X input inside its common-mode window.
+P = REF + (IN − REF)/4 comes from a passive divider (6 Rk over 2 Rk) and N = REF − (IN − REF)/4
+from an inverting amplifier about REF (8 Rk in, 2 Rk of feedback, loop factor 0.8), so the next
+cell sees X = (IN − REF)/2 at common mode REF. Rk is rsil w = 1 µm, l = 700 µm (about 4.9 kΩ at
+tt), and every ratio-critical resistor is a string of whole Rk. A 1.5 Rk resistor from the
+amplifier output A to N matches the divider's Thevenin resistance at P, so the next pair's base
+currents shift both inputs equally. A single-ended drive (X1 from OUT, X2 on VMID) would move the
+common mode by 0.25 V and leave the window.
+
+The amplifier is a two-stage Miller stage with a PMOS input pair. It is biased from a PMOS diode
+fed through 19 Rk to VSS, because tutquad brings out no bias line; the supply current is 25 µA in
+the bias diode, 25 µA in the tail and 100 µA in the output stage. A and FB are brought out for
+Tian's method, and a chain joins them. Over the chain bench's 27 points the common mode of P and N
+stayed within 1.4976 to 1.4988 V and P − N within 2.4 mV of (IN − REF)/2 at tt, slow_cold and
+fast_hot (benches/chain.sp, extracted tq_xgm and tq_core, the rest schematic). The loop has 72.0°,
+72.9° and 70.7° at tt, slow_cold and fast_hot, 73.6° at −40 °C with 3.6 V and 70.5° at 105 °C
+with 3.3 V (benches/loop_link.sp).
 
 ## Benches
 
