@@ -3,27 +3,34 @@
 
 Every deck ends by printing `cpu_s = N`, the CPU seconds of its own ngspice process as the kernel
 counts them (sim/cpu_seconds.sh), so a loaded machine does not inflate the figure. For each bench:
-its runs, their sum and the longest; then the total and the longest single run. A run whose log
-holds no such line is counted apart and named. A report, not a check: it judges nothing.
+its runs, their sum and the longest; then the total and the longest single run. A command bench (the
+model) runs several ngspice processes and prints each as `cpu_s_NAME = N` in its command.log; its
+run counts their sum, and its longest process stands as the run's longest. A run whose log holds no
+such line is counted apart and named. A report, not a check: it judges nothing.
 """
 import re
 import sys
 from pathlib import Path
 
 CPU = re.compile(r"^cpu_s = ([0-9.]+)\s*$", re.M)
+PART = re.compile(r"^cpu_s_\w+ = ([0-9.]+)\s*$", re.M)
 
 
 def collect(root: Path) -> dict:
-    """{bench: [(run, seconds or None)]} for every run folder under root/spec/BENCH/."""
+    """{bench: [(run, seconds or None, longest process or None)]} for every run under root/spec/BENCH/."""
     spec = root / "spec"
     if not spec.is_dir():
         raise FileNotFoundError(f"no run folder {spec}")
     out = {}
     for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
         runs = []
-        for run in sorted(r for r in bench.iterdir() if (r / "run.log").is_file()):
-            found = CPU.findall((run / "run.log").read_text(errors="replace"))
-            runs.append((run.name, float(found[-1]) if found else None))
+        for run in sorted(r for r in bench.iterdir() if r.is_dir()):
+            if (run / "run.log").is_file():
+                found = CPU.findall((run / "run.log").read_text(errors="replace"))
+                runs.append((run.name, float(found[-1]) if found else None, None))
+            elif (run / "command.log").is_file():
+                parts = [float(x) for x in PART.findall((run / "command.log").read_text(errors="replace"))]
+                runs.append((run.name, sum(parts), max(parts)) if parts else (run.name, None, None))
         out[bench.name] = runs
     return out
 
@@ -31,10 +38,9 @@ def collect(root: Path) -> dict:
 def report(benches: dict) -> list:
     lines, total, longest, missing = [], 0.0, (0.0, ""), []
     for bench, runs in benches.items():
-        secs = [(s, r) for r, s in runs if s is not None]
-        missing += [f"{bench}/{r}" for r, s in runs if s is None]
-        cpu = sum(s for s, _ in secs)
-        top = max(secs, default=(0.0, "-"))
+        cpu = sum(s for _, s, _ in runs if s is not None)
+        missing += [f"{bench}/{r}" for r, s, _ in runs if s is None]
+        top = max(((s if part is None else part, r) for r, s, part in runs if s is not None), default=(0.0, "-"))
         total += cpu
         if top[0] > longest[0]:
             longest = (top[0], f"{bench}/{top[1]}")

@@ -10,11 +10,11 @@ bt = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bt)
 
 
-def make(tmp_path, runs):
+def make(tmp_path, runs, log="run.log"):
     for (bench, run), text in runs.items():
         d = tmp_path / "spec" / bench / run
         d.mkdir(parents=True)
-        (d / "run.log").write_text(text)
+        (d / log).write_text(text)
     return tmp_path
 
 
@@ -42,3 +42,15 @@ def test_run_without_figure_is_named(tmp_path):
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         bt.collect(tmp_path / "nothing")
+
+
+def test_command_bench_sums_its_processes(tmp_path):
+    root = make(tmp_path, {("model", "tt"): "max_err_mv = 2\ncpu_s_xgm = 2.5\ncpu_s_circuit = 40\n"
+                                            "cpu_s_core = 10\nngspice_cpu_s = 52.5\n"}, log="command.log")
+    lines = bt.report(bt.collect(root))
+    assert "    52 s" in lines[0] and "longest     40 s (tt)" in lines[0]
+
+
+def test_command_bench_without_figures_is_named(tmp_path):
+    root = make(tmp_path, {("model", "tt"): "Traceback: fit failed\n"}, log="command.log")
+    assert bt.report(bt.collect(root))[-1] == "no CPU figure in 1 run(s): model/tt"
