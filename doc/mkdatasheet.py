@@ -5,7 +5,8 @@ usage: mkdatasheet.py RUN [--curves DIR] [--model DIR] [--without-model] [--comm
                           [--out doc/datasheet.md] [--img doc/img]
 
 RUN is the folder of a whole `signoff run` (build/signoff, holding tutquad/, tq_core/ and
-tq_xgm/). Benches that the run made without a raw file are read from --curves (`make curves`).
+tq_xgm/). Benches that the run made without a raw file are read from --curves (`make curves`), or from the
+run itself with --curves-from-run.
 """
 import argparse
 import csv
@@ -132,8 +133,10 @@ def summary(row: dict, values: list) -> dict:
 
 
 def source_of(row: dict, netlists: set, drawn: list, block: bool = False) -> str:
+    if row["figure"] == "model.max_err_mv":
+        return "model against extracted tq_xgm, tq_core; schematic rest"
     if row["figure"].split(".")[0] == "model":
-        return "model"
+        return "block record of the model bench (schematic)"
     if block:
         return "extracted"
     words = {"configured": "one kit device",
@@ -410,7 +413,7 @@ def plot_dc(run: Path, img: Path, tag: str, source: str) -> str:
     return name
 
 
-def plot_ybw(curves: Path, img: Path, source: str) -> tuple:
+def plot_ybw(curves: Path, img: Path, source: str, label: str | None = None) -> tuple:
     plt = plt_module()
     fig, ax = plt.subplots(figsize=(5, 2.8))
     runs = []
@@ -422,7 +425,7 @@ def plot_ybw(curves: Path, img: Path, source: str) -> tuple:
         g = 20 * np.log10(np.abs(vector(plot, "v(out)", raw)))
         check_figure(folder, "f3db_mhz", 1e-6 * crossing(f, g - g[0], -3.0), 0.02)
         ax.semilogx(f, g - g[0], color=COLOURS[c], lw=1, label=c)
-        runs.append(curve_run(folder))
+        runs.append(None if label else curve_run(folder))
     ax.axhline(-3, color="0.5", lw=0.6, ls="--")
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("OUT/Y relative to 1 kHz (dB)")
@@ -430,12 +433,13 @@ def plot_ybw(curves: Path, img: Path, source: str) -> tuple:
     ax.legend(fontsize=7)
     fig.tight_layout(rect=(0, 0.06, 1, 1))
     name = "y_response.png"
-    save(fig, img / name, f"bench ybw, X = +0.5 V, {common_run(runs)}; {source}")
+    made = label or common_run(runs)
+    save(fig, img / name, f"bench ybw, X = +0.5 V, {made}; {source}")
     plt.close(fig)
-    return name, common_run(runs)
+    return name, made
 
 
-def plot_psr(curves: Path, img: Path, source: str) -> tuple:
+def plot_psr(curves: Path, img: Path, source: str, label: str | None = None) -> tuple:
     plt = plt_module()
     fig, ax = plt.subplots(figsize=(5, 2.8))
     runs = []
@@ -450,15 +454,16 @@ def plot_psr(curves: Path, img: Path, source: str) -> tuple:
         for plot, style, words in zip(plots, ("-", "--"), ("X = Y = 0", "X = Y = +0.5 V")):
             ax.plot(vector(plot, "frequency", raw).real / 1e6, -20 * np.log10(np.abs(vector(plot, "v(out)", raw))),
                     color=COLOURS[c], ls=style, marker=".", ms=3, lw=1, label=f"{c}, {words}")
-        runs.append(curve_run(folder))
+        runs.append(None if label else curve_run(folder))
     ax.set_xlabel("frequency (MHz)")
     ax.set_ylabel("supply rejection (dB)")
     ax.legend(fontsize=6, ncol=2)
     fig.tight_layout(rect=(0, 0.06, 1, 1))
     name = "psr.png"
-    save(fig, img / name, f"bench psr, {common_run(runs)}; {source}")
+    made = label or common_run(runs)
+    save(fig, img / name, f"bench psr, {made}; {source}")
     plt.close(fig)
-    return name, common_run(runs)
+    return name, made
 
 
 def plot_startup(run: Path, img: Path, tag: str, source: str) -> str:
@@ -620,8 +625,12 @@ def build(args) -> str:
     group_tables, group_columns = groups_tables(run, blocks)
 
     images = {"dc": plot_dc(run, img, tag, source), "startup": plot_startup(run, img, tag, source)}
-    images["ybw"], ybw_run = plot_ybw(Path(args.curves), img, source)
-    images["psr"], psr_run = plot_psr(Path(args.curves), img, source)
+    if args.curves_from_run:
+        curves, label = run / "tutquad/spec", tag
+    else:
+        curves, label = Path(args.curves), None
+    images["ybw"], ybw_run = plot_ybw(curves, img, source, label)
+    images["psr"], psr_run = plot_psr(curves, img, source, label)
     model = None
     if not args.without_model:
         model = read_model(run, Path(args.model))
@@ -632,7 +641,8 @@ def build(args) -> str:
     s.append("# tutquad")
     s.append("")
     s.append(f"This datasheet is typed out by doc/mkdatasheet.py (`make datasheet`) from the records of one "
-             f"run, {tag}, with the Y response and supply rejection curves of `make curves`. Every figure "
+             f"run, {tag}" + ("" if args.curves_from_run else ", with the Y response and supply rejection "
+                                 "curves of `make curves`") + ". Every figure "
              "names its bench, corner, commit and source.")
     s.append("")
     s.append("tutquad is a linearized four-quadrant analog multiplier (Gilbert's technique) on IHP SG13G2 "
@@ -776,6 +786,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("run")
     ap.add_argument("--curves", default="build/curves")
+    ap.add_argument("--curves-from-run", action="store_true")
     ap.add_argument("--model", default="build/model")
     ap.add_argument("--without-model", action="store_true")
     ap.add_argument("--commit")

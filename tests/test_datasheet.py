@@ -47,7 +47,8 @@ def test_known_table():
     assert "slow_cold; vdd = 3.6" in vce[1]
     assert line_of(table, "npn_avalanche")[8] == "one kit device"
     model = line_of(table, "model_dc")
-    assert model[7] == "not measured in this run" and model[8] == "model"
+    assert model[7] == "not measured in this run"
+    assert model[8] == "model against extracted tq_xgm, tq_core; schematic rest"
 
 
 def test_missed_row_is_marked():
