@@ -94,7 +94,8 @@ Second review of the plan
    * - C1
      - OUT and VMID cannot drive the next multiplier's input directly: OUT = 1.0 V puts the next X1 at 1.0 V, below the input window, and full scale gives X = −1 V
      - medium
-     - held for the plan: every bench drives the DUT balanced and uses the next stage only as a load. Not built yet: a balanced link VMID ± (OUT − VMID)/4 and a two-cell product bench; on signoff/pending
+     - held for the plan; fixed: tq_link drives the next X input balanced about VMID, P = VMID + (OUT − VMID)/4 from a unit-resistor divider and N = VMID − (OUT − VMID)/4 from an inverting amplifier (PMOS-input two-stage, 70.5–73.6° at the corners and crossings). benches/chain.sp joins two cells into W2 = 1.5 + 8·X·Y1·Y2 over 27 points: worst 4.8 / 67.2 / 73.1 mV at tt / slow_cold / fast_hot against the chain_error row's 160 mV (80 mV per cell, the first carried at K·|Y2|/2 = 1), the common mode of P and N within 1.4976–1.4988 V (`signoff sim`, extracted tq_xgm and tq_core, commit 5274f4b of the link's work). The chain bench stops in ngspice at 105 °C with 3.3 V, outside its row's corners (design note 50)
+     - rows chain_error and pm_link (CI)
    * - C2
      - the start-up figure could pass a circuit that never starts
      - high
@@ -156,8 +157,8 @@ them (D rows). ``CI`` is the ``signoff run`` of the README's table.
    * - F7
      - K ∝ 1/VREF and VMID = 1.25·VREF; no bench moved VREF
      - low
-     - the window bench runs at VREF nominal and 1 % low and high; the dependences are stated for the datasheet (not built yet)
-     - doc/window.md; the datasheet is on signoff/pending
+     - the window bench runs at VREF nominal and 1 % low and high; the model carries IX, IY ∝ VREF and VMID = kvmid·VREF (kvmid fitted from a VREF sweep of the VMID block, 1.248 at the three corners); the datasheet states both dependences
+     - doc/window.md; doc/model.md; doc/datasheet.md
    * - F8
      - the npn rows left out the four power-up clamps and the VD sense transistor
      - medium
@@ -193,3 +194,18 @@ them (D rows). ``CI`` is the ``signoff run`` of the README's table.
      - medium
      - the headroom, grid and scale walks as slow transients, the Y-bandwidth operating point from X = +0.5 V guesses with KLU, the start-up walk at up to 200 iterations a point, the window walk with KLU (design note 41)
      - CI: every bench finished
+   * - D4
+     - the model bench's core record by a DC sweep fell into gmin stepping at every point (over 10 minutes at tt, extracted core)
+     - medium
+     - the core record walks the grid bench's staircase in time (design note 44)
+     - bench model (CI); its block runs take 2 to 27 CPU-s, the whole-circuit walk 38 to 490 CPU-s
+   * - D5
+     - the chain link's amplifier had 59.2° at IN = 0.5 V: the feedback string took half the output device's current and the compensation zero moved to the right half plane
+     - medium
+     - output device at 100 µA, second-stage device at 2.5 µA/µm (design note 47)
+     - row pm_link (CI)
+   * - D6
+     - two slips in schematic blocks must be caught: one unit left out of the converter's RC+ string (57.7 mV of product error at tt against 5.5 mV), one left out of the VMID divider (VMID 25 mV low at every corner)
+     - medium
+     - [[fault]] entries tests/faults/conv_rc_unit_missing.patch (row function_tt) and vmid_divider_unit_missing.patch (row vmid_level on the model bench's VMID figure, 1.5 V ± 5 mV); the layout fault quad_base_on_db.patch stays in signoff/tq_core.toml
+     - CI: each fault's row fails on the patched copy

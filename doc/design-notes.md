@@ -296,3 +296,48 @@ the schematic (no block is drawn yet) unless stated otherwise.
     Y 1.415–1.751 V at −40 °C with 3.6 V). The widths are unchanged (232 mV for X cold), because
     they are set by the 1.4 V VCE rule at one end and the +0.3 V VBC rule at the other against
     collector levels that do not follow the input common mode.
+
+## Model, chain link, datasheet
+
+44. The model bench's core record by a DC sweep. A DC sweep of the core (tq_xgm, tq_tails and
+    tq_core with tq_bias and tq_vd) over the 9 by 9 grid fell into dynamic gmin stepping at every
+    point and had not finished after 10 minutes at tt on the extracted core. Fix: the core record
+    walks the grid bench's staircase in time (benches/model/core.sp takes the vs, bxd and byd lines
+    of benches/grid.sp), 14 to 27 CPU-seconds at the three corners.
+45. The Y path's pole read with the collectors held. With OP and ON on sources the core's
+    collector-current difference per volt of Y fell by 3 dB only at 8.3 GHz, because holding the
+    collectors removes the node that sets the pole. Fix: benches/model/ypath.sp loads OP and ON
+    with RC + RF and reads V(OP) − V(ON) (60 / 64 / 58 MHz at tt / slow_cold / fast_hot); with the
+    converter's pole (32 / 41 / 25 MHz) the model's Y bandwidth comes within 0.6 MHz of the ybw row
+    (`make model-maps`).
+46. Fitted VT factors below 1. The X and Y pairs' fits give nx = 0.84 and ny = 0.77 at slow_cold
+    (0.93 and 0.90 at tt, 1.00 at fast_hot): the ln term of the pairs' transfer is smaller than
+    2·VT·atanh(x). The cause has not been traced; the model's DC error against the transistors
+    stays at 2.0 to 2.2 mV at the three corners with these values (bench model).
+47. The chain link's amplifier lost margin at low input. With its output device at 50 µA, at
+    IN = 0.5 V the feedback string took about 26 µA of it and left about 24 µA in the second-stage
+    device, whose 1/gm then exceeded the nulling resistor (1.97 kΩ): the compensation zero moved
+    to the right half plane and the margin fell to 59.2° at tt (68.5° at IN = VMID). Fix: the
+    output device at 100 µA (four bias copies) and the second-stage device at 2.5 µA/µm, so that
+    its VGS matches the mirror's: 70.7° to 72.9° at the corners, 70.5° to 73.6° at the crossings
+    (benches/loop_link.sp).
+48. The link's loop opened inside the two-cell chain cost 426 CPU-seconds at tt, in AC sweeps over
+    both whole cells. Fix: benches/loop_link.sp, IN and REF from sources with OUT's 5 pF and the
+    next cell's X input as the load, about 3 CPU-seconds; on the link's first cut it agreed with
+    the loop opened in the chain within 0.2°.
+49. The chain walk first cost about 150 CPU-seconds at tt, with 30 points of 0.5 V steps and three
+    approach points from X = Y1 = Y2 = 0. Fix: a 27-point path from (0, 0, −0.5) (no path through
+    all 27 points can start at the centre: the grid splits 14 and 13 and the centre lies in the
+    smaller part) and a 5 µs maximum step: about 80 CPU-seconds at tt and slow_cold, 156 at fast_hot.
+50. The chain bench stops at 105 °C with 3.3 V (`--corner fast_hot --at vdd=3.3`), outside the
+    chain row's corners: 'timestep too small' at 403 µs, 5 µs into the step where W2 leaves 0.5 V,
+    in an npn13G2 of the fixture's next-stage load, whose X1 is driven single-ended to 0.5 or 2.5 V,
+    far outside its window. Time-PWL sources and a 10 µs ramp did not mend it. Not fixed.
+51. The chain bench's figure went unjudged at first: signoff took err_mv = 4.85 against 160 mV as a
+    figure missing its unit prefix. Fix: `as_printed = ["err_mv"]` on the chain bench.
+52. The datasheet's supply-rejection reader found no v(out) in psr.raw, because ngspice writes a
+    vector of a named plot as v(ac1.v(out)). Fix: doc/mkdatasheet.py looks a vector up by either
+    name and checks the curve at 100 kHz against the psr figures the same run printed.
+53. The npn13G2 group table took the summary lines of the grid post (vbe_rev_max_v,
+    vce_max_quad_v) for a group called "max", because they share the group lines' pattern. Fix: a
+    group must name a block and three nets.
