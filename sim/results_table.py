@@ -27,7 +27,11 @@ def drawn_cells(config: Path) -> list:
     return cells
 
 
-def source_words(netlists: set, drawn: list) -> str:
+def source_words(netlists: set, drawn: list, figure: str = "") -> str:
+    if figure == "model.max_err_mv":
+        return "model against " + source_words(netlists, drawn)
+    if figure.startswith("model."):
+        return "block record of the model bench (schematic)"
     words = {"layout": "drawn layout (extracted)", "configured": "one kit device, no block",
              "schematic": f"extracted {', '.join(drawn)}; schematic rest" if drawn else "schematic"}
     return ", ".join(sorted(words.get(n, n) for n in netlists))
@@ -88,7 +92,7 @@ def main(run: Path, name: str, config: Path = Path("signoff/tutquad.toml")) -> N
         else:
             worst = min(allv, key=lambda v: min(v[0] - lo, hi - v[0]))
             margin = min(worst[0] - lo, hi - worst[0])
-        source = source_words({r["netlist"] for r in recs}, drawn)
+        source = source_words({r["netlist"] for r in recs}, drawn, row["figure"])
         mark = "" if margin >= 0 else " **missed**"
         print(f"| {row['name']} | {row['figure']} | {limit} | {' | '.join(cells)} | "
               f"{fmt(worst[0])} ({worst[1]}){mark} | {fmt(margin)} {unit} | {source} |")

@@ -80,3 +80,9 @@ def test_source_names_the_drawn_blocks(tmp_path):
     assert rt.source_words({"layout"}, []) == "drawn layout (extracted)"
     cfg.write_text('[library]\ncells = ["a"]\nlayout = "x/{cell}.gds"\n')
     assert rt.drawn_cells(cfg) == ["a"]
+
+
+def test_source_of_the_model_rows():
+    assert results_table.source_words({"schematic"}, ["b"], "model.max_err_mv") == "model against extracted b; schematic rest"
+    assert results_table.source_words({"schematic"}, ["b"], "model.vmid_v") == "block record of the model bench (schematic)"
+    assert results_table.source_words({"schematic"}, ["b"], "grid.err_mv") == "extracted b; schematic rest"
