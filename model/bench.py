@@ -1,20 +1,8 @@
 #!/usr/bin/env python3
-"""The model bench: fits model/tutquad.va at one corner from the block records and judges it
-against the whole circuit on the 9 by 9 DC grid.
+"""The model bench: the model fitted from block records at one corner, against the whole circuit.
 
-Run by signoff as the command of bench `model` (signoff/tutquad.toml), from the project root, with
-$SIGNOFF_HEADER (the corner), $SIGNOFF_NETLIST (the leaf cells, the drawn ones extracted) and
-$SIGNOFF_DIR set. Steps:
-  1. the block decks of benches/model/ (xgm.sp: x against X, IX, IY, VMID; core.sp: the core's
-     differential collector current on the 9 by 9 grid; conv.sp: the converter; ypath.sp: the Y
-     path's pole), and beside them
-     the whole circuit (tutquad in benches/fixture.spice) on the walk of benches/grid.sp;
-  2. the fit of the model's parameters from the block records alone (model/fit.py);
-  3. the model on the same walk in the same fixture;
-  4. prints max_err_mv (worst abs(W_model - W_transistors) over the 81 points) and the fitted
-     parameters as `name = number`. gconv is the converter's transresistance in ohm (V/A).
-Two ngspice runs at most at a time, one thread each. Exits non-zero when a run, a record or a fit
-fails. Writes nothing outside $SIGNOFF_DIR.
+gconv is printed as the converter's transresistance in ohm (V/A). Exits non-zero when a run, a
+record or a fit fails, and writes nothing outside $SIGNOFF_DIR.
 """
 from __future__ import annotations
 

@@ -1,7 +1,5 @@
-"""Fit of tutquad's Verilog-A model (model/tutquad.va) from the block records of benches/model/.
+"""Fit of the Verilog-A model from the block records of benches/model/.
 
-Product code, called by model/bench.py and model/maps.py. Each record is an ngspice `wrdata` file
-written with wr_singlescale and wr_vecnames: a line of names, then one line of numbers a point.
 A record that is missing, garbled, short or not finite raises RecordError; a fit that does not
 converge, or leaves a residual above its bound, raises FitError.
 """

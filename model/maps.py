@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""What the model alone gives (`make model-maps`, outside CI): at each corner, with the parameters
-that the model bench fitted there (build/model/card_CORNER.spice), the 41 by 41 error map against
-1.5 V + 4XY, THD against X amplitude and against frequency (Y = +0.5 V), X feedthrough against
-frequency (Y = 0) and the Y bandwidth (X = +0.5 V). Every run is the compiled model
-(build/model/tutquad.osdi) alone in plain ngspice decks: inputs balanced about 1.5 V through
-1 kOhm, VREF 1.2 V through 1 kOhm, OUT into 5 pF. Writes CSV files under --out and three PNG
-figures under --img, each naming its commit and corners.
+"""What the model alone gives, with each corner's fitted parameters (`make model-maps`).
 
 usage: python3 model/maps.py --cards build/model --out build/model --img doc/img tt slow_cold fast_hot
 """
