@@ -94,7 +94,7 @@ Second review of the plan
    * - C1
      - OUT and VMID cannot drive the next multiplier's input directly: OUT = 1.0 V puts the next X1 at 1.0 V, below the input window, and full scale gives X = −1 V
      - medium
-     - held for the plan; fixed: tq_link drives the next X input balanced about VMID, P = VMID + (OUT − VMID)/4 from a unit-resistor divider and N = VMID − (OUT − VMID)/4 from an inverting amplifier (PMOS-input two-stage, 70.5–73.6° at the corners and crossings). benches/chain.sp joins two cells into W2 = 1.5 + 8·X·Y1·Y2 over 27 points: worst 4.8 / 67.2 / 73.1 mV at tt / slow_cold / fast_hot against the chain_error row's 160 mV (80 mV per cell, the first carried at K·|Y2|/2 = 1), the common mode of P and N within 1.4976–1.4988 V (`signoff sim`, extracted tq_xgm and tq_core, commit 5274f4b of the link's work). The chain bench stops in ngspice at 105 °C with 3.3 V, outside its row's corners (design note 50)
+     - held for the plan; fixed: tq_link drives the next X input balanced about VMID, P = VMID + (OUT − VMID)/4 from a unit-resistor divider and N = VMID − (OUT − VMID)/4 from an inverting amplifier (PMOS-input two-stage, 70.5–73.6° at the corners and crossings). benches/chain.sp joins two cells into W2 = 1.5 + 8·X·Y1·Y2 over 27 points, the second cell's OUT into 5 pF and a further link with the next X input behind it: worst 4.79 / 67.27 / 72.87 mV at tt / slow_cold / fast_hot, 67.31 mV at −40 °C with 3.6 V and 72.99 mV at 105 °C with 3.3 V, against the chain_error row's 160 mV (80 mV per cell, the first carried at K·|Y2|/2 = 1); the common mode of P and N within 1.4976–1.4988 V (`signoff sim ... chain`, extracted tq_xgm and tq_core; design note 50)
      - rows chain_error and pm_link (CI)
    * - C2
      - the start-up figure could pass a circuit that never starts

@@ -329,10 +329,16 @@ the schematic (no block is drawn yet) unless stated otherwise.
     approach points from X = Y1 = Y2 = 0. Fix: a 27-point path from (0, 0, −0.5) (no path through
     all 27 points can start at the centre: the grid splits 14 and 13 and the centre lies in the
     smaller part) and a 5 µs maximum step: about 80 CPU-seconds at tt and slow_cold, 156 at fast_hot.
-50. The chain bench stops at 105 °C with 3.3 V (`--corner fast_hot --at vdd=3.3`), outside the
-    chain row's corners: 'timestep too small' at 403 µs, 5 µs into the step where W2 leaves 0.5 V,
-    in an npn13G2 of the fixture's next-stage load, whose X1 is driven single-ended to 0.5 or 2.5 V,
-    far outside its window. Time-PWL sources and a 10 µs ramp did not mend it. Not fixed.
+50. The chain bench stopped in the fixture's load. On the links' first runs it stopped at 105 °C
+    with 3.3 V, and after the window centring (note 43) at slow_cold and fast_hot as well (CI run on
+    adc6462): 'timestep too small' near 484 µs, in an npn13G2 of the next-stage load on the second
+    cell's OUT, the fixture's single-ended X input, whose X1 goes to 0.5 or 2.5 V, far outside its
+    window. Time-PWL sources and a 10 µs ramp did not mend it. Fix: the chain's last OUT drives
+    what a chained cell drives, a tq_link and the next X input behind it (tqc_next in
+    benches/chain_fixture.spice), so the next pair stays inside its window. The bench then ran at
+    the three corners and both crossings: 4.79 / 67.27 / 72.87 mV at tt / slow_cold / fast_hot,
+    67.31 mV at −40 °C with 3.6 V and 72.99 mV at 105 °C with 3.3 V, 61 to 163 CPU-seconds
+    (`signoff sim ... chain`, extracted tq_xgm and tq_core).
 51. The chain bench's figure went unjudged at first: signoff took err_mv = 4.85 against 160 mV as a
     figure missing its unit prefix. Fix: `as_printed = ["err_mv"]` on the chain bench.
 52. The datasheet's supply-rejection reader found no v(out) in psr.raw, because ngspice writes a
