@@ -1,16 +1,3 @@
-* tqc_next: the load of the chain's last OUT, the next link and the X input behind it
-* A chained cell drives a link, not an X pin: the link keeps the next X pair inside its window, where
-* the fixture's single-ended load (X1 at 0.5 or 2.5 V) stopped the time step at slow_cold.
-.subckt tqc_next IN REF VSUP VSS
-esup vddn VSS VSUP VSS 1
-xlk IN REF p n a a vddn VSS tq_link
-vrefn vrs VSS 1.2
-rrefn vrs vrefn 1k
-xgm p n xca xcb xea xeb VSS tq_xgm
-xtl xea xeb VSS VSS xca xcb vddn vddn nbx nby vcx VSS tq_tails
-xbi vrefn vdiv nbx nby nb vcx vddn VSS pgn pgn tq_bias
-.ends tqc_next
-
 * tqc_env: both cells' sources and loads
 * The first cell's X and Y and the second cell's Y are driven balanced through 1 kOhm, one VREF
 * serves both cells, and each OUT carries 5 pF.
@@ -22,7 +9,7 @@ xby Y1D Y1 Y2 VSS tqb_bal
 xbyb Y2D YB1 YB2 VSS tqb_bal
 cl1 W1 VSS 5p
 cl2 W2 VSS 5p
-xnext W2 VMID2 VDD VSS tqc_next
+xnext W2 VMID2 VDD VSS tqb_linked
 .ends tqc_env
 
 * start levels of the second cell and the link at X = Y = 0 (the first cell's are the fixture's)

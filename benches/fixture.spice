@@ -20,6 +20,29 @@ xtl xea xeb VSS VSS xca xcb vddn vddn nbx nby vcx VSS tq_tails
 xbi vrefn vdiv nbx nby nb vcx vddn VSS pgn pgn tq_bias
 .ends tqb_next
 
+* the next link and X input behind it, the load of a chained cell's OUT
+* The link keeps the next X pair inside its window; the single-ended load above drives its X1 to
+* 0.5 or 2.5 V, where ngspice can lose its time step (design note 50).
+.subckt tqb_linked IN REF VSUP VSS
+esup vddn VSS VSUP VSS 1
+xlk IN REF p n a a vddn VSS tq_link
+vrefn vrs VSS 1.2
+rrefn vrs vrefn 1k
+xgm p n xca xcb xea xeb VSS tq_xgm
+xtl xea xeb VSS VSS xca xcb vddn vddn nbx nby vcx VSS tq_tails
+xbi vrefn vdiv nbx nby nb vcx vddn VSS pgn pgn tq_bias
+.ends tqb_linked
+
+* sources of one DUT, OUT into 5 pF and a chained load
+.subckt tqb_env_linked XD YD VDD VREF X1 X2 Y1 Y2 OUT VMID VSS
+vref vrs VSS 1.2
+rref vrs VREF 1k
+xbx XD X1 X2 VSS tqb_bal
+xby YD Y1 Y2 VSS tqb_bal
+cl OUT VSS 5p
+xnext OUT VMID VDD VSS tqb_linked
+.ends tqb_env_linked
+
 * sources and loads of one DUT
 .subckt tqb_env XD YD VDD VREF X1 X2 Y1 Y2 OUT VMID VSS
 vref vrs VSS 1.2

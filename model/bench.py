@@ -62,8 +62,8 @@ def model_card(params: dict) -> str:
 
 
 def grid_deck(header: str, netlist: str, params: dict | None) -> str:
-    """benches/grid.sp with this run's header, netlist and control; the model in place of the
-    circuit when params are given."""
+    """benches/grid.sp with this run's header, netlist and control, OUT into the chained load; the
+    model in place of the circuit when params are given."""
     lines = resolve_includes(GRID_DECK.read_text(), GRID_DECK.parent)
     body, in_control = [], False
     for line in lines[1:]:
@@ -76,6 +76,11 @@ def grid_deck(header: str, netlist: str, params: dict | None) -> str:
             continue
         if low == ".end":
             continue
+        if re.match(r"xenv\s", low):
+            # the chained load keeps the load's X pair inside its window (design note 54)
+            line = re.sub(r"\btqb_env\s*$", "tqb_env_linked", line.rstrip())
+            if not line.endswith("tqb_env_linked"):
+                raise BenchError(f"{GRID_DECK}: the xenv line does not end in tqb_env")
         if params is not None and re.match(r"xdut\s", low):
             line = "ndut vdd 0 vref x1 x2 y1 y2 out vmid tqmodel\n" + model_card(params)
         body.append(line)

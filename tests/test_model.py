@@ -193,6 +193,8 @@ def test_model_deck_puts_the_model_in_place_of_the_circuit():
         lines = deck.splitlines()
         assert lines[1:3] == [".include /h.spice", ".include /n.spice"]
         assert "tran 20u 1700u 0 2.5u" in lines and lines[-1] == ".end"
+        env = [ln for ln in lines if ln.startswith("xenv ")]
+        assert len(env) == 1 and env[0].endswith(" tqb_env_linked")
 
 
 def test_core_deck_takes_the_walk_of_the_grid_bench():
