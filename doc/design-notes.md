@@ -347,3 +347,12 @@ the schematic (no block is drawn yet) unless stated otherwise.
 53. The npn13G2 group table took the summary lines of the grid post (vbe_rev_max_v,
     vce_max_quad_v) for a group called "max", because they share the group lines' pattern. Fix: a
     group must name a block and three nets.
+54. The VMID fault went uncaught because a run stopped. In the CI run on adc6462 the fault
+    vmid_divider_unit_missing moved the model bench's VMID figure to 1.4748 / 1.4752 V at tt and
+    fast_hot (row vmid_level, 1.495 V at least), but at slow_cold the bench's whole-circuit walk
+    stopped with 'timestep too small' at 1.68 ms in an npn13G2 of the fixture's single-ended
+    next-stage load (X1 at 2.5 V, as in note 50), and signoff counts a run that gives no value as
+    no catch. The clean walk at slow_cold had run through, in 490 CPU-seconds. Fix: the model
+    bench runs the whole circuit and the model with OUT into the chained load (tqb_env_linked in
+    benches/fixture.spice: 5 pF and a tq_link with the next X input behind it); the locked rows'
+    benches keep the load the plan names.
