@@ -1,11 +1,4 @@
-* model record 3: the converter's transresistance, offset and swing
-* tq_conv (op-amp, RC, RF) with its VMID from tq_vmid and NB from tq_bias (VREF = 1.2 V through
-* 1 kOhm). The quad stands in as two current sinks of IY/2 = 10 I_B each (I_B = 25 mV across one
-* Ru, tracking the rsil corner) on RL legs of 3 Ru from VDD, as in tq_core; a current source
-* between OP and ON unbalances them by 2 ID (I(OP) - I(ON) = 2 ID). OUT drives 5 pF and, through
-* 1 kOhm, the next stage's X input (benches/fixture.spice), FB joined to OUT as in tutquad.
-* model/bench.py puts the corner's header and the cells' netlist in front of this text.
-* Writes conv.txt (ID sweep: out vmid op on) and conv_ac.txt (OUT per ampere of ID at balance).
+* model record, the converter's transresistance, offset and swing
 .include ../../ip/tq_bias.spice
 .include ../../ip/tq_conv.spice
 .include ../fixture.spice

@@ -1,14 +1,6 @@
-* model record 2: the core's transfer, differential collector current against X and Y
-* tq_core (diodes, quad, Y pair, RY, RL) on tq_xgm with its tails (tq_tails), biased by tq_bias
-* from VREF = 1.2 V through 1 kOhm, VD from tq_vd. OP and ON are held at one level (VDD - 0.83 V,
-* where the converter holds them at X = Y = 0) by sources that read the collector currents: the
-* RL legs carry the same current on both sides, so their difference is the quad's. Ammeters read
-* the diode currents (x as the diodes see it) and the Y tails (IY).
-* model/bench.py puts the corner's header and the cells' netlist in front of this text.
-* The inputs walk the 9 by 9 grid as benches/grid.sp does, a staircase in time read at the end of
-* each 15 us hold (a DC sweep of the grid fell into gmin stepping at every point): model/bench.py
-* copies the walk's vs, bxd and byd lines from benches/grid.sp in place of the line "* walk".
-* Writes core.txt at the 20 us read times (x1 x2 y1 y2 iop ion ida idb iya iyb).
+* model record, the core's differential collector current against X and Y
+* The walk is benches/grid.sp's staircase, copied by model/bench.py in place of the line
+* "* walk": a DC sweep of the grid fell into gmin stepping at every point.
 .include ../../ip/tq_bias.spice
 .include ../../ip/tq_vd.spice
 

@@ -1,11 +1,4 @@
-* model record 1: the X V-I converter and the bias, VMID from its source
-* tq_xgm with its tails and cascodes (tq_tails), biased by tq_bias from VREF = 1.2 V through 1 kOhm;
-* the cascode drains on sources at the diodes' level (VDD/2 + 0.68 V, as DA/DB in the core), the Y
-* tails on sources at the Y emitters' level (0.72 V). tq_vmid buffers VDIV into the RF2 current of
-* the converter (36 uA into VMID, its level at 3.3 V) and the next stage's X2 through 1 kOhm.
-* model/bench.py puts the corner's header and the cells' netlist in front of this text.
-* Writes xgm.txt (X sweep: x1 x2 ia ib), bias.txt (X = 0: ix iy vmid vref, the X1 base current)
-* and vmid.txt (VREF sweep).
+* model record, the X V-I converter, the bias and VMID
 .include ../../ip/tq_bias.spice
 
 vdd VDD 0 {vdd}

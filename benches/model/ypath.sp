@@ -1,10 +1,4 @@
-* model record 4: the Y path's pole, Y to the quad collectors at X = +0.5 V
-* tq_core on tq_xgm with its tails (tq_tails), biased by tq_bias from VREF = 1.2 V through 1 kOhm,
-* VD from tq_vd, as in core.sp; OP and ON each load RC = 13 Ru and RF = 39 Ru to a 1.5 V source
-* (the converter's network at its DC point, the op-amp's inputs left out), so the collector nodes
-* carry RL, the quad's and the wiring's capacitance. X = +0.5 V, Y = 0 with an AC volt on Y.
-* model/bench.py puts the corner's header and the cells' netlist in front of this text.
-* Writes ypath_ac.txt (V(OP) - V(ON) per volt of Y).
+* model record, the Y path's pole at X = +0.5 V
 .include ../../ip/tq_bias.spice
 .include ../../ip/tq_vd.spice
 

@@ -104,7 +104,9 @@ at most two ngspice runs at a time, each on one thread.
    VMID against VREF gives kvmid and vmid_off. Each pole is the −3 dB frequency of its record.
    A fit that does not converge, or leaves an rms residual above 2 to 3 mV, fails the bench.
    The residuals were all under 0.05 mV.
-3. The model runs in benches/fixture.spice on the walk of benches/grid.sp, and so does tutquad.
+3. The model runs in benches/fixture.spice on the walk of benches/grid.sp, and so does tutquad,
+   each with OUT into 5 pF and a chained load (tqb_env_linked: a tq_link with the next X input
+   behind it), which keeps the load's X pair inside its window (design note 54).
    The bench prints `max_err_mv`: the worst abs(W_model − W_transistors) over the 81 points.
    It also prints the parameters and these figures: `k_blocks_per_v` (the four-point K of the
    fitted equations), `offset_mv` (the model's W − 1.5 V at X = Y = 0) and `vmid_v`.
