@@ -17,10 +17,20 @@ PART = re.compile(r"^cpu_s_\w+ = ([0-9.]+)\s*$", re.M)
 
 
 def collect(root: Path) -> dict:
-    """{bench: [(run, seconds or None, longest process or None)]} for every run under root/spec/BENCH/."""
+    """{bench: [(run, seconds or None, longest process or None)]} for every run under root/spec/BENCH/,
+    then under each planted fault's copy (root/faults/FAULT/run/spec/BENCH/, named FAULT:BENCH)."""
     spec = root / "spec"
     if not spec.is_dir():
         raise FileNotFoundError(f"no run folder {spec}")
+    out = collect_spec(spec)
+    faults = root / "faults"
+    for fault in sorted(p for p in faults.iterdir() if p.is_dir()) if faults.is_dir() else []:
+        if (fault / "run/spec").is_dir():
+            out.update({f"{fault.name}:{b}": r for b, r in collect_spec(fault / "run/spec").items()})
+    return out
+
+
+def collect_spec(spec: Path) -> dict:
     out = {}
     for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
         runs = []

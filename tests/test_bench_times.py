@@ -54,3 +54,13 @@ def test_command_bench_sums_its_processes(tmp_path):
 def test_command_bench_without_figures_is_named(tmp_path):
     root = make(tmp_path, {("model", "tt"): "Traceback: fit failed\n"}, log="command.log")
     assert bt.report(bt.collect(root))[-1] == "no CPU figure in 1 run(s): model/tt"
+
+
+def test_fault_runs_are_counted_and_named(tmp_path):
+    root = make(tmp_path, {("grid", "tt"): "cpu_s = 30\n"})
+    d = tmp_path / "faults" / "slip" / "run" / "spec" / "grid" / "tt"
+    d.mkdir(parents=True)
+    (d / "run.log").write_text("cpu_s = 700\n")
+    lines = bt.report(bt.collect(root))
+    assert any(ln.startswith("slip:grid") and "700 s" in ln for ln in lines)
+    assert "730 s" in lines[-1] and "longest    700 s (slip:grid/tt)" in lines[-1]
