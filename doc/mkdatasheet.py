@@ -523,69 +523,76 @@ def common_run(revs: list) -> str:
 # the model
 
 def read_model(run: Path, model: Path) -> dict:
+    """The model bench's parameters from the run, and the model-alone results of `make model-maps`
+    (build/model/model_map_CORNER.csv, model_thd_feedthrough.csv), each with the commit it names."""
     logs = sorted((run / "tutquad/spec/model").glob("*/command.log"))
     if not logs:
         raise DatasheetError(f"{run}/tutquad/spec/model/*/command.log: the run holds no model bench "
                              "records (use --without-model to leave the model out)")
     params = {log.parent.name: figures_of(log) for log in logs}
-    csvs = sorted(model.glob("*.csv")) if model.is_dir() else []
-    if not csvs:
-        raise DatasheetError(f"{model}/*.csv: no model outputs (`make` target of the model; "
-                             "use --without-model to leave the model out)")
-    found = {}
-    for p in csvs:
-        with open(p, newline="") as f:
-            head = [h.strip().lower() for h in next(csv.reader(f), [])]
-        cols = " ".join(head)
-        if "err" in cols and any(h.startswith("x") for h in head) and any(h.startswith("y") for h in head):
-            found["error_map"] = p
-        elif "thd" in cols and "amp" in cols:
-            found["thd"] = p
-    for key in ("error_map", "thd"):
-        if key not in found:
-            raise DatasheetError(f"{model}: no {key} csv among {[p.name for p in csvs]}")
-    return {"params": params, **found}
+    maps, commits = {}, set()
+    for c in CORNERS:
+        path = model / f"model_map_{c}.csv"
+        if not path.is_file():
+            raise DatasheetError(f"{path}: no such file (`make model-maps`; use --without-model to "
+                                 "leave the model out)")
+        commit, rows = read_model_csv(path, 3)
+        commits.add(commit)
+        maps[c] = max(abs(float(r[2])) for r in rows)
+    path = model / "model_thd_feedthrough.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file (`make model-maps`)")
+    commit, rows = read_model_csv(path, 4)
+    commits.add(commit)
+    curves = {}
+    for corner, kind, x, value in rows:
+        curves.setdefault((corner, kind), []).append((float(x) if x else None, float(value)))
+    for c in CORNERS:
+        for kind in ("thd_vs_amplitude_10khz", "y_bandwidth_hz_at_x_0.5v"):
+            if (c, kind) not in curves:
+                raise DatasheetError(f"{path}: no {kind} rows for {c}")
+    return {"params": params, "map_worst_mv": maps, "curves": curves, "commits": sorted(commits)}
 
 
-def read_columns(path: Path, keys: list) -> list:
+def read_model_csv(path: Path, width: int) -> tuple:
+    """(commit, rows) of a model-maps CSV: a quoted comment line naming the commit, then rows."""
     with open(path, newline="") as f:
-        rows = list(csv.reader(f))
-    head = [h.strip().lower() for h in rows[0]]
-    idx = []
-    for k in keys:
-        hit = [i for i, h in enumerate(head) if h.startswith(k) or k in h]
-        if not hit:
-            raise DatasheetError(f"{path}: no column {k!r} in {head}")
-        idx.append(hit[0])
+        rows = [r for r in csv.reader(f) if r]
+    if not rows:
+        raise DatasheetError(f"{path}: empty")
+    m = re.search(r"commit (\w+)", rows[0][0])
+    if not rows[0][0].startswith("#") or not m:
+        raise DatasheetError(f"{path}: its first line names no commit")
+    body = rows[1:]
+    if not body or any(len(r) != width for r in body):
+        raise DatasheetError(f"{path}: rows of {width} columns expected")
     try:
-        d = np.array([[float(r[i]) for i in idx] for r in rows[1:] if r], dtype=float)
-    except (ValueError, IndexError):
+        for r in body:
+            float(r[-1])
+            if width == 3:
+                float(r[0]), float(r[1])
+            elif r[2]:
+                float(r[2])
+    except ValueError:
         raise DatasheetError(f"{path}: garbled row") from None
-    if d.size == 0:
-        raise DatasheetError(f"{path}: no data")
-    return [d[:, k] for k in range(len(keys))]
+    return m.group(1), body
 
 
-def plot_model(m: dict, img: Path, note: str) -> list:
-    plt = plt_module()
-    x, y, err = read_columns(m["error_map"], ["x", "y", "err"])
-    fig, ax = plt.subplots(figsize=(4, 3.2))
-    sc = ax.scatter(x, y, c=err, cmap="coolwarm", s=40)
-    fig.colorbar(sc, ax=ax, label="model − transistors (mV)")
-    ax.set_xlabel("X (V)")
-    ax.set_ylabel("Y (V)")
-    fig.tight_layout(rect=(0, 0.06, 1, 1))
-    save(fig, img / "model_error.png", f"model, {m['error_map'].name}; {note}")
-    plt.close(fig)
-    amp, thd = read_columns(m["thd"], ["amp", "thd"])
-    fig, ax = plt.subplots(figsize=(4, 2.8))
-    ax.plot(amp, thd, marker=".")
-    ax.set_xlabel("X amplitude (V)")
-    ax.set_ylabel("THD (dB)")
-    fig.tight_layout(rect=(0, 0.06, 1, 1))
-    save(fig, img / "model_thd.png", f"model, {m['thd'].name}; {note}")
-    plt.close(fig)
-    return ["model_error.png", "model_thd.png"]
+def model_summary(m: dict) -> list:
+    """Table lines: per corner, the map's worst error, THD at 0.5 V and 10 kHz, and the Y bandwidth."""
+    lines = ["| figure (model alone) | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    thd, bw = [], []
+    for c in CORNERS:
+        pts = dict(m["curves"][(c, "thd_vs_amplitude_10khz")])
+        if 0.5 not in pts:
+            raise DatasheetError(f"model THD for {c}: no point at 0.5 V")
+        thd.append(fmt(pts[0.5]))
+        bw.append(fmt(m["curves"][(c, "y_bandwidth_hz_at_x_0.5v")][0][1] / 1e6))
+    lines.append("| worst error against 1.5 V + 4XY over 41 by 41 points (mV) | " +
+                 " | ".join(fmt(m["map_worst_mv"][c]) for c in CORNERS) + " |")
+    lines.append("| THD, X 0.5 V at 10 kHz, Y = +0.5 V (dB) | " + " | ".join(thd) + " |")
+    lines.append("| Y bandwidth at X = +0.5 V (MHz) | " + " | ".join(bw) + " |")
+    return lines
 
 
 # the document
@@ -599,6 +606,8 @@ PORTS = [
     ("OUT", "output", "VMID + K·X·Y, 0.5 to 2.5 V, into 5 pF and the next stage's X input through 1 kΩ"),
     ("VMID", "output", "buffered 1.25·VREF (1.5 V), the next stage's reference; sinks the converter's RF2 current"),
 ]
+
+MODEL_IMAGES = ("model_error_maps.png", "model_thd.png", "model_feedthrough.png")
 
 DIAGRAM = """\
  X1,X2 ─▶ tq_xgm (X pair, RX) ─▶ tq_tails (cascodes) ─▶ tq_core: D1, D2 at VD (inverse tanh)
@@ -634,7 +643,9 @@ def build(args) -> str:
     model = None
     if not args.without_model:
         model = read_model(run, Path(args.model))
-        images["model"] = plot_model(model, img, f"{tag}; source: model")
+        for name in MODEL_IMAGES:
+            if not (img / name).is_file():
+                raise DatasheetError(f"{img / name}: no such file (`make model-maps` writes it)")
 
     rel = Path("img")
     s = []
@@ -756,19 +767,29 @@ def build(args) -> str:
         s.append("")
         corners = [c for c in CORNERS if c in model["params"]] + \
                   [c for c in model["params"] if c not in CORNERS]
-        names = sorted({n for c in corners for n in model["params"][c]})
+        names = sorted({n for c in corners for n in model["params"][c] if "cpu_s" not in n})
         s.append("| parameter | " + " | ".join(corners) + " |")
         s.append("|---|" + "---|" * len(corners))
         for n in names:
             s.append(f"| {n} | " + " | ".join(fmt(model["params"][c].get(n)) for c in corners) + " |")
         s.append("")
-        s.append(f"![Model error](img/{images['model'][0]})")
+        made = "`make model-maps` on commit " + ", ".join(model["commits"])
+        s.append(f"What the model alone gives, with each corner's fitted parameters ({made}; source: model):")
         s.append("")
-        s.append(f"Model error against the transistors ({model['error_map']}).")
+        s += model_summary(model)
         s.append("")
-        s.append(f"![Model THD](img/{images['model'][1]})")
+        s.append("![Model error maps](img/model_error_maps.png)")
         s.append("")
-        s.append(f"Model THD against the X amplitude ({model['thd']}).")
+        s.append(f"Error of the model alone against 1.5 V + 4XY over the input square ({made}; source: model).")
+        s.append("")
+        s.append("![Model THD](img/model_thd.png)")
+        s.append("")
+        s.append(f"THD of the model against X amplitude and frequency, Y = +0.5 V ({made}; source: model).")
+        s.append("")
+        s.append("![Model feedthrough](img/model_feedthrough.png)")
+        s.append("")
+        s.append(f"X feedthrough of the model against frequency, Y = 0 ({made}; source: model). A corner's "
+                 "fit holds no mismatch, so this is far below the transistors' sampled figure.")
     s.append("")
     s.append("## Layout")
     s.append("")

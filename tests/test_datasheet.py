@@ -206,15 +206,21 @@ def test_pipe_in_conditions_is_escaped():
     assert "\\|X\\|" in line and line.count(" | ") == 8
 
 
-def model_case(tmp_path, error_header="x_v,y_v,err_mv"):
+def model_case(tmp_path, first_line='"# model error map, corner C, commit abc1234: X (V), Y (V), err (mV)"'):
     log = tmp_path / "run/tutquad/spec/model/tt/command.log"
     log.parent.mkdir(parents=True)
     log.write_text("fitting\nk_per_v = 4.012\nvmid_v = 1.5\nmax_err_mv = 3.1\n")
     model = tmp_path / "model"
     model.mkdir()
-    rows = [f"{x},{y},{1000 * 0.001 * x * y:.3f}" for x in (-0.5, 0, 0.5) for y in (-0.5, 0, 0.5)]
-    (model / "error_map.csv").write_text(error_header + "\n" + "\n".join(rows) + "\n")
-    (model / "thd_amplitude.csv").write_text("amplitude_v,thd_db\n0.1,-80\n0.3,-65\n0.5,-53.5\n")
+    worst = {"tt": 6.0, "slow_cold": -37.5, "fast_hot": 34.0}
+    for c, w in worst.items():
+        rows = [f"{x},{y},{w * 4 * x * y:.4f}" for x in (-0.5, 0, 0.5) for y in (-0.5, 0, 0.5)]
+        (model / f"model_map_{c}.csv").write_text(first_line + "\n" + "\n".join(rows) + "\n")
+    rows = ['"# model alone, commit abc1234: corner, kind, x (V or Hz), value (dB)"']
+    for c, thd, bw in (("tt", -52.0, 26.2e6), ("slow_cold", -53.0, 31.8e6), ("fast_hot", -50.7, 21.5e6)):
+        rows += [f"{c},thd_vs_amplitude_10khz,0.1,-80", f"{c},thd_vs_amplitude_10khz,0.5,{thd}",
+                 f"{c},y_bandwidth_hz_at_x_0.5v,,{bw}"]
+    (model / "model_thd_feedthrough.csv").write_text("\n".join(rows) + "\n")
     return tmp_path / "run", model
 
 
@@ -222,17 +228,33 @@ def test_model_records(tmp_path):
     run, model = model_case(tmp_path)
     m = ds.read_model(run, model)
     assert m["params"]["tt"] == {"k_per_v": 4.012, "vmid_v": 1.5, "max_err_mv": 3.1}
-    amp, thd = ds.read_columns(m["thd"], ["amp", "thd"])
-    assert list(amp) == [0.1, 0.3, 0.5] and list(thd) == [-80, -65, -53.5]
-    img = tmp_path / "img"
-    img.mkdir()
-    assert ds.plot_model(m, img, "test") == ["model_error.png", "model_thd.png"]
-    assert (img / "model_error.png").stat().st_size > 1000
+    assert m["map_worst_mv"] == {"tt": 6.0, "slow_cold": 37.5, "fast_hot": 34.0}
+    assert m["commits"] == ["abc1234"]
+    table = ds.model_summary(m)
+    assert table[2] == "| worst error against 1.5 V + 4XY over 41 by 41 points (mV) | 6 | 37.5 | 34 |"
+    assert table[3].endswith("| -52 | -53 | -50.7 |")
+    assert table[4].endswith("| 26.2 | 31.8 | 21.5 |")
 
 
-def test_model_without_error_map_fails(tmp_path):
-    run, model = model_case(tmp_path, error_header="a,b,c")
-    with pytest.raises(ds.DatasheetError, match="no error_map csv"):
+def test_model_map_without_commit_fails(tmp_path):
+    run, model = model_case(tmp_path, first_line="x,y,err")
+    with pytest.raises(ds.DatasheetError, match="names no commit"):
+        ds.read_model(run, model)
+
+
+def test_model_map_garbled_fails(tmp_path):
+    run, model = model_case(tmp_path)
+    p = model / "model_map_slow_cold.csv"
+    p.write_text(p.read_text().replace("0.5,0.5,", "0.5,0.5,x", 1))
+    with pytest.raises(ds.DatasheetError, match="garbled"):
+        ds.read_model(run, model)
+
+
+def test_model_without_thd_rows_fails(tmp_path):
+    run, model = model_case(tmp_path)
+    p = model / "model_thd_feedthrough.csv"
+    p.write_text("\n".join(ln for ln in p.read_text().splitlines() if "fast_hot,thd" not in ln) + "\n")
+    with pytest.raises(ds.DatasheetError, match="no thd_vs_amplitude_10khz rows for fast_hot"):
         ds.read_model(run, model)
 
 
