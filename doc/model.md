@@ -39,8 +39,8 @@ are written as currents on internal nodes, scaled by 1 mS.
 ## Parameters
 
 These are the values fitted by the model bench at each corner. They come from the three runs of
-`make model-maps` on commit 35238cc (build/model/bench_CORNER.log). Commit 174cae2 gave the same
-values. The drawn tq_xgm and tq_core
+`make model-maps` on commit c724d6e (build/model/bench_CORNER.log).
+The drawn tq_xgm and tq_core
 were extracted (capacitance only); every other block is from its schematic. Parameters without a
 corner value are not fitted: they keep the defaults in the .va file.
 
@@ -48,25 +48,25 @@ corner value are not fitted: they keep the defaults in the .va file.
 |---|---|---|---|---|---|
 | ix | X tail sum at VREF = 1.2 V (µA) | 407.3 | 450.2 | 380.9 | xgm.sp, cascode currents at X = 0 |
 | iy | Y tail sum (µA) | 1018.9 | 1126.0 | 952.7 | core.sp, Y tail ammeters |
-| rx | X degeneration (Ω) | 3932 | 3560 | 4208 | xgm.sp, fit of x against X |
-| nx | X pair's VT factor | 0.934 | 0.838 | 0.998 | xgm.sp |
-| vos_x | X offset (V) | −2.5e−11 | 1.9e−10 | −4.0e−11 | xgm.sp |
-| ry | Y degeneration (Ω) | 1980 | 1794 | 2113 | core.sp, fit of the core's transfer |
-| ny | Y pair's VT factor | 0.904 | 0.769 | 1.003 | core.sp |
-| vos_y | Y offset (V) | −5.0e−6 | −1.7e−5 | −2.7e−6 | core.sp |
-| beta | pairs' current gain | 781 | 821 | 952 | xgm.sp, X1 base current at X = 0 |
-| gq | quad gain, (β/(β+1))² | 0.99744 | 0.99757 | 0.99790 | from beta |
-| dq | diodes' departure from inverse tanh | 0.0036 | 0.0066 | 0.0024 | core.sp |
-| fx | X feedthrough current (A per unit x) | −4.8e−9 | −1.9e−8 | −2.4e−9 | core.sp |
-| fy | Y feedthrough current (A per unit y) | −3.4e−11 | −9.3e−11 | −2.0e−11 | core.sp |
-| i0 | core offset current (A) | 6.8e−12 | 1.9e−11 | 3.8e−12 | core.sp |
+| rx | X degeneration (Ω) | 3933 | 3560 | 4209 | xgm.sp, fit of x against X |
+| nx | X pair's VT factor | 0.933 | 0.837 | 0.996 | xgm.sp |
+| vos_x | X offset (V) | 3.2e−11 | 1.4e−10 | 3.5e−11 | xgm.sp |
+| ry | Y degeneration (Ω) | 1980 | 1794 | 2114 | core.sp, fit of the core's transfer |
+| ny | Y pair's VT factor | 0.903 | 0.768 | 1.002 | core.sp |
+| vos_y | Y offset (V) | −4.8e−6 | −1.7e−5 | −2.4e−6 | core.sp |
+| beta | pairs' current gain | 780 | 820 | 951 | xgm.sp, X1 base current at X = 0 |
+| gq | quad gain, (β/(β+1))² | 0.99744 | 0.99756 | 0.99790 | from beta |
+| dq | diodes' departure from inverse tanh | 0.0036 | 0.0067 | 0.0024 | core.sp |
+| fx | X feedthrough current (A per unit x) | −4.6e−9 | −1.9e−8 | −2.1e−9 | core.sp |
+| fy | Y feedthrough current (A per unit y) | −3.4e−11 | −9.2e−11 | −1.9e−11 | core.sp |
+| i0 | core offset current (A) | 6.6e−12 | 1.8e−11 | 3.6e−12 | core.sp |
 | gconv | converter transresistance (Ω = V/A) | 3578 | 3230 | 3838 | conv.sp, straight part of OUT against I(OP) − I(ON) |
-| vout_off | converter offset (mV) | −0.79 | −0.67 | −1.02 | conv.sp |
+| vout_off | converter offset (mV) | −0.80 | −0.68 | −1.04 | conv.sp |
 | out_lo | lowest OUT (V) | 0.008 | 0.007 | 0.009 | conv.sp, end of the sweep |
-| out_hi_drop | highest OUT below VDD (V) | 0.517 | 0.449 | 0.862 | conv.sp, end of the sweep |
+| out_hi_drop | highest OUT below VDD (V) | 0.581 | 0.513 | 0.926 | conv.sp, end of the sweep |
 | kvmid | VMID per VREF | 1.2482 | 1.2479 | 1.2486 | xgm.sp, VREF 1.1–1.3 V |
 | vmid_off | VMID offset (mV) | 1.97 | 2.07 | 1.92 | xgm.sp |
-| fp_y | Y path pole (MHz) | 59.9 | 64.1 | 58.5 | ypath.sp, −3 dB of V(OP) − V(ON) per volt of Y |
+| fp_y | Y path pole (MHz) | 60.0 | 64.2 | 58.6 | ypath.sp, −3 dB of V(OP) − V(ON) per volt of Y |
 | fp_w | converter pole (MHz) | 31.8 | 40.9 | 24.7 | conv.sp, −3 dB of OUT per ampere |
 | x_cm_lo, x_cm_hi | X window (V) | 1.28, 1.62 | — | — | default from doc/window.md (tt, VREF nominal); not fitted |
 | y_cm_lo, y_cm_hi | Y window (V) | 1.25, 1.67 | — | — | as above |
@@ -112,31 +112,31 @@ at most two ngspice runs at a time, each on one thread.
    fitted equations), `offset_mv` (the model's W − 1.5 V at X = Y = 0) and `vmid_v`.
 
 Results of the model bench (row model_dc, limit 20 mV), `signoff sim signoff/tutquad.toml model
---corner C -j 1` (extracted tq_xgm and tq_core, schematic rest). The runs were inside `make
-model-maps` on commit 35238cc; 174cae2 gave the same figures. Each corner takes about 1 min wall
-and 65 to 100 ngspice CPU-s (`ngspice_cpu_s`); the whole circuit's walk is about 40 of those.
+--corner C -j 1` (extracted tq_xgm and tq_core, schematic rest), inside `make model-maps` on
+commit c724d6e. A corner takes 72 to 160 ngspice CPU-s (`ngspice_cpu_s`), of which the whole
+circuit's walk is 43 to 109.
 
 | figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| max_err_mv (model against transistors) | 2.01 | 2.16 | 2.09 |
-| worst point (X, Y) | (0.5, −0.5) | (0.5, −0.5) | (0.5, −0.5) |
-| transistors' error against 1.5 V + 4XY (mV) | 4.62 | 35.6 | 36.0 |
-| model's error against 1.5 V + 4XY (mV) | 6.35 | 37.8 | 34.1 |
-| k_blocks_per_v (scale row, transistors: 4.001, 4.137, 3.859) | 4.018 | 4.156 | 3.874 |
-| offset_mv | −1.04 | −1.09 | −0.83 |
+| max_err_mv (model against transistors) | 1.72 | 1.88 | 1.80 |
+| worst point (X, Y) | (0.5, −0.5) | (0.375, −0.5) | (0.5, −0.5) |
+| transistors' error against 1.5 V + 4XY (mV) | 4.62 | 35.6 | 35.9 |
+| model's error against 1.5 V + 4XY (mV) | 6.15 | 37.5 | 34.3 |
+| k_blocks_per_v (scale row, transistors: 4.001, 4.137, 3.859) | 4.018 | 4.156 | 3.875 |
+| offset_mv | −1.05 | −1.09 | −0.84 |
 
 ## What the model alone gives
 
-These come from `make model-maps`, outside CI. Its three bench runs were on commit 35238cc, and
-`model/maps.py` (with the Y bandwidth added) ran again on 45ad2e4 with those cards. Every run is the compiled model
+These come from `make model-maps`, outside CI: its three bench runs on commit c724d6e, then
+`model/maps.py` on e70ab10 (the same circuit and benches) with those cards. Every run is the compiled model
 alone, with each corner's fitted card (build/model/card_CORNER.spice). The inputs are balanced
 about 1.5 V through 1 kΩ and OUT drives 5 pF. The numbers are in build/model/model_map_CORNER.csv
 and build/model/model_thd_feedthrough.csv.
 
 ![error maps](img/model_error_maps.png)
 
-The error map is W − (1.5 V + 4XY) over the 41 by 41 grid on ±0.5 V. The worst is 6.5 mV at tt,
-37.8 mV at slow_cold and 33.9 mV at fast_hot, at the corners of the square. It is K's departure
+The error map is W − (1.5 V + 4XY) over the 41 by 41 grid on ±0.5 V. The worst is 6.4 mV at tt,
+37.5 mV at slow_cold and 34.3 mV at fast_hot, at the corners of the square. It is K's departure
 from 4.0/V at each corner (+0.4 %, +3.9 %, −3.1 % four-point), as in the transistors' grid row.
 
 ![THD](img/model_thd.png)
@@ -147,8 +147,8 @@ at fast_hot. The transistors' thd row gives −53.2, −54.5 and −51.6 dB. The
 
 ![X feedthrough](img/model_feedthrough.png)
 
-The model's Y bandwidth at X = +0.5 V, from an AC run of the model alone, is 26.17 MHz at tt,
-31.81 MHz at slow_cold and 21.48 MHz at fast_hot. The transistors' ybw row gives 26.16, 32.37 and
+The model's Y bandwidth at X = +0.5 V, from an AC run of the model alone, is 26.18 MHz at tt,
+31.83 MHz at slow_cold and 21.48 MHz at fast_hot. The transistors' ybw row gives 26.16, 32.37 and
 21.98 MHz.
 
 X feedthrough at Y = 0 stays below −159 dB at every corner. A corner's fit carries no mismatch,
