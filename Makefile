@@ -91,7 +91,7 @@ curves: venv layout ## ybw and psr raw files at the three corners -> build/curve
 
 # datasheet: doc/datasheet.md and doc/img/ from the records of one whole run of `make test`
 RUN ?= build/signoff
-DATASHEET_FLAGS ?=
+DATASHEET_FLAGS ?= --curves-from-run
 datasheet: venv    ## doc/datasheet.md from RUN (default build/signoff), build/curves and build/model
 	$(PYV) doc/mkdatasheet.py $(RUN) --curves build/curves --model build/model $(DATASHEET_FLAGS)
 

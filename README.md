@@ -16,7 +16,9 @@ Every block is hand-written SPICE on the kit's devices (ip/), sized from gm/ID a
 (`make tables`), except the unit arrays, which ip/gen_units.py and ip/gen_conv.py type out (their
 outputs say so). The linearizer, the Y pair and the quad with their resistors (tq_core) and the X
 pair with RX (tq_xgm) are drawn by layout/draw.py; the whole-circuit benches simulate those two
-blocks from their extracted netlists and every other block from its schematic.
+blocks from their extracted netlists and every other block from its schematic. A Verilog-A model
+(model/), fitted at each corner from block simulations, stands beside the transistors, and a link
+block (tq_link) lets one cell drive the next. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -35,52 +37,56 @@ V-I loop), which tutquad joins and the loop benches open.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 91ae741 (2026-12-25, 812 s wall on 8 cores), where
-`signoff run` judged the three configurations in signoff/. The tables were typed out by `python3
-sim/results_table.py build/signoff/NAME NAME signoff/NAME.toml` from that run's spec/values.csv. In
-signoff/tutquad.toml the drawn tq_xgm and tq_core are simulated from their extracted netlists
-(capacitance only) and every other block from its schematic, which the source column says
-("extracted tq_xgm, tq_core; schematic rest"; signoff's own values.csv calls such a row "schematic",
-since undrawn blocks take part). Rows with mismatch samples (offset, x_feedthrough) give the range
-of 30 fixed-seed samples at tt. The rows from npn_vce on are the project's own: every npn13G2 under
-the DUT (741 devices, read from the deck that ran) within the kit's rules over the input grid at
-every corner and at the two crossings the corners leave out (−40 °C at 3.6 V, 105 °C at 3.3 V), over
-the VDD ramps of the start-up bench, and the avalanche rule.
+From `.ci/run` on a clean clone of commit c724d6e (2026-12-25, 2014 s wall on 8 cores), where
+`signoff run` judged the three configurations in signoff/. The tables were typed out by
+`python3 sim/results_table.py build/signoff/NAME NAME signoff/NAME.toml` from that run's
+spec/values.csv. In signoff/tutquad.toml the drawn tq_xgm and tq_core are simulated from their
+extracted netlists (capacitance only) and every other block from its schematic, which the source
+column says ("extracted tq_xgm, tq_core; schematic rest"; signoff's own values.csv calls such a
+row "schematic", since undrawn blocks take part). Rows with mismatch samples (offset,
+x_feedthrough) give the range of 30 fixed-seed samples at tt. The rows from npn_vce on are the project's own: every npn13G2 under the
+DUT (741 devices, read from the deck that ran) within the kit's rules over the input grid at every
+corner and at the two crossings the corners leave out (−40 °C at 3.6 V, 105 °C at 3.3 V), over the
+VDD ramps of the start-up bench, and the avalanche rule; then the model's VMID figure, the chain of
+two cells and the chain link's loop.
 
 ### The whole circuit (signoff/tutquad.toml)
 
 | row | figure | limit | tt | slow_cold | fast_hot | worst (where) | margin | source |
 |---|---|---|---|---|---|---|---|---|
-| scale_factor | scale.k_per_v | ≥ 3.8 ≤ 4.2 /V | 4.001 | 4.137 | 3.859 | 3.859 (fast_hot) | 0.05888 /V | extracted tq_xgm, tq_core; schematic rest |
-| thd | thd.thd_db | ≤ -40 dB | -53.21 | -54.48 | -51.6 | -51.6 (fast_hot) | 11.6 dB | extracted tq_xgm, tq_core; schematic rest |
-| x_feedthrough | feedthrough.xft_db | ≤ -36 dB | -99.51…-45.97 (30 samples) | — | — | -45.97 (tt sample 9) | 9.966 dB | extracted tq_xgm, tq_core; schematic rest |
+| scale_factor | scale.k_per_v | ≥ 3.8 ≤ 4.2 /V | 4 | 4.137 | 3.859 | 3.859 (fast_hot) | 0.05892 /V | extracted tq_xgm, tq_core; schematic rest |
+| thd | thd.thd_db | ≤ -40 dB | -53.15 | -54.41 | -51.54 | -51.54 (fast_hot) | 11.54 dB | extracted tq_xgm, tq_core; schematic rest |
+| x_feedthrough | feedthrough.xft_db | ≤ -36 dB | -99.23…-45.96 (30 samples) | — | — | -45.96 (tt sample 9) | 9.96 dB | extracted tq_xgm, tq_core; schematic rest |
 | offset | offset.offset_mv | ≤ 50 mV | 1.087…30.26 (30 samples) | — | — | 30.26 (tt sample 2) | 19.74 mV | extracted tq_xgm, tq_core; schematic rest |
-| y_bandwidth | ybw.f3db_mhz | ≥ 5 MHz | 26.16 | 32.37 | 21.98 | 21.98 (fast_hot) | 16.98 MHz | extracted tq_xgm, tq_core; schematic rest |
-| psr | psr.psr_100k_db | ≥ 40 dB | 55.56 | 55.3 | 51 | 51 (fast_hot) | 11 dB | extracted tq_xgm, tq_core; schematic rest |
+| y_bandwidth | ybw.f3db_mhz | ≥ 5 MHz | 26.17 | 32.39 | 21.98 | 21.98 (fast_hot) | 16.98 MHz | extracted tq_xgm, tq_core; schematic rest |
+| psr | psr.psr_100k_db | ≥ 40 dB | 55.56 | 55.3 | 51.99 | 51.99 (fast_hot) | 11.99 dB | extracted tq_xgm, tq_core; schematic rest |
 | power | power.power_mw | ≤ 10 mW | 7.695 | — | — | 7.695 (tt) | 2.305 mW | extracted tq_xgm, tq_core; schematic rest |
 | pm_converter | loop_conv.pm_deg | ≥ 55 deg | 71.39 | 73.07 | 69.08 | 69.08 (fast_hot) | 14.08 deg | extracted tq_xgm, tq_core; schematic rest |
-| pm_bias | loop_bias.pm_min_deg | ≥ 55 deg | 73.16 | 74.23 | 72 | 72 (fast_hot) | 17 deg | extracted tq_xgm, tq_core; schematic rest |
-| startup | startup.settle_us | ≤ 50 us | 1.068 | 1.18 | 1.106 | 1.18 (slow_cold) | 48.82 us | extracted tq_xgm, tq_core; schematic rest |
-| function_tt | product.err_mv | ≤ 40 mV | 5.452 | — | — | 5.452 (tt) | 34.55 mV | extracted tq_xgm, tq_core; schematic rest |
-| function_corners | grid.err_mv | ≤ 80 mV | 4.62 | 35.6 | 35.97 | 35.97 (fast_hot) | 44.03 mV | extracted tq_xgm, tq_core; schematic rest |
-| model_dc | model.max_err_mv | ≤ 20 mV | — | — | — | not measured | — | — |
-| thd_typ | thd.thd_db | ≤ -50 dB (stretch) | -53.21 | — | — | -53.21 (tt) | 3.214 dB | extracted tq_xgm, tq_core; schematic rest |
-| psr_1m | psr.psr_1m_db | ≥ 30 dB (stretch) | 34.38 | 35.28 | 33.75 | 33.75 (fast_hot) | 3.751 dB | extracted tq_xgm, tq_core; schematic rest |
-| npn_vce | grid.vce_max_v | ≤ 1.4 V | 1.249 | 1.33 | 1.328 | 1.33 (slow_cold) | 0.07 V | extracted tq_xgm, tq_core; schematic rest |
-| npn_vbc | grid.vbc_max_v | ≤ 0.3 V | 0.108 | 0.169 | 0.098 | 0.169 (slow_cold) | 0.131 V | extracted tq_xgm, tq_core; schematic rest |
-| npn_vce_cold_high | headroom.vce_max_v | ≤ 1.4 V | — | 1.349 (vdd=3.6) | — | 1.349 (slow_cold vdd=3.6) | 0.051 V | extracted tq_xgm, tq_core; schematic rest |
-| npn_vbc_cold_high | headroom.vbc_max_v | ≤ 0.3 V | — | 0.094 (vdd=3.6) | — | 0.094 (slow_cold vdd=3.6) | 0.206 V | extracted tq_xgm, tq_core; schematic rest |
-| npn_vce_hot_low | grid.vce_max_v | ≤ 1.4 V | — | — | 1.177 (vdd=3.3) | 1.177 (fast_hot vdd=3.3) | 0.223 V | extracted tq_xgm, tq_core; schematic rest |
-| npn_vbc_hot_low | grid.vbc_max_v | ≤ 0.3 V | — | — | 0.107 (vdd=3.3) | 0.107 (fast_hot vdd=3.3) | 0.193 V | extracted tq_xgm, tq_core; schematic rest |
+| pm_bias | loop_bias.pm_min_deg | ≥ 55 deg | 72.68 | 73.49 | 71.5 | 71.5 (fast_hot) | 16.5 deg | extracted tq_xgm, tq_core; schematic rest |
+| startup | startup.settle_us | ≤ 50 us | 1.065 | 1.14 | 1.09 | 1.14 (slow_cold) | 48.86 us | extracted tq_xgm, tq_core; schematic rest |
+| function_tt | product.err_mv | ≤ 40 mV | 5.456 | — | — | 5.456 (tt) | 34.54 mV | extracted tq_xgm, tq_core; schematic rest |
+| function_corners | grid.err_mv | ≤ 80 mV | 4.624 | 35.6 | 36.07 | 36.07 (fast_hot) | 43.93 mV | extracted tq_xgm, tq_core; schematic rest |
+| model_dc | model.max_err_mv | ≤ 20 mV | 1.724 | 1.879 | 1.8 | 1.879 (slow_cold) | 18.12 mV | model against extracted tq_xgm, tq_core; schematic rest |
+| thd_typ | thd.thd_db | ≤ -50 dB (stretch) | -53.15 | — | — | -53.15 (tt) | 3.146 dB | extracted tq_xgm, tq_core; schematic rest |
+| psr_1m | psr.psr_1m_db | ≥ 30 dB (stretch) | 34.2 | 35.12 | 33.53 | 33.53 (fast_hot) | 3.533 dB | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce | grid.vce_max_v | ≤ 1.4 V | 1.177 | 1.26 | 1.291 | 1.291 (fast_hot) | 0.109 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbc | grid.vbc_max_v | ≤ 0.3 V | 0.177 | 0.207 | 0.172 | 0.207 (slow_cold) | 0.093 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_cold_high | headroom.vce_max_v | ≤ 1.4 V | — | 1.312 (vdd=3.6) | — | 1.312 (slow_cold vdd=3.6) | 0.088 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbc_cold_high | headroom.vbc_max_v | ≤ 0.3 V | — | 0.167 (vdd=3.6) | — | 0.167 (slow_cold vdd=3.6) | 0.133 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_hot_low | grid.vce_max_v | ≤ 1.4 V | — | — | 1.139 (vdd=3.3) | 1.139 (fast_hot vdd=3.3) | 0.261 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbc_hot_low | grid.vbc_max_v | ≤ 0.3 V | — | — | 0.179 (vdd=3.3) | 0.179 (fast_hot vdd=3.3) | 0.121 V | extracted tq_xgm, tq_core; schematic rest |
 | npn_vbe_rev_grid | grid.vbe_rev_max_v | ≤ 1.0 V | 0.7 | 0.792 | 0.586 | 0.792 (slow_cold) | 0.208 V | extracted tq_xgm, tq_core; schematic rest |
 | npn_vbe_rev_cold_high_grid | headroom.vbe_rev_max_v | ≤ 1.0 V | — | 0.792 (vdd=3.6) | — | 0.792 (slow_cold vdd=3.6) | 0.208 V | extracted tq_xgm, tq_core; schematic rest |
-| npn_vce_ramp | startup.vce_max_v | ≤ 1.4 V | 2.381 | 2.497 | 2.275 | 2.497 (slow_cold) **missed** | -1.097 V | extracted tq_xgm, tq_core; schematic rest |
-| npn_vbe_rev | startup.vbe_rev_max_v | ≤ 1.0 V | 0.712 | 0.814 | 0.586 | 0.814 (slow_cold) | 0.186 V | extracted tq_xgm, tq_core; schematic rest |
-| npn_vce_ramp_cold_high | startup.vce_max_v | ≤ 1.4 V | — | 2.594 (vdd=3.6) | — | 2.594 (slow_cold vdd=3.6) **missed** | -1.194 V | extracted tq_xgm, tq_core; schematic rest |
-| npn_vbe_rev_cold_high | startup.vbe_rev_max_v | ≤ 1.0 V | — | 0.81 (vdd=3.6) | — | 0.81 (slow_cold vdd=3.6) | 0.19 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_ramp | startup.vce_max_v | ≤ 1.4 V | 2.391 | 2.527 | 2.28 | 2.527 (slow_cold) **missed** | -1.127 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbe_rev | startup.vbe_rev_max_v | ≤ 1.0 V | 0.7 | 0.813 | 0.586 | 0.813 (slow_cold) | 0.187 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_ramp_cold_high | startup.vce_max_v | ≤ 1.4 V | — | 2.69 (vdd=3.6) | — | 2.69 (slow_cold vdd=3.6) **missed** | -1.29 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbe_rev_cold_high | startup.vbe_rev_max_v | ≤ 1.0 V | — | 0.811 (vdd=3.6) | — | 0.811 (slow_cold vdd=3.6) | 0.189 V | extracted tq_xgm, tq_core; schematic rest |
 | npn_avalanche | avalanche.vce_01pct_v | ≥ 1.25 V | 1.458 | 1.597 | 1.294 | 1.294 (fast_hot) | 0.0443 V | one kit device, no block |
-| npn_vce_quad_hot | grid.vce_max_quad_v | ≤ 1.25 V | — | — | 1.083 | 1.083 (fast_hot) | 0.167 V | extracted tq_xgm, tq_core; schematic rest |
-| npn_vce_quad_hot_low | grid.vce_max_quad_v | ≤ 1.25 V | — | — | 0.951 (vdd=3.3) | 0.951 (fast_hot vdd=3.3) | 0.299 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_quad_hot | grid.vce_max_quad_v | ≤ 1.25 V | — | — | 1.12 | 1.12 (fast_hot) | 0.13 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_quad_hot_low | grid.vce_max_quad_v | ≤ 1.25 V | — | — | 0.988 (vdd=3.3) | 0.988 (fast_hot vdd=3.3) | 0.262 V | extracted tq_xgm, tq_core; schematic rest |
+| chain_error | chain.err_mv | ≤ 160 mV | 4.79 | 67.27 | 72.87 | 72.87 (fast_hot) | 87.13 mV | extracted tq_xgm, tq_core; schematic rest |
+| pm_link | loop_link.pm_deg | ≥ 55 deg | 72.05 | 72.93 | 70.67 | 70.67 (fast_hot) | 15.67 deg | extracted tq_xgm, tq_core; schematic rest |
+| vmid_level | model.vmid_v | ≥ 1.495 ≤ 1.505 V | 1.5 | 1.5 | 1.5 | 1.5 (slow_cold) | 0.0046 V | block record of the model bench (schematic) |
 
 ### The drawn blocks alone (signoff/tq_core.toml, signoff/tq_xgm.toml)
 
@@ -99,14 +105,14 @@ the VDD ramps of the start-up bench, and the avalanche rule.
 | xgm_index | xgm_fs.m_fs | ≥ 0.55 ≤ 0.61  | 0.5795 | 0.5885 | 0.5691 | 0.5691 (fast_hot) | 0.01912  | drawn layout (extracted) |
 | rx_link | layout.rx_link_pct | ≤ 0.1 % | 0.02698 | 0.02698 | 0.02698 | 0.02698 (tt) | 0.07302 % | drawn layout (extracted) |
 
-Verdicts of that run: SIGNOFF PASS tq_core: 6 passed; not applicable: lef, rebuilt, goals; SIGNOFF
-PASS tq_xgm: 5 passed; not applicable: lef, rebuilt, goals, faults; SIGNOFF OPEN tutquad (not signed
-off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults.
+Verdicts of that run: SIGNOFF PASS tq_core: 6 passed; not applicable: lef, rebuilt, goals; SIGNOFF PASS tq_xgm: 5 passed; not applicable: lef, rebuilt, goals, faults; SIGNOFF OPEN tutquad (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals.
 
-ngspice CPU seconds of that run (each run's own process, sim/bench_times.py): startup 954, loop_conv
-610, feedthrough 558, offset 378, loop_bias 316, grid 228, psr 187, thd 119, scale 91, headroom 36,
-product 32, ybw 30, power 14, avalanche 1; 3555 s in all for signoff/tutquad.toml, 22 s for the two
-drawn blocks' configurations. The longest single run: startup/slow_cold (495 s).
+ngspice CPU seconds of that run (each run's own process, sim/bench_times.py): vmid_divider_unit_missing:model 1430, grid 740, startup 664, feedthrough 561, loop_conv 529, offset 423, model 335, chain 316, loop_bias 307, scale 281, psr 239, thd 173, product 99, headroom 51, conv_rc_unit_missing:product 31, ybw 20, power 14, loop_link 10, avalanche 1; 6222 s in all for signoff/tutquad.toml, 21 s for the two drawn blocks' configurations. The longest single run: vmid_divider_unit_missing:model/slow_cold (959 s).
+
+The run took 2014 s on 8 cores, over the 30 minutes that CI aims at: the faults' stage waited 987 s
+for the VMID fault's model bench at slow_cold, whose core record took most of its 959 CPU-s on the
+patched copy against 15 s on the product (design note 55). On 2 cores the 6243 CPU-s come to about
+an hour.
 
 Notes on the figures. K spans −3.5 % (fast_hot) to +3.4 % (slow_cold), centred by the converter's
 ratio 39/16; the 4VT·m loss of both pairs drifts with temperature, and an IX tempco that would
@@ -115,13 +121,54 @@ The extraction is capacitance only: the leads from the resistor strings to the c
 about 13.4 Ω to each RL leg, 16.7 Ω to RY and 10.8 Ω to RX (layout/draw.py), which would move K
 by about −0.55 % (design note 40); the links inside the strings are held under 0.1 % by rows. In
 the operating range the worst VCE is the Y pair's at −40 °C with 3.6 V. During power-up the quad
-sees up to 2.6 V for about 0.6 µs while VD droops (design notes 25 and 27): three attempts at a
-power-up order are recorded and the rows stay on signoff/pending.
+sees up to 2.7 V for about 0.6 µs while VD droops (design notes 25, 27 and 43): three attempts at
+a power-up order are recorded and the rows stay on signoff/pending.
 
 Other runs, outside CI, each recorded with its command and commit: mismatch at slow_cold and
 fast_hot (doc/design_review.rst, F2), each block's shortest bench at the crossings of supply,
-temperature and passives against transistors (doc/crossings.md), and each input's common-mode
-window (doc/window.md).
+temperature and passives against transistors (doc/crossings.md), each input's common-mode window
+(doc/window.md), and what the model alone gives (doc/model.md, `make model-maps`).
+
+## Model
+
+model/tutquad.va is a Verilog-A model of the whole cell with the top cell's ports, compiled by
+OpenVAF (`make model`, build/model/tutquad.osdi) and loaded by ngspice with `osdi`. Each input
+pair is a degenerated pair, X = (RX·IX/2)·x + 2·VT·atanh(x), solved as an implicit equation on an
+internal node, and the same for Y; the linearizer and quad give I(OP) − I(ON) = −x·y·IY with the
+diodes' departure from inverse tanh; the converter's transresistance, offset, swing limits and
+pole, the Y path's pole, each input's common-mode window, the base currents and the VREF
+dependence (IX, IY ∝ VREF, VMID = 1.25·VREF) complete it. VT follows the temperature.
+
+The bench `model` (model/bench.py, a command bench of signoff/tutquad.toml) simulates the blocks at
+the corner through signoff's header and netlist (benches/model/: the X V-I converter with its
+tails, the core's transfer, the converter, the Y path, VMID), fits the model's parameters from
+those records alone (model/fit.py), then runs the model and the whole circuit on the 9 by 9 grid
+and prints the worst difference (row model_dc) and every fitted parameter. doc/model.md gives the
+equations, the parameters per corner and the model-alone maps (41 by 41 error map, THD against
+amplitude and frequency, feedthrough against frequency).
+
+## Chain link
+
+ip/tq_link.spice lets one cell's OUT and VMID drive the next cell's X input inside its window:
+P = VMID + (OUT − VMID)/4 from a unit-resistor divider, N = VMID − (OUT − VMID)/4 from an inverting
+amplifier, so the next cell sees (OUT − VMID)/2 at common mode VMID. benches/chain.sp joins two
+cells into W2 = 1.5 V + 8·X·Y1·Y2 (rows chain_error and pm_link).
+
+## Planted faults
+
+Each is a patch under tests/faults/ that signoff applies to a copy of the project:
+
+| patch | slip | caught by |
+|---|---|---|
+| conv_rc_unit_missing.patch | one unit left out of the converter's RC+ string | function_tt (signoff/tutquad.toml) |
+| vmid_divider_unit_missing.patch | one unit left out of the VMID divider in tq_bias | vmid_level, the model bench's VMID figure (signoff/tutquad.toml) |
+| quad_base_on_db.patch | one quad unit's base on DB in the layout script | LVS (signoff/tq_core.toml) |
+
+## Datasheet
+
+doc/datasheet.md is typed out by doc/mkdatasheet.py (`make datasheet`) from the records of one
+whole run and the model's maps; its curves are under doc/img/. doc/design.md describes each block
+and its sizes.
 
 ## Layout
 
@@ -143,12 +190,12 @@ blocks in CI.
 ## The two commands
 
 Both do all set-up on a fresh machine of this kind (ngspice, KLayout, Magic, netgen, the IHP kit
-and signoff come with it; the commands make a Python venv with numpy, scipy, matplotlib, pytest
-and gdstk in .venv):
+OpenVAF and signoff come with it; the commands make a Python venv with numpy, scipy, matplotlib,
+pytest and gdstk in .venv):
 
     make product     # the main job: the drawn core, then the whole circuit's product bench at typical
-    make test        # what CI runs: pytest, the drawn blocks and their rule check, then
-                     # `signoff run` on every configuration in signoff/
+    make test        # what CI runs: pytest, the drawn blocks and their rule check, the model,
+                     # then `signoff run` on every configuration in signoff/
 
 `.ci/run` installs what it uses, runs `make test`, prints each configuration's ngspice CPU
 seconds, signoff/pending and the wall time.
@@ -164,15 +211,18 @@ signoff/pending, with its reason.
 
 ## Layout of the repository
 
-- ip/: one block a file (tq_xgm, tq_core, tq_tails, tq_opamp, tq_amp, tq_vmid; the parents
-  tq_conv, tq_bias, tq_vd, tq_top, tutquad), and the two generators of unit arrays.
+- ip/: one block a file (tq_xgm, tq_core, tq_tails, tq_opamp, tq_amp, tq_vmid, tq_link; the
+  parents tq_conv, tq_bias, tq_vd, tq_top, tutquad), and the two generators of unit arrays.
+- model/: the Verilog-A model (tutquad.va), its bench and fit (bench.py, fit.py), and the
+  model-alone maps (maps.py).
 - layout/: the drawing of tq_xgm and tq_core (draw.py, wires.py, rsil_unit.py, plot.py) and the
   own rule script (rules.py).
 - benches/: one plain ngspice deck per row figure (the DC walks typed out by benches/gen_walks.py,
   `make walks`), the shared fixture (benches/fixture.spice: balanced drive through 1 kΩ, VREF
   through 1 kΩ, 5 pF and the next stage's X input on OUT), the drawn blocks' decks (core_fs,
-  xgm_fs), the window and avalanche benches, post scripts (benches/post/); benches/blocks/ holds
-  the block benches run outside CI.
+  xgm_fs), the window, avalanche and chain benches, post scripts (benches/post/);
+  benches/model/ holds the model bench's block decks and benches/blocks/ the block benches run
+  outside CI.
 - meas/: the measurement module (tone amplitude, THD, rejection, product error, settling) and
   meas/netlist.py (every npn13G2 of the deck that ran, ngspice raw files), with tests in tests/.
 - sim/: run_ngspice.sh (block benches outside signoff), cpu_seconds.sh and bench_times.py (each
@@ -180,6 +230,8 @@ signoff/pending, with its reason.
   crossings`), window.toml (`make window`).
 - sizing/: the gm/ID and fT table builder (`make tables`, output under build/tables/).
 - signoff/: the three configurations, the locked limits (copies) and signoff/pending.
-- doc/: design_review.rst (the review table), design-notes.md (each failure met, its cause and
-  fix), crossings.md, window.md, attempts/ (the recorded attempts of an unmet row),
+- tests/: pytest cases, their inputs (tests/cases/) and the planted faults (tests/faults/).
+- doc/: datasheet.md and its generator mkdatasheet.py with its curves (img/), design.md (the
+  blocks), model.md, design_review.rst (the review table), design-notes.md (each failure met, its
+  cause and fix), crossings.md, window.md, attempts/ (the recorded attempts of an unmet row),
   layout_core.png.

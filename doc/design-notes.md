@@ -356,3 +356,10 @@ the schematic (no block is drawn yet) unless stated otherwise.
     bench runs the whole circuit and the model with OUT into the chained load (tqb_env_linked in
     benches/fixture.spice: 5 pF and a tq_link with the next X input behind it); the locked rows'
     benches keep the load the plan names.
+55. CI over its 30-minute aim. The CI run on c724d6e took 2014 s on 8 cores: the spec stage 943 s,
+    the faults' stage 987 s, nearly all of it the VMID fault's model bench at slow_cold (959
+    CPU-s, of which the core record's staircase walk took most; 15 s on the product, 234 s at tt
+    under the same patch in an earlier run). A KLU solver in the core record stopped its operating
+    point at slow_cold, patched or not, and was not adopted. Not mended: the walk's step control
+    on the patched bias is where the time goes, and the fault still catches its row within the
+    bench's 30-minute cap.
