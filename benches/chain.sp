@@ -1,6 +1,7 @@
 * tutquad chain, two cells and tq_link
 * No path through all 27 points starts at X = Y1 = Y2 = 0 (the grid splits 14 and 13 and the centre
 * is in the smaller part), so the walk starts at (0, 0, -0.5), where both cells' X sides balance.
+* The vs, bxd, by1 and by2 lines are typed out by benches/gen_walks.py.
 .include ../ip/tq_conv.spice
 .include ../ip/tq_bias.spice
 .include ../ip/tq_vd.spice

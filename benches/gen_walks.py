@@ -1,7 +1,8 @@
-"""Type out the input walks of grid.sp, scale.sp and headroom.sp (`make walks`).
+"""Type out the input walks of grid.sp, scale.sp, headroom.sp and chain.sp (`make walks`).
 
-Between two waypoints one input moves in 125 mV steps while the other stays, so each point starts
-from its neighbour's solution. The `vs` line of grid.sp and scale.sp is the staircase in time.
+Between two waypoints one input moves in 125 mV steps (0.5 V in chain.sp) while the others stay, so
+each point starts from its neighbour's solution. The `vs` line of grid.sp, scale.sp and chain.sp is
+the staircase in time.
 """
 import re
 from pathlib import Path
@@ -10,14 +11,14 @@ STEP = 0.125
 HERE = Path(__file__).resolve().parent
 
 
-def walk(waypoints):
-    """Points from the first waypoint through every other, STEP apart along one input at a time."""
-    pts = [waypoints[0]]
-    for (x0, y0), (x1, y1) in zip(waypoints, waypoints[1:]):
-        if x0 != x1 and y0 != y1:
-            raise ValueError(f"{(x0, y0)} -> {(x1, y1)} moves both inputs")
-        n = round(max(abs(x1 - x0), abs(y1 - y0)) / STEP)
-        pts += [(x0 + (x1 - x0) * i / n, y0 + (y1 - y0) * i / n) for i in range(1, n + 1)]
+def walk(waypoints, step=STEP):
+    """Points from the first waypoint through every other, step apart along one input at a time."""
+    pts = [tuple(waypoints[0])]
+    for a, b in zip(waypoints, waypoints[1:]):
+        if sum(u != v for u, v in zip(a, b)) > 1:
+            raise ValueError(f"{a} -> {b} moves more than one input")
+        n = round(max(abs(v - u) for u, v in zip(a, b)) / step)
+        pts += [tuple(u + (v - u) * i / n for u, v in zip(a, b)) for i in range(1, n + 1)]
     return pts
 
 
@@ -43,6 +44,15 @@ WALKS = {
                     (-0.5, 0.5), (0.5, 0.5)],
 }
 
+# the chain's X, Y1, Y2 over {-0.5, 0, +0.5}: 27 points, one layer of Y2 after another, from
+# (0, 0, -0.5) (no path through all 27 can start at the centre)
+CHAIN_STEP = 0.5
+CHAIN_SOURCES = ("bxd xd", "by1 y1d", "by2 y2d")
+CHAIN = [(0.0, 0.0, -0.5), (-0.5, 0.0, -0.5), (-0.5, -0.5, -0.5), (0.5, -0.5, -0.5), (0.5, 0.5, -0.5),
+         (-0.5, 0.5, -0.5), (-0.5, 0.5, 0.0), (0.5, 0.5, 0.0), (0.5, 0.0, 0.0), (-0.5, 0.0, 0.0),
+         (-0.5, -0.5, 0.0), (0.5, -0.5, 0.0), (0.5, -0.5, 0.5), (-0.5, -0.5, 0.5), (-0.5, 0.0, 0.5),
+         (0.5, 0.0, 0.5), (0.5, 0.5, 0.5), (-0.5, 0.5, 0.5)]
+
 
 # the staircase: point k is reached HOLD_US after the previous one, RAMP_US of that a 125 mV ramp,
 # and read at the end of its hold, t = (k + 1) * HOLD_US, where point 0 is the operating point
@@ -63,16 +73,18 @@ def pwl(name, values):
 
 
 def main():
-    for deck, wp in WALKS.items():
-        pts = walk(wp)
+    decks = [(deck, walk(wp), ("bxd xd", "byd yd")) for deck, wp in WALKS.items()]
+    decks.append(("chain.sp", walk(CHAIN, CHAIN_STEP), CHAIN_SOURCES))
+    for deck, pts, sources in decks:
         path = HERE / deck
         text = path.read_text()
-        for src, values in (("bxd xd", [p[0] for p in pts]), ("byd yd", [p[1] for p in pts])):
+        for k, src in enumerate(sources):
+            values = [p[k] for p in pts]
             text, n = re.subn(rf"^{src} 0 v = pwl\(v\(s\), [^)]*\)$", pwl(src, values), text,
                               flags=re.M)
             if n != 1:
                 raise SystemExit(f"{deck}: no single '{src}' line to rewrite")
-        if deck in STAIRS:
+        if deck in STAIRS + ("chain.sp",):
             text, n = re.subn(r"^vs s 0 .*$", staircase(len(pts)), text, flags=re.M)
             if n != 1:
                 raise SystemExit(f"{deck}: no single 'vs s 0' line to rewrite")

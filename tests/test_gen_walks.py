@@ -28,7 +28,7 @@ def test_walk_counts_and_steps():
 
 
 def test_diagonal_waypoint_refused():
-    with pytest.raises(ValueError, match="both inputs"):
+    with pytest.raises(ValueError, match="more than one input"):
         gen_walks.walk([(0.0, 0.0), (0.5, 0.5)])
 
 
@@ -41,3 +41,19 @@ def test_staircase_decks_hold_the_generated_staircase():
 def test_staircase_reaches_each_point_once_a_hold():
     line = gen_walks.staircase(3)
     assert line == "vs s 0 pwl(0 0 20u 0 25u 1 40u 1 45u 2 60u 2)"
+
+
+def test_chain_deck_holds_the_generated_walk():
+    pts = gen_walks.walk(gen_walks.CHAIN, gen_walks.CHAIN_STEP)
+    assert len(pts) == 27 and len(set(pts)) == 27
+    for a, b in zip(pts, pts[1:]):
+        assert sum(abs(u - v) for u, v in zip(a, b)) == pytest.approx(0.5)
+    text = (ROOT / "benches" / "chain.sp").read_text()
+    for k, src in enumerate(gen_walks.CHAIN_SOURCES):
+        assert gen_walks.pwl(src, [p[k] for p in pts]) in text, src
+    assert gen_walks.staircase(27) in text
+
+
+def test_two_inputs_at_once_refused_in_three_dimensions():
+    with pytest.raises(ValueError, match="more than one input"):
+        gen_walks.walk([(0.0, 0.0, 0.0), (0.5, 0.0, 0.5)], 0.5)
