@@ -53,7 +53,7 @@ xrfp rcp r15 ru29
 xrcn on rcn ru9
 xrfn rcn r15 ru29
 
-xcore vdd vd da db y1 y2 yea yeb op on 0 tq_core
+xcore vdd vd da db y1 y2 yea yeb yca ycb op on 0 tq_core
 
 .control
 dc vs 0 14 1

@@ -49,7 +49,7 @@ def xgm():
 
 def core():
     return STAMP + f"""\
-.subckt tq_core VDD VD DA DB Y1 Y2 YEA YEB OP ON VSS
+.subckt tq_core VDD VD DA DB Y1 Y2 YEA YEB YCA YCB OP ON VSS
 
 * D1, D2, {N_D} units a side
 * 6.4 uA a unit at X = 0; the series re of 0.89 ohm a side stays small against VT*ln(I_D1/I_D2).

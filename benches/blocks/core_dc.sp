@@ -65,7 +65,7 @@ RSY2 y2s Y2 1k
 
 * the blocks, with diode ammeters
 xgm X1 X2 XCA XCB XEA XEB 0 tq_xgm
-xcore VDD VD DA DB Y1 Y2 YEA YEB OP ON 0 tq_core
+xcore VDD VD DA DB Y1 Y2 YEA YEB YCA YCB OP ON 0 tq_core
 xtail XEA XEB YEA YEB XCA XCB DAT DBT NBX NBY VCX 0 tq_tails
 VIA DA DAT 0
 VIB DB DBT 0

@@ -57,7 +57,7 @@ RSY1 y1s Y1 1k
 RSY2 y2s Y2 1k
 
 xgm X1 X2 XCA XCB XEA XEB 0 tq_xgm
-xcore VDD VD DA DB Y1 Y2 YEA YEB OP ON 0 tq_core
+xcore VDD VD DA DB Y1 Y2 YEA YEB YCA YCB OP ON 0 tq_core
 xtail XEA XEB YEA YEB XCA XCB DA DB NBX NBY VCX 0 tq_tails
 
 VMID vmid 0 1.5

@@ -26,7 +26,7 @@ rsy2 y2s Y2 1k
 * the blocks, with ammeters between the cascode drains and the diodes, the Y pair and its tails
 xgm X1 X2 XCA XCB XEA XEB 0 tq_xgm
 xtail XEA XEB YEAT YEBT XCA XCB DAT DBT NBX NBY VCX 0 tq_tails
-xcore VDD VD DA DB Y1 Y2 YEA YEB OP ON 0 tq_core
+xcore VDD VD DA DB Y1 Y2 YEA YEB YCA YCB OP ON 0 tq_core
 vida DA DAT 0
 vidb DB DBT 0
 viya YEA YEAT 0

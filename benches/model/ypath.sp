@@ -24,7 +24,7 @@ rsy2 y2s Y2 1k
 
 xgm X1 X2 XCA XCB XEA XEB 0 tq_xgm
 xtail XEA XEB YEA YEB XCA XCB DA DB NBX NBY VCX 0 tq_tails
-xcore VDD VD DA DB Y1 Y2 YEA YEB OP ON 0 tq_core
+xcore VDD VD DA DB Y1 Y2 YEA YEB YCA YCB OP ON 0 tq_core
 
 * the converter's network stand-in: RC and RF of unit resistors, in series, to 1.5 V
 .subckt ru13 a b
