@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
-"""Prints each bench's ngspice CPU seconds from a signoff run folder (default build/signoff/tutquad).
+"""Prints each bench's ngspice CPU seconds from signoff run folders (default build/signoff/tutquad).
 
 Every deck ends by printing `cpu_s = N`, the CPU seconds of its own ngspice process as the kernel
 counts them (sim/cpu_seconds.sh), so a loaded machine does not inflate the figure. For each bench:
 its runs, their sum and the longest; then the total and the longest single run. A command bench (the
 model) runs several ngspice processes and prints each as `cpu_s_NAME = N` in its command.log; its
 run counts their sum, and its longest process stands as the run's longest. A run whose log holds no
-such line is counted apart and named. A report, not a check: it judges nothing.
+such line is counted apart and named. Given several run folders (one per configuration), it prints
+each one's report and then the sum over all of them with the longest single run among them. A
+report, not a check: it judges nothing.
+
+    python3 sim/bench_times.py [RUN ...]
 """
 import re
 import sys
@@ -45,24 +49,53 @@ def collect_spec(spec: Path) -> dict:
     return out
 
 
+def totals(benches: dict) -> tuple:
+    """(CPU seconds in all, (longest single run, "bench/run")) of one configuration's benches."""
+    total, longest = 0.0, (0.0, "")
+    for bench, runs in benches.items():
+        total += sum(s for _, s, _ in runs if s is not None)
+        for r, s, part in runs:
+            if s is not None and (s if part is None else part) > longest[0]:
+                longest = (s if part is None else part, f"{bench}/{r}")
+    return total, longest
+
+
 def report(benches: dict) -> list:
-    lines, total, longest, missing = [], 0.0, (0.0, ""), []
+    lines, missing = [], []
     for bench, runs in benches.items():
         cpu = sum(s for _, s, _ in runs if s is not None)
         missing += [f"{bench}/{r}" for r, s, _ in runs if s is None]
         top = max(((s if part is None else part, r) for r, s, part in runs if s is not None), default=(0.0, "-"))
-        total += cpu
-        if top[0] > longest[0]:
-            longest = (top[0], f"{bench}/{top[1]}")
         lines.append(f"{bench:12s} {len(runs):3d} runs {cpu:8.0f} s   longest {top[0]:6.0f} s ({top[1]})")
+    total, longest = totals(benches)
     lines.append(f"{'all':12s}          {total:8.0f} s   longest {longest[0]:6.0f} s ({longest[1]})")
     if missing:
         lines.append(f"no CPU figure in {len(missing)} run(s): {', '.join(missing)}")
     return lines
 
 
+def report_all(runs: dict) -> list:
+    """runs: {configuration name: its benches}. Each configuration's report, then the sum over all
+    of them and the longest single run among them."""
+    lines, total, longest = [], 0.0, (0.0, "")
+    for name, benches in runs.items():
+        lines.append(f"== {name} ==")
+        lines += report(benches)
+        cpu, top = totals(benches)
+        total += cpu
+        if top[0] > longest[0]:
+            longest = (top[0], f"{name}: {top[1]}")
+    lines.append(f"ngspice CPU seconds of all {len(runs)} configurations: {total:.0f} s; "
+                 f"longest single run {longest[0]:.0f} s ({longest[1] or '-'})")
+    return lines
+
+
 if __name__ == "__main__":
+    folders = [Path(a) for a in sys.argv[1:]] or [Path("build/signoff/tutquad")]
     try:
-        print("\n".join(report(collect(Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/tutquad")))))
+        if len(folders) == 1:
+            print("\n".join(report(collect(folders[0]))))
+        else:
+            print("\n".join(report_all({f.name: collect(f) for f in folders})))
     except FileNotFoundError as exc:
         sys.exit(f"bench_times: {exc}")

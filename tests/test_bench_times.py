@@ -64,3 +64,25 @@ def test_fault_runs_are_counted_and_named(tmp_path):
     lines = bt.report(bt.collect(root))
     assert any(ln.startswith("slip:grid") and "700 s" in ln for ln in lines)
     assert "730 s" in lines[-1] and "longest    700 s (slip:grid/tt)" in lines[-1]
+
+
+def test_all_configurations_sum_and_longest(tmp_path):
+    a = make(tmp_path / "tutquad", {("psr", "tt"): "cpu_s = 90\n", ("grid", "fast_hot"): "cpu_s = 410\n"})
+    b = make(tmp_path / "tq_core", {("core_fs", "tt"): "cpu_s = 7.5\n"})
+    lines = bt.report_all({"tutquad": bt.collect(a), "tq_core": bt.collect(b)})
+    assert lines[0] == "== tutquad ==" and "== tq_core ==" in lines
+    assert lines[-1] == ("ngspice CPU seconds of all 2 configurations: 508 s; "
+                         "longest single run 410 s (tutquad: grid/fast_hot)")
+
+
+def test_all_configurations_longest_in_a_later_one(tmp_path):
+    a = make(tmp_path / "one", {("psr", "tt"): "cpu_s = 20\n"})
+    b = make(tmp_path / "two", {("model", "tt"): "cpu_s_core = 300\ncpu_s_xgm = 5\n"}, log="command.log")
+    line = bt.report_all({"one": bt.collect(a), "two": bt.collect(b)})[-1]
+    assert "325 s" in line and "longest single run 300 s (two: model/tt)" in line
+
+
+def test_all_configurations_missing_folder_fails(tmp_path):
+    make(tmp_path / "one", {("psr", "tt"): "cpu_s = 20\n"})
+    with pytest.raises(FileNotFoundError):
+        bt.report_all({"one": bt.collect(tmp_path / "one"), "two": bt.collect(tmp_path / "two")})
