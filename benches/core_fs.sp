@@ -10,13 +10,18 @@ x1 a n1 ru3
 x2 n1 n2 ru3
 x3 n2 b ru3
 .ends ru9
-.subckt ru29 a b
+.subckt ru13 a b
+x1 a n1 ru9
+x2 n1 n2 ru3
+xr1 n2 b 0 rsil w=1u l=70u
+.ends ru13
+.subckt ru39 a b
 x1 a n1 ru9
 x2 n1 n2 ru9
 x3 n2 n3 ru9
-xr1 n3 n4 0 rsil w=1u l=70u
-xr2 n4 b 0 rsil w=1u l=70u
-.ends ru29
+x4 n3 n4 ru9
+x5 n4 b ru3
+.ends ru39
 
 .option gmin=1e-10
 vdd vdd 0 {vdd}
@@ -46,12 +51,12 @@ ey2 y2s cm ys 0 -0.5
 ry1 y1s y1 1k
 ry2 y2s y2 1k
 
-* converter network at DC
+* converter network at DC, RC = 13 Ru and RF = 39 Ru as tq_conv is built
 vref15 r15 0 1.5
-xrcp op rcp ru9
-xrfp rcp r15 ru29
-xrcn on rcn ru9
-xrfn rcn r15 ru29
+xrcp op rcp ru13
+xrfp rcp r15 ru39
+xrcn on rcn ru13
+xrfn rcn r15 ru39
 
 xcore vdd vd da db y1 y2 yea yeb yca ycb op on 0 tq_core
 
