@@ -79,7 +79,7 @@ xmx8  NXF NBXS 0 0 sg13_hv_nmos w=60u l=8u ng=8
 
 .control
 set num_threads=1
-let g = 29/12
+let g = 39/16
 let pmmin = 1000
 let fcmin = 1e12
 let f3min = 1e12

@@ -106,7 +106,7 @@ def report(corner, d):
           f"{(op['i(via)'][0]+op['i(vib)'][0])*1e3:.4f} mA, I(VD) = {op['ivd'][0]*1e3:.4f} mA, "
           f"bench I(VDD) = {op['ivdd'][0]*1e3:.3f} mA")
     print(f"X=Y=0: VD = {op['v(vd)'][0]:.3f}  DA = {op['v(da)'][0]:.3f}  YCA = "
-          f"{op['v(xcore.yca)'][0]:.3f}  YEA = {op['v(yea)'][0]:.3f}  XCA = {op['v(xca)'][0]:.3f}"
+          f"{op['v(yca)'][0]:.3f}  YEA = {op['v(yea)'][0]:.3f}  XCA = {op['v(xca)'][0]:.3f}"
           f"  XEA = {op['v(xea)'][0]:.3f}  OP = {op['v(op)'][0]:.3f}  NBX = {op['v(nbx)'][0]:.3f}"
           f"  VCX = {op['v(vcx)'][0]:.3f}  VBE(10 uA) = {op['v(vbr)'][0]:.4f} V")
     dv = (g["v(op)"] - g["v(on)"]).reshape(9, 9)      # [iy, ix]
@@ -152,10 +152,10 @@ def report(corner, d):
     grp = {
         "X pair": [(v["v(xca)"], v["v(x1)"], v["v(xea)"]), (v["v(xcb)"], v["v(x2)"], v["v(xeb)"])],
         "diodes": [(v["v(vd)"], v["v(vd)"], v["v(da)"]), (v["v(vd)"], v["v(vd)"], v["v(db)"])],
-        "quad": [(v["v(op)"], v["v(da)"], v["v(xcore.yca)"]), (v["v(on)"], v["v(db)"], v["v(xcore.yca)"]),
-                 (v["v(op)"], v["v(db)"], v["v(xcore.ycb)"]), (v["v(on)"], v["v(da)"], v["v(xcore.ycb)"])],
-        "Y pair": [(v["v(xcore.yca)"], v["v(y1)"], v["v(yea)"]),
-                   (v["v(xcore.ycb)"], v["v(y2)"], v["v(yeb)"])],
+        "quad": [(v["v(op)"], v["v(da)"], v["v(yca)"]), (v["v(on)"], v["v(db)"], v["v(yca)"]),
+                 (v["v(op)"], v["v(db)"], v["v(ycb)"]), (v["v(on)"], v["v(da)"], v["v(ycb)"])],
+        "Y pair": [(v["v(yca)"], v["v(y1)"], v["v(yea)"]),
+                   (v["v(ycb)"], v["v(y2)"], v["v(yeb)"])],
     }
     print("npn13G2 over the 9x9 grid:   VCE max   VCE min   VBC max   VBE min  (limits VCE <= 1.4,"
           " VBC <= +0.3, VBE >= -1.0)")

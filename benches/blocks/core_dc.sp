@@ -25,13 +25,18 @@ x1 a n1 ru3
 x2 n1 n2 ru3
 x3 n2 b ru3
 .ends ru9
-.subckt ru29 a b
+.subckt ru13 a b
+x1 a n1 ru9
+x2 n1 n2 ru3
+xr1 n2 b 0 rsil w=1u l=70u
+.ends ru13
+.subckt ru39 a b
 x1 a n1 ru9
 x2 n1 n2 ru9
 x3 n2 n3 ru9
-xr1 n3 n4 0 rsil w=1u l=70u
-xr2 n4 b 0 rsil w=1u l=70u
-.ends ru29
+x4 n3 n4 ru9
+x5 n4 b ru3
+.ends ru39
 
 * supply
 VDD VDD 0 {vdd}
@@ -72,13 +77,13 @@ VIB DB DBT 0
 
 * converter network stand-in
 VMID vmid 0 1.5
-xrca OP inp ru9
-xrfa inp vmid ru29
-xrcb ON inn ru9
-xrfb inn vmid ru29
+xrca OP inp ru13
+xrfa inp vmid ru39
+xrcb ON inn ru13
+xrfb inn vmid ru39
 
 .save v(X1) v(X2) v(Y1) v(Y2) v(XCA) v(XCB) v(XEA) v(XEB) v(DA) v(DB) v(VD) v(YEA) v(YEB)
-.save v(xcore.YCA) v(xcore.YCB) v(OP) v(ON) v(NBX) v(NBY) v(VCX) v(vbr)
+.save v(YCA) v(YCB) v(OP) v(ON) v(NBX) v(NBY) v(VCX) v(vbr)
 .save i(VIA) i(VIB) i(VRB) i(VDD) i(VCXR) i(BVD)
 
 .control
@@ -91,12 +96,12 @@ rusage time totiter
 let ib = -i(VRB)
 let ivdd = -i(VDD)
 let ivd = -i(BVD)
-print v(VD) v(DA) v(DB) v(xcore.YCA) v(YEA) v(XCA) v(XEA) v(OP) v(ON) v(NBX) v(NBY) v(VCX) v(vbr)
+print v(VD) v(DA) v(DB) v(YCA) v(YEA) v(XCA) v(XEA) v(OP) v(ON) v(NBX) v(NBY) v(VCX) v(vbr)
 print ib ivdd ivd i(VIA) i(VIB)
-wrdata op.txt v(VD) v(DA) v(xcore.YCA) v(YEA) v(XCA) v(XEA) v(OP) v(NBX) v(NBY) v(VCX) v(vbr) ib ivdd ivd i(VIA) i(VIB)
+wrdata op.txt v(VD) v(DA) v(YCA) v(YEA) v(XCA) v(XEA) v(OP) v(NBX) v(NBY) v(VCX) v(vbr) ib ivdd ivd i(VIA) i(VIB)
 * 9 x 9 grid over +/-0.5 V
 dc VX -0.5 0.5 0.125 VY -0.5 0.5 0.125
-wrdata grid.txt v(X1) v(X2) v(Y1) v(Y2) v(XCA) v(XCB) v(XEA) v(XEB) v(DA) v(DB) v(VD) v(YEA) v(YEB) v(xcore.YCA) v(xcore.YCB) v(OP) v(ON) i(VIA) i(VIB)
+wrdata grid.txt v(X1) v(X2) v(Y1) v(Y2) v(XCA) v(XCB) v(XEA) v(XEB) v(DA) v(DB) v(VD) v(YEA) v(YEB) v(YCA) v(YCB) v(OP) v(ON) i(VIA) i(VIB)
 * fine X sweep at Y = +0.5 V
 alter VY dc=0.5
 dc VX -0.5 0.5 0.0125

@@ -21,13 +21,18 @@ x1 a n1 ru3
 x2 n1 n2 ru3
 x3 n2 b ru3
 .ends ru9
-.subckt ru29 a b
+.subckt ru13 a b
+x1 a n1 ru9
+x2 n1 n2 ru3
+xr1 n2 b 0 rsil w=1u l=70u
+.ends ru13
+.subckt ru39 a b
 x1 a n1 ru9
 x2 n1 n2 ru9
 x3 n2 n3 ru9
-xr1 n3 n4 0 rsil w=1u l=70u
-xr2 n4 b 0 rsil w=1u l=70u
-.ends ru29
+x4 n3 n4 ru9
+x5 n4 b ru3
+.ends ru39
 
 VDD VDD 0 {vdd}
 VRB rbt 0 25m
@@ -61,10 +66,10 @@ xcore VDD VD DA DB Y1 Y2 YEA YEB YCA YCB OP ON 0 tq_core
 xtail XEA XEB YEA YEB XCA XCB DA DB NBX NBY VCX 0 tq_tails
 
 VMID vmid 0 1.5
-xrca OP inp ru9
-xrfa inp vmid ru29
-xrcb ON inn ru9
-xrfb inn vmid ru29
+xrca OP inp ru13
+xrfa inp vmid ru39
+xrcb ON inn ru13
+xrfb inn vmid ru39
 
 .save v(OP) v(ON) v(X1) v(X2)
 

@@ -9,7 +9,7 @@ opamp_ac: tq_opamp open loop
 .option method=gear reltol=1e-4
 
 * input common mode as in the converter
-.param vcm='1.5 + (vdd - 2.33)*29/41'
+.param vcm='1.5 + (vdd - 2.33)*39/55'
 vdd   VDD 0 dc {vdd} ac 0
 * bias stand-in, 25 mV across one Ru
 * I_B tracks the rsil corner as VREF/R_B does; NB is a unit diode at 0.49 I_B.
@@ -33,35 +33,45 @@ xdut  INP INN OUT NB VDDA 0 tq_opamp
 * load
 cl    OUT 0 5p
 vrf   RFE 0 dc {vcm}
-xrf1  OUT r1 0 rsil w=1u l=70u
-xrf2  r1 r2 0 rsil w=1u l=70u
-xrf3  r2 r3 0 rsil w=1u l=70u
-xrf4  r3 r4 0 rsil w=1u l=70u
-xrf5  r4 r5 0 rsil w=1u l=70u
-xrf6  r5 r6 0 rsil w=1u l=70u
-xrf7  r6 r7 0 rsil w=1u l=70u
-xrf8  r7 r8 0 rsil w=1u l=70u
-xrf9  r8 r9 0 rsil w=1u l=70u
-xrf10 r9 r10 0 rsil w=1u l=70u
-xrf11 r10 r11 0 rsil w=1u l=70u
-xrf12 r11 r12 0 rsil w=1u l=70u
-xrf13 r12 r13 0 rsil w=1u l=70u
-xrf14 r13 r14 0 rsil w=1u l=70u
-xrf15 r14 r15 0 rsil w=1u l=70u
-xrf16 r15 r16 0 rsil w=1u l=70u
-xrf17 r16 r17 0 rsil w=1u l=70u
-xrf18 r17 r18 0 rsil w=1u l=70u
-xrf19 r18 r19 0 rsil w=1u l=70u
-xrf20 r19 r20 0 rsil w=1u l=70u
-xrf21 r20 r21 0 rsil w=1u l=70u
-xrf22 r21 r22 0 rsil w=1u l=70u
-xrf23 r22 r23 0 rsil w=1u l=70u
-xrf24 r23 r24 0 rsil w=1u l=70u
-xrf25 r24 r25 0 rsil w=1u l=70u
-xrf26 r25 r26 0 rsil w=1u l=70u
-xrf27 r26 r27 0 rsil w=1u l=70u
-xrf28 r27 r28 0 rsil w=1u l=70u
-xrf29 r28 RFE 0 rsil w=1u l=70u
+xrf1   OUT r1 0 rsil w=1u l=70u
+xrf2   r1 r2 0 rsil w=1u l=70u
+xrf3   r2 r3 0 rsil w=1u l=70u
+xrf4   r3 r4 0 rsil w=1u l=70u
+xrf5   r4 r5 0 rsil w=1u l=70u
+xrf6   r5 r6 0 rsil w=1u l=70u
+xrf7   r6 r7 0 rsil w=1u l=70u
+xrf8   r7 r8 0 rsil w=1u l=70u
+xrf9   r8 r9 0 rsil w=1u l=70u
+xrf10  r9 r10 0 rsil w=1u l=70u
+xrf11  r10 r11 0 rsil w=1u l=70u
+xrf12  r11 r12 0 rsil w=1u l=70u
+xrf13  r12 r13 0 rsil w=1u l=70u
+xrf14  r13 r14 0 rsil w=1u l=70u
+xrf15  r14 r15 0 rsil w=1u l=70u
+xrf16  r15 r16 0 rsil w=1u l=70u
+xrf17  r16 r17 0 rsil w=1u l=70u
+xrf18  r17 r18 0 rsil w=1u l=70u
+xrf19  r18 r19 0 rsil w=1u l=70u
+xrf20  r19 r20 0 rsil w=1u l=70u
+xrf21  r20 r21 0 rsil w=1u l=70u
+xrf22  r21 r22 0 rsil w=1u l=70u
+xrf23  r22 r23 0 rsil w=1u l=70u
+xrf24  r23 r24 0 rsil w=1u l=70u
+xrf25  r24 r25 0 rsil w=1u l=70u
+xrf26  r25 r26 0 rsil w=1u l=70u
+xrf27  r26 r27 0 rsil w=1u l=70u
+xrf28  r27 r28 0 rsil w=1u l=70u
+xrf29  r28 r29 0 rsil w=1u l=70u
+xrf30  r29 r30 0 rsil w=1u l=70u
+xrf31  r30 r31 0 rsil w=1u l=70u
+xrf32  r31 r32 0 rsil w=1u l=70u
+xrf33  r32 r33 0 rsil w=1u l=70u
+xrf34  r33 r34 0 rsil w=1u l=70u
+xrf35  r34 r35 0 rsil w=1u l=70u
+xrf36  r35 r36 0 rsil w=1u l=70u
+xrf37  r36 r37 0 rsil w=1u l=70u
+xrf38  r37 r38 0 rsil w=1u l=70u
+xrf39  r38 RFE 0 rsil w=1u l=70u
 rnx   OUT NXB 1k
 * next stage's X pair stand-in
 vnx2  NX2S 0 dc 1.5

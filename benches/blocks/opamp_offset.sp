@@ -9,7 +9,7 @@ opamp_offset: tq_opamp input offset
 .include ../../ip/tq_opamp.spice
 .option method=gear reltol=1e-4
 
-.param vcm='1.5 + (vdd - 2.33)*29/41'
+.param vcm='1.5 + (vdd - 2.33)*39/55'
 vdd   VDD 0 dc {vdd}
 vrb   RBT 0 dc 25m
 xrb   RBT 0 0 rsil w=1u l=70u

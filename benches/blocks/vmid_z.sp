@@ -28,19 +28,19 @@ iinj  0 FB dc 0 ac 0
 iz    0 VMID dc 0 ac 0
 xwm   VMID 0 cparasitic c=2p
 
-* RF2 network, 41 Ru
+* RF2 network, 55 Ru (RL 3, RC 13, RF 39)
 vtp   VDD OPT dc 0.83
 virf  OPT OPS dc 0
-xr01 OPS r01 0 rsil w=1u l=70u
-xr02 r01 r02 0 rsil w=1u l=70u
-xr03 r02 r03 0 rsil w=1u l=70u
-xr04 r03 r04 0 rsil w=1u l=70u
-xr05 r04 r05 0 rsil w=1u l=70u
-xr06 r05 r06 0 rsil w=1u l=70u
-xr07 r06 r07 0 rsil w=1u l=70u
-xr08 r07 r08 0 rsil w=1u l=70u
-xr09 r08 r09 0 rsil w=1u l=70u
-xr10 r09 r10 0 rsil w=1u l=70u
+xr1 OPS r1 0 rsil w=1u l=70u
+xr2 r1 r2 0 rsil w=1u l=70u
+xr3 r2 r3 0 rsil w=1u l=70u
+xr4 r3 r4 0 rsil w=1u l=70u
+xr5 r4 r5 0 rsil w=1u l=70u
+xr6 r5 r6 0 rsil w=1u l=70u
+xr7 r6 r7 0 rsil w=1u l=70u
+xr8 r7 r8 0 rsil w=1u l=70u
+xr9 r8 r9 0 rsil w=1u l=70u
+xr10 r9 r10 0 rsil w=1u l=70u
 xr11 r10 r11 0 rsil w=1u l=70u
 xr12 r11 r12 0 rsil w=1u l=70u
 xr13 r12 r13 0 rsil w=1u l=70u
@@ -71,7 +71,21 @@ xr37 r36 r37 0 rsil w=1u l=70u
 xr38 r37 r38 0 rsil w=1u l=70u
 xr39 r38 r39 0 rsil w=1u l=70u
 xr40 r39 r40 0 rsil w=1u l=70u
-xr41 r40 VMID 0 rsil w=1u l=70u
+xr41 r40 r41 0 rsil w=1u l=70u
+xr42 r41 r42 0 rsil w=1u l=70u
+xr43 r42 r43 0 rsil w=1u l=70u
+xr44 r43 r44 0 rsil w=1u l=70u
+xr45 r44 r45 0 rsil w=1u l=70u
+xr46 r45 r46 0 rsil w=1u l=70u
+xr47 r46 r47 0 rsil w=1u l=70u
+xr48 r47 r48 0 rsil w=1u l=70u
+xr49 r48 r49 0 rsil w=1u l=70u
+xr50 r49 r50 0 rsil w=1u l=70u
+xr51 r50 r51 0 rsil w=1u l=70u
+xr52 r51 r52 0 rsil w=1u l=70u
+xr53 r52 r53 0 rsil w=1u l=70u
+xr54 r53 r54 0 rsil w=1u l=70u
+xr55 r54 VMID 0 rsil w=1u l=70u
 
 * next stage's X2 input
 rnx   VMID NXB 1k
