@@ -531,6 +531,7 @@ def build_xgm(lib, npn, rsil, ru):
     figure("rx_link_ohm", links)
     figure("rx_link_pct", 100 * links / string)
     figure("rx_lead_ohm", wires.path_ohm(seg_a, via_a) + wires.path_ohm(seg_b, via_b))
+    figure("rx_lead_pct", wires.lead_pct([(seg_a, via_a), (seg_b, via_b)], string))
     figure("rx_lead_diff_ohm", abs(wires.path_ohm(seg_a, via_a) - wires.path_ohm(seg_b, via_b)))
     return d
 
@@ -596,6 +597,11 @@ def build_core(lib, npn, rsil, ru, beta=700.0, i_quad=0.51e-3 / 320):
         figure(f"{key}_link_ohm", links)
         figure(f"{key}_link_pct", 100 * links / (ru * res[name]["units"]))
     figure("ry_lead_ohm", r_ya + r_yb)
+    figure("ry_lead_pct", wires.lead_pct([(seg_ya, via_ya), (seg_yb, via_yb)],
+                                         ru * res["RY"]["units"]))
+    # each load leg's lead, from the string's end to the spine (the VDD join is common to both)
+    figure("rl_lead_pct", max(wires.lead_pct([(seg_op, via_op)], ru * res["RLA"]["units"]),
+                              wires.lead_pct([(seg_on, via_on)], ru * res["RLB"]["units"])))
     figure("ry_lead_diff_ohm", abs(r_ya - r_yb))
     figure("rl_leg_ohm", leg_a)
     figure("rl_leg_diff_ohm", abs(leg_a - leg_b))

@@ -32,6 +32,17 @@ def path_ohm(segments, vias=()):
     return sum(segment_ohm(*s) for s in segments) + sum(via_ohm(*v) for v in vias)
 
 
+def lead_pct(leads, string_ohm):
+    """Series resistance of a string's leads as a percentage of the string.
+
+    leads: (segments, vias) of each lead in series with the string (see path_ohm)."""
+    if not leads:
+        raise ValueError("no lead")
+    if not (string_ohm > 0):
+        raise ValueError(f"bad string resistance {string_ohm}")
+    return 100 * sum(path_ohm(segs, vias) for segs, vias in leads) / string_ohm
+
+
 def bus_drops(taps, feed, ohm_per_um):
     """Voltage drop from the feed point to each tap of a straight bus.
 

@@ -133,3 +133,22 @@ def test_netlist_devices_garbled_and_missing():
         draw.netlist_devices(CASES / "layout_netlist.spice", "tq_xgm")
     with pytest.raises(FileNotFoundError):
         draw.netlist_devices(CASES / "no_such_netlist.spice", "tq_core")
+
+
+# leads against their string
+
+def test_lead_pct_known_geometry():
+    # 100 um of 2 um Metal5 (4.4 Ohm) and 4 Via4 (2.25 Ohm), then 10 um of 1 um Metal4 (0.88 Ohm):
+    # 7.53 Ohm against a 7530 Ohm string
+    leads = [([("M5", 100, 2)], [("V4", 4)]), ([("M4", 10, 1)], [])]
+    assert wires.lead_pct(leads, 7530.0) == pytest.approx(0.1, rel=1e-9)
+    assert wires.lead_pct(leads[:1], 6650.0) == pytest.approx(0.1, rel=1e-9)
+
+
+@pytest.mark.parametrize("leads, string", [([], 1000.0), ([([("M4", 10, 1)], [])], 0.0),
+                                           ([([("M4", 10, 1)], [])], -5.0),
+                                           ([([("M7", 10, 1)], [])], 1000.0),
+                                           ([([("M4", 10, 1)], [("V4", 0)])], 1000.0)])
+def test_lead_pct_garbled(leads, string):
+    with pytest.raises(ValueError):
+        wires.lead_pct(leads, string)

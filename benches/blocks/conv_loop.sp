@@ -2,6 +2,9 @@ conv_loop: tq_conv loop gain and bandwidth
 * The quad collectors are VDD-referenced Thevenin sources behind RL, so the op-amp inputs sit at
 * their real common mode and follow VDD as on the chip.
 
+* standalone corner, replaced by sim/crossings.py
+.param vdd=3.3
+.temp 27
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ

@@ -1,6 +1,9 @@
 opamp_ac: tq_opamp open loop
 * A DC-only servo holds OUT at 1.5 V, so the AC runs see the open loop.
 
+* standalone corner, replaced by sim/crossings.py
+.param vdd=3.3
+.temp 27
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ

@@ -2,6 +2,9 @@ opamp_offset: tq_opamp input offset
 * Run standalone with mos_tt_mismatch and one seed a sample. The NB diode has no mismatch of its
 * own (mm_ok=0) because it belongs to tq_bias.
 
+* standalone corner, replaced by sim/crossings.py
+.param vdd=3.3
+.temp 27
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ

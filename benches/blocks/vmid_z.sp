@@ -2,6 +2,9 @@ vmid_z: tq_vmid output impedance, rejection and loop
 * The RF2 network comes from a collector Thevenin source, so its current and supply ripple are
 * the real ones.
 
+* standalone corner, replaced by sim/crossings.py
+.param vdd=3.3
+.temp 27
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
