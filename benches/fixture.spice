@@ -7,17 +7,22 @@ rp ps P 1k
 rn ns N 1k
 .ends tqb_bal
 
-* next stage's X input
+* next stage's X input: its X pair, tails and own bias, on a supply VDDN
+.subckt tqb_xin P N VDDN VSS
+vrefn vrs VSS 1.2
+rrefn vrs vrefn 1k
+xgm P N xca xcb xea xeb VSS tq_xgm
+xtl xea xeb VSS VSS xca xcb VDDN VDDN nbx nby vcx VSS tq_tails
+xbi vrefn vdiv nbx nby nb vcx VDDN VSS pgn pgn tq_bias
+.ends tqb_xin
+
+* next stage's X input, X2 from REF through 1 kOhm
 * Its supply copies the DUT's VDD, so it ramps and ripples with it, but draws nothing from the DUT's
 * source, so power counts the DUT alone.
 .subckt tqb_next IN REF VSUP VSS
 esup vddn VSS VSUP VSS 1
-vrefn vrs VSS 1.2
-rrefn vrs vrefn 1k
 rx2 REF x2n 1k
-xgm IN x2n xca xcb xea xeb VSS tq_xgm
-xtl xea xeb VSS VSS xca xcb vddn vddn nbx nby vcx VSS tq_tails
-xbi vrefn vdiv nbx nby nb vcx vddn VSS pgn pgn tq_bias
+xin IN x2n vddn VSS tqb_xin
 .ends tqb_next
 
 * the next link and X input behind it, the load of a chained cell's OUT
@@ -26,11 +31,7 @@ xbi vrefn vdiv nbx nby nb vcx vddn VSS pgn pgn tq_bias
 .subckt tqb_linked IN REF VSUP VSS
 esup vddn VSS VSUP VSS 1
 xlk IN REF p n a a vddn VSS tq_link
-vrefn vrs VSS 1.2
-rrefn vrs vrefn 1k
-xgm p n xca xcb xea xeb VSS tq_xgm
-xtl xea xeb VSS VSS xca xcb vddn vddn nbx nby vcx VSS tq_tails
-xbi vrefn vdiv nbx nby nb vcx vddn VSS pgn pgn tq_bias
+xin p n vddn VSS tqb_xin
 .ends tqb_linked
 
 * sources of one DUT, OUT into 5 pF and a chained load
@@ -84,7 +85,8 @@ ipg VSS pgm dc 0 ac 0
 + v(xdut.xtop.xvd.qb)=2.38 v(xdut.xtop.xbias.pg)=2.355 v(xdut.xtop.xbias.pc)=1.96
 + v(xdut.xtop.xbias.tap)=1.2 v(xdut.xtop.xbias.su)=0.01 v(xdut.xtop.xconv.xop.x)=0.81
 + v(xdut.xtop.xconv.xop.pb)=2.33 v(xdut.xtop.xconv.xop.tail)=1.33 v(xdut.xtop.xvmid.x)=0.83
-.nodeset v(xenv.xnext.xca)=1.69 v(xenv.xnext.xcb)=1.69 v(xenv.xnext.xea)=0.75
-+ v(xenv.xnext.xeb)=0.75 v(xenv.xnext.nbx)=0.965 v(xenv.xnext.vcx)=2.90 v(xenv.xnext.nb)=0.925
-+ v(xenv.xnext.vdiv)=1.5 v(xenv.xnext.pgn)=2.6 v(xenv.xnext.xbi.pg)=2.355 v(xenv.xnext.xbi.pc)=1.96
-+ v(xenv.xnext.xbi.tap)=1.2 v(xenv.xnext.xbi.su)=0.01
+.nodeset v(xenv.xnext.xin.xca)=1.69 v(xenv.xnext.xin.xcb)=1.69 v(xenv.xnext.xin.xea)=0.75
++ v(xenv.xnext.xin.xeb)=0.75 v(xenv.xnext.xin.nbx)=0.965 v(xenv.xnext.xin.vcx)=2.90
++ v(xenv.xnext.xin.nb)=0.925 v(xenv.xnext.xin.vdiv)=1.5 v(xenv.xnext.xin.pgn)=2.6
++ v(xenv.xnext.xin.xbi.pg)=2.355 v(xenv.xnext.xin.xbi.pc)=1.96 v(xenv.xnext.xin.xbi.tap)=1.2
++ v(xenv.xnext.xin.xbi.su)=0.01

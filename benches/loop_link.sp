@@ -3,6 +3,7 @@
 * impedances sit in series with 39 kOhm strings and leave the loop alone (in the chain, the link's
 * first cut gave 59.2 / 68.5 / 72.2 deg at tt, this deck 59.4 / 68.7 / 72.4 deg).
 .include ../ip/tq_bias.spice
+.include fixture.spice
 vdd vdd 0 {vdd}
 vin in 0 0.5
 vrefm ref 0 1.5
@@ -12,15 +13,11 @@ vpl fb a dc 0 ac 0
 ipl 0 fb dc 0 ac 0
 
 * the next cell's X input
-vrefn vrs 0 1.2
-rrefn vrs vrefn 1k
-xgm p n xca xcb xea xeb 0 tq_xgm
-xtl xea xeb 0 0 xca xcb vdd vdd nbx nby vcx 0 tq_tails
-xbi vrefn vdiv nbx nby nb vcx vdd 0 pgn pgn tq_bias
+xin p n vdd 0 tqb_xin
 .nodeset v(a)=1.5 v(fb)=1.5 v(p)=1.5 v(n)=1.5 v(xlink.pb)=2.34 v(xlink.t)=2.4 v(xlink.x)=0.83
-+ v(xlink.d)=0.83 v(xlink.inn)=1.5 v(xca)=1.69 v(xcb)=1.69 v(xea)=0.75 v(xeb)=0.75 v(nbx)=0.965
-+ v(vcx)=2.90 v(nb)=0.925 v(vdiv)=1.5 v(pgn)=2.6 v(xbi.pg)=2.355 v(xbi.pc)=1.96 v(xbi.tap)=1.2
-+ v(xbi.su)=0.01
++ v(xlink.d)=0.83 v(xlink.inn)=1.5 v(xin.xca)=1.69 v(xin.xcb)=1.69 v(xin.xea)=0.75 v(xin.xeb)=0.75
++ v(xin.nbx)=0.965 v(xin.vcx)=2.90 v(xin.nb)=0.925 v(xin.vdiv)=1.5 v(xin.pgn)=2.6 v(xin.xbi.pg)=2.355
++ v(xin.xbi.pc)=1.96 v(xin.xbi.tap)=1.2 v(xin.xbi.su)=0.01
 .control
 save in a fb vpl#branch
 
