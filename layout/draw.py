@@ -29,11 +29,12 @@ PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 PRIMITIVES = f"{PDK}/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 
 # layers (libs.tech/klayout/tech/sg13g2.lyp)
-ACTIV, GATPOLY, CONT, PSD, M1, M2, M3, M4, M5 = 1, 5, 6, 14, 8, 10, 30, 50, 67
-VIA1, VIA2, VIA3, VIA4 = 19, 29, 49, 66
-METAL = {"M1": M1, "M2": M2, "M3": M3, "M4": M4, "M5": M5}
-VIA_BELOW = {"M2": VIA1, "M3": VIA2, "M4": VIA3, "M5": VIA4}
-ORDER = ["M1", "M2", "M3", "M4", "M5"]
+ACTIV, GATPOLY, CONT, PSD, M1, M2, M3, M4, M5, TM1 = 1, 5, 6, 14, 8, 10, 30, 50, 67, 126
+VIA1, VIA2, VIA3, VIA4, TV1 = 19, 29, 49, 66, 125
+METAL = {"M1": M1, "M2": M2, "M3": M3, "M4": M4, "M5": M5, "TM1": TM1}
+VIA_BELOW = {"M2": VIA1, "M3": VIA2, "M4": VIA3, "M5": VIA4, "TM1": TV1}
+ORDER = ["M1", "M2", "M3", "M4", "M5", "TM1"]
+TOP_VIA = {"size": 0.42, "space": 0.42, "margin": 0.42}   # TopVia1 with TopMetal1's enclosure
 
 GRID = 0.005                 # drawing grid
 STAMP = datetime.datetime(2026, 1, 1)   # a fixed GDS date: the same script gives the same file
@@ -50,7 +51,12 @@ UP = [(1.45, 1.95), (2.25, 2.75), (3.05, 3.55)]
 DOWN = [(-1.95, -1.45), (-2.75, -2.25), (-3.55, -3.05)]
 
 SPINE_W = 1.2                # Metal4 spines
-LEAD_W = 3.0                 # Metal5 leads from the resistor bank
+TM1_SPACE = 1.64             # TopMetal1 space (TM1.b)
+PAD_W = 13.6                 # lead pads at the bank's ends, out from the contacts
+NECK = 0.5                   # Metal1 from a string's contact to the first vias of its pad
+BAND_W = 28.0                # lead bands and arms, under the 30 um that needs slits (Slt.c)
+STRIP_L = 8.5                # OP and ON landing strips, above and below the Y arms
+LAND_W = 2.0                 # an emitter spine where its lead lands: 0.4 um from its neighbours
 
 RES_PITCH = 1.8              # rsil units side by side in the bank
 ADJ_W = 1.3                  # Metal1 link between adjacent units, out from the contacts
@@ -318,40 +324,41 @@ def bank_reach(at_end):
     return reach
 
 
-def stack(d, x, y, top, half=0.8):
-    """Square pads from Metal1 up to `top` at x, y with full via arrays between them; returns the
-    vias as (name, count) in series."""
+def stack(d, box, top):
+    """Metal1 up to `top` over one rectangle (x0, y0, x1, y1), full via arrays between them;
+    returns the vias as (name, count) in series."""
     vias = []
     for k in range(ORDER.index(top) + 1):
-        d.rect(METAL[ORDER[k]], x - half, y - half, x + half, y + half)
+        d.rect(METAL[ORDER[k]], *box)
     for k in range(ORDER.index(top)):
-        vias.append((f"V{k + 1}", d.vias(ORDER[k], x - half, y - half, x + half, y + half)))
+        vias.append((f"V{k + 1}", d.vias(ORDER[k], *box)))
     return vias
 
 
-def lead(d, term, x_out, x_spine, y_centre, width, half=0.8):
-    """From a string's terminal: Metal1 out to x_out, a via stack to Metal4, Metal4 along x to the
-    spine's x, Via4 up to a Metal5 lead that runs up over the spine to the array's centre, and
-    Via4 down onto the spine there. The width is rounded to 10 nm (edges on the grid). Returns
-    (segments, vias) in series."""
-    _, xe, ye, _, _ = term
-    width = round(width / (2 * GRID)) * 2 * GRID
-    segs, vias = [], []
-    d.rect(M1, xe, ye - 0.48, x_out, ye + 0.48)
-    segs.append(("M1", abs(x_out - xe), 0.96))
-    vias += stack(d, x_out, ye, "M4", half)
-    ext = LEAD_W / 2 + 0.2
-    d.rect(M4, min(x_out, x_spine) - ext, ye - width / 2, max(x_out, x_spine) + ext,
-           ye + width / 2)
-    segs.append(("M4", abs(x_spine - x_out), width))
-    w = LEAD_W
-    d.rect(M5, x_spine - w / 2, ye - width / 2, x_spine + w / 2, y_centre + 1.0)
-    vias.append(("V4", d.vias("M4", x_spine - w / 2, ye - width / 2, x_spine + w / 2,
-                              ye + width / 2)))
-    segs.append(("M5", y_centre - ye, w))
-    vias.append(("V4", d.vias("M4", x_spine - SPINE_W / 2, y_centre - 1.0,
-                              x_spine + SPINE_W / 2, y_centre + 1.0)))
-    return segs, vias
+def top_vias(d, box):
+    """TopVia1 array over an overlap of Metal5 and TopMetal1 drawn elsewhere."""
+    return ("TV1", d.vias("M5", *box, **TOP_VIA))
+
+
+def spine_span(tracks, net):
+    """y extent of a net's Metal3 tracks, which its spine spans."""
+    ys = [(t[4], t[5]) for t in tracks if t[1] == net]
+    if not ys:
+        raise ValueError(f"no track of {net}")
+    return min(y for y, _ in ys), max(y for _, y in ys)
+
+
+def landing(d, x_spine, y0, y1, x_far, width=SPINE_W):
+    """Metal5 strip over a spine from y0 to y1, widened out to x_far, with Via4 onto the spine
+    (`width` wide there); returns the strip's box and the Via4 count."""
+    box = (min(x_far, x_spine - width / 2 - 0.2), y0, max(x_far, x_spine + width / 2 + 0.2), y1)
+    d.rect(M5, *box)
+    return box, d.vias("M4", x_spine - width / 2, y0, x_spine + width / 2, y1)
+
+
+def widen_spine(d, x_spine, y0, y1):
+    """A spine drawn LAND_W wide over y0..y1, where its lead lands."""
+    d.rect(M4, x_spine - LAND_W / 2, y0, x_spine + LAND_W / 2, y1)
 
 
 def read_unit(path):
@@ -463,15 +470,6 @@ def check_counts(placed, want):
         raise SystemExit(f"draw.py: unit counts {got} differ from the schematic's {want}")
 
 
-def equal_width(r_other, r_rest, length, w_max):
-    """Width of a Metal4 run of `length` that makes a leg's resistance r_rest + run equal
-    r_other (capped at w_max)."""
-    need = r_other - r_rest
-    if need <= 0:
-        return w_max
-    return min(w_max, wires.SHEET_OHM["M4"] * length / need)
-
-
 def leg_ohm(links, lead_segs, lead_vias):
     return (sum(wires.path_ohm(s) for s in links)
             + wires.path_ohm(lead_segs, lead_vias))
@@ -516,13 +514,49 @@ def build_xgm(lib, npn, rsil, ru):
     strings = {"RX": {"first": "R", "nets": ("XEA", "XEB")}}
     y_top = -PY + TIE_Y - 6.0
     res, brows, yc, inner, reach = place_bank(d, order, strings, xc, y_top)
-    x_out = inner["L"] - reach["L"] - 2.0
+
+    # leads: both ends of RX at the bank's left end, each on a wide pad stacked to Metal5 and
+    # TopMetal1; XEA's TopMetal1 runs up over the array's left half, XEB's under the bank and up
+    # the right half, and each lands on a Metal5 strip over its spine along the emitter tracks
     ta, tb = res["RX"]["terms"]
-    seg_a, via_a = lead(d, ta, x_out, spines["XEA"], y_centre, 2.0, half=1.2)
-    r_a = wires.path_ohm(seg_a, via_a)
-    w_b = equal_width(r_a, r_a - wires.segment_ohm("M4", abs(spines["XEA"] - x_out), 2.0),
-                      abs(spines["XEB"] - x_out), 3.0)
-    seg_b, via_b = lead(d, tb, x_out, spines["XEB"], y_centre, w_b, half=1.2)
+    xl, x_far = ta[1], ta[1] - PAD_W
+    y_pad = -PY + TIE_Y - 0.2 - 0.77
+    xa, xb = spines["XEA"], spines["XEB"]
+    lo_a, hi_a = spine_span(tracks, "XEA")
+    lo_b, hi_b = spine_span(tracks, "XEB")
+    edge_a = xa + 0.7
+    edge_b = edge_a + TM1_SPACE + 0.06
+    if edge_b > xb - LAND_W / 2:
+        raise SystemExit("draw.py: no room between the XEA and XEB TopMetal1 leads")
+
+    widen_spine(d, xa, lo_a, hi_a)
+    widen_spine(d, xb, lo_b, hi_b)
+    pad_a = (x_far, ta[2] - 0.48, xl, y_pad)
+    via_a = stack(d, pad_a, "M5")
+    band_a = (x_far, pad_a[1], edge_a, hi_a + 1.0)
+    d.rect(TM1, *band_a)
+    via_a.append(top_vias(d, pad_a))
+    strip_a, n4 = landing(d, xa, lo_a, hi_a, xa - 7.8, LAND_W)
+    via_a += [top_vias(d, (strip_a[0], lo_a, edge_a, hi_a)), ("V4", n4)]
+    seg_a = [("M1", NECK, 0.96),
+             ("TM1", (lo_a + hi_a - pad_a[1] - pad_a[3]) / 2, PAD_W),
+             ("TM1", (strip_a[0] + strip_a[2] - x_far - xl) / 2, band_a[3] - band_a[1]),
+             ("M5", xa - (strip_a[0] + strip_a[2]) / 2, hi_a - lo_a)]
+
+    pad_b = (x_far, tb[2] + 0.48 - (y_pad - pad_a[1]), xl, tb[2] + 0.48)
+    via_b = stack(d, pad_b, "M5")
+    under_b = (x_far, pad_b[1] - 12.0, edge_b + BAND_W, pad_b[3])
+    band_b = (edge_b, pad_b[1], edge_b + BAND_W, hi_b + 1.0)
+    d.rect(TM1, *under_b)
+    d.rect(TM1, *band_b)
+    via_b.append(top_vias(d, pad_b))
+    strip_b, n4 = landing(d, xb, lo_b, hi_b, xb + 7.8, LAND_W)
+    via_b += [top_vias(d, (max(edge_b, strip_b[0]), lo_b, strip_b[2], hi_b)), ("V4", n4)]
+    seg_b = [("M1", NECK, 0.96),
+             ("TM1", edge_b + BAND_W / 2 - (x_far + xl) / 2, under_b[3] - under_b[1]),
+             ("TM1", (lo_b + hi_b - under_b[1] - under_b[3]) / 2, BAND_W),
+             ("M5", (edge_b + strip_b[2]) / 2 - xb, hi_b - lo_b)]
+
     for net, x in spines.items():
         d.label(net, "M4", x, y_centre)
     d.label("VSS", "M1", -1.6, -PY + TIE_Y + 1.5)
@@ -556,21 +590,11 @@ def build_core(lib, npn, rsil, ru, beta=700.0, i_quad=0.51e-3 / 320):
     y_top = -PY + TIE_Y - 6.0
     res, brows, yc, inner, reach = place_bank(d, order, strings, xc, y_top)
 
-    # Y emitter leads (RY): both from the left end
-    x_out_l = inner["L"] - reach["L"] - 2.0
-    ta, tb = res["RY"]["terms"]
-    seg_ya, via_ya = lead(d, ta, x_out_l, spines["YEA"], y_centre, 2.5, half=1.2)
-    r_ya = wires.path_ohm(seg_ya, via_ya)
-    rest = wires.path_ohm(seg_ya, via_ya) - wires.segment_ohm(
-        "M4", abs(spines["YEA"] - x_out_l), 2.5)
-    w_yb = equal_width(r_ya, rest, abs(spines["YEB"] - x_out_l), 3.0)
-    seg_yb, via_yb = lead(d, tb, x_out_l, spines["YEB"], y_centre, w_yb, half=1.2)
-    r_yb = wires.path_ohm(seg_yb, via_yb)
-
-    # load legs (RL): VDD joined at the left end, OP and ON leads from the right end
+    # load legs (RL): VDD joined at the left end
     ra, rb = res["RLA"]["terms"], res["RLB"]["terms"]
     if not (ra[0][3] == rb[0][3] == "L" and abs(ra[0][4] - rb[0][4]) == 1):
         raise SystemExit("draw.py: the load legs' VDD ends must be adjacent at the left end")
+    x_out_l = inner["L"] - reach["L"] - 2.0
     xi = inner["L"]
     y0, y1 = sorted((yc[ra[0][4]], yc[rb[0][4]]))
     d.rect(M1, xi - ADJ_W, y0 - 0.48, xi, y1 + 0.48)
@@ -578,14 +602,131 @@ def build_core(lib, npn, rsil, ru, beta=700.0, i_quad=0.51e-3 / 320):
     d.rect(M2, xi - ADJ_W, y0 - 0.48, xi, y1 + 0.48)
     d.vias("M1", xi - ADJ_W, y0 - 0.48, xi, y1 + 0.48)
     d.label("VDD", "M2", x_out_l, (y0 + y1) / 2)
-    x_out_r = inner["R"] + reach["R"] + 1.3
-    seg_op, via_op = lead(d, ra[1], x_out_r, spines["OP"], y_centre, 1.2)
+
+    # Leads, four TopMetal1 bands side by side over the array (YEA, OP, ON, YEB from the left),
+    # landing near the centre rows. YEA and YEB land on Metal5 arms along the Y pair's emitter
+    # tracks; OP and ON land on Metal5 strips over their spines above and below those arms. The
+    # bands cross once: YEB runs under the bank and the OP and ON pads.
+    ta, tb = res["RY"]["terms"]
+    xl, xr = inner["L"], inner["R"]
+    y_pad = -PY + TIE_Y - 0.2 - 0.77
+    lo_a, hi_a = spine_span(tracks, "YEA")
+    lo_b, hi_b = spine_span(tracks, "YEB")
+    arm_lo, arm_hi = min(lo_a, lo_b) - 0.5, max(hi_a, hi_b) + 0.5
+    arm_w = BAND_W
+    x_col = spines["Y1"] - SPINE_W / 2 - 1.4     # Metal5 arms end short of the spine column
+    x_op = x_col - BAND_W                        # left edge of OP's band
+    x_yea = x_op - TM1_SPACE - 0.36 - BAND_W     # left edge of YEA's band
+
+    def mirror(x):
+        return 2 * xc - x
+
+    # YEA: pad over the top string end, Metal5 out to its band, TopMetal1 up, Metal5 arm across
+    pad_ya = (xl - PAD_W, ta[2] - 0.48, xl, y_pad)
+    via_ya = stack(d, pad_ya, "M5")
+    run_ya = (x_yea + 1.0, y_pad - 20.4, pad_ya[0], y_pad)
+    d.rect(M5, *run_ya)
+    band_ya = (x_yea, run_ya[1], x_yea + BAND_W, arm_hi + 0.5)
+    d.rect(TM1, *band_ya)
+    via_ya.append(top_vias(d, (band_ya[0] + 1.0, run_ya[1], band_ya[2], run_ya[3])))
+    wide_ya = (x_yea + 1.0, arm_hi - arm_w, x_col, arm_hi)
+    d.rect(M5, *wide_ya)
+    via_ya.append(top_vias(d, (band_ya[0] + 1.0, wide_ya[1], band_ya[2], wide_ya[3])))
+    narrow_ya = (x_col, arm_lo, spines["YEA"] + LAND_W / 2 + 0.06, arm_hi)
+    d.rect(M5, *narrow_ya)
+    widen_spine(d, spines["YEA"], lo_a, hi_a)
+    via_ya.append(("V4", d.vias("M4", spines["YEA"] - LAND_W / 2, lo_a,
+                                spines["YEA"] + LAND_W / 2, hi_a)))
+    seg_ya = [("M1", NECK, 0.96),
+              ("M5", max(0.0, (pad_ya[0] + pad_ya[2]) / 2 - band_ya[2]), pad_ya[3] - pad_ya[1]),
+              ("TM1", (wide_ya[1] + wide_ya[3] - run_ya[1] - run_ya[3]) / 2, BAND_W),
+              ("M5", x_col - (band_ya[0] + band_ya[2]) / 2, arm_w),
+              ("M5", spines["YEA"] - x_col, arm_hi - arm_lo)]
+
+    # OP: pad right of the bank's right end, TopMetal1 over the bank and up its band
+    neck_op = (xr, ra[1][2] - 0.48, xr + reach["R"] + 0.33, ra[1][2] + 0.88)
+    d.rect(M1, *neck_op)
+    pad_op = (neck_op[2], neck_op[1], neck_op[2] + 5.8, y_pad - 4.9)
+    via_op = stack(d, pad_op, "M5")
+    over_op = (x_op, pad_op[1], pad_op[2] + 0.4, y_pad - 0.4)
+    band_op = (x_op, over_op[1], x_op + BAND_W, arm_hi + 12.0)
+    d.rect(TM1, *over_op)
+    d.rect(TM1, *band_op)
+    via_op.append(top_vias(d, pad_op))
+    x_strip = x_col + 0.8
+    strips_op = [(arm_lo - 0.62 - STRIP_L, arm_lo - 0.62), (arm_hi + 0.62, arm_hi + 0.62 + STRIP_L)]
+    cover_op = (x_op, strips_op[0][0] - 0.5, spines["OP"] + SPINE_W / 2 + 1.0, strips_op[1][1] + 0.5)
+    d.rect(TM1, *cover_op)
+    n_tv, n_v4 = 0, 0
+    for y_0, y_1 in strips_op:
+        box, n = landing(d, spines["OP"], y_0, y_1, x_strip)
+        n_tv += d.vias("M5", *box, **TOP_VIA)
+        n_v4 += n
+    via_op += [("TV1", n_tv), ("V4", n_v4)]
+    seg_op = [("M1", neck_op[2] - neck_op[0], neck_op[3] - neck_op[1]),
+              ("TM1", (pad_op[0] + pad_op[2]) / 2 - (band_op[0] + band_op[2]) / 2,
+               over_op[3] - over_op[1]),
+              ("TM1", y_centre - (over_op[1] + over_op[3]) / 2, BAND_W),
+              ("M5", spines["OP"] - (x_strip + spines["OP"]) / 2, 2 * STRIP_L)]
+
+    # ON: pad under its string end, TopMetal1 beside the OP pad, then up its band (OP's mirror)
+    neck_on = (xr, rb[1][2] - 0.48, xr + ADJ_W + 0.33, rb[1][2] + 0.48)
+    d.rect(M1, *neck_on)
+    pad_on = (neck_on[2], pad_op[1] - 0.84 - 16.45, neck_on[2] + 6.7, neck_on[3])
+    via_on = stack(d, pad_on, "M5")
+    x_rise = over_op[2] + TM1_SPACE + 10.0
+    low_on = (pad_on[0], pad_on[1] - 5.0, x_rise, over_op[1] - TM1_SPACE)
+    rise_on = (over_op[2] + TM1_SPACE, low_on[1], low_on[2], over_op[3] + TM1_SPACE)
+    join_on = (mirror(x_op + BAND_W), rise_on[3], rise_on[2], rise_on[3] + 13.1)
+    band_on = (mirror(x_op + BAND_W), rise_on[3], mirror(x_op), arm_hi + 12.0)
+    cover_on = (spines["ON"] - SPINE_W / 2 - 1.0, cover_op[1], band_on[2], cover_op[3])
+    for box in (low_on, rise_on, join_on, band_on, cover_on):
+        d.rect(TM1, *box)
+    via_on.append(top_vias(d, (pad_on[0], pad_on[1], pad_on[2], low_on[3])))
+    n_tv, n_v4 = 0, 0
+    for y_0, y_1 in strips_op:
+        box, n = landing(d, spines["ON"], y_0, y_1, mirror(x_strip))
+        n_tv += d.vias("M5", *box, **TOP_VIA)
+        n_v4 += n
+    via_on += [("TV1", n_tv), ("V4", n_v4)]
+    seg_on = [("M1", neck_on[2] - neck_on[0], neck_on[3] - neck_on[1]),
+              ("TM1", (rise_on[0] + rise_on[2] - pad_on[0] - pad_on[2]) / 2,
+               low_on[3] - low_on[1]),
+              ("TM1", rise_on[3] - (low_on[1] + low_on[3]) / 2, rise_on[2] - rise_on[0]),
+              ("TM1", (rise_on[0] + rise_on[2] - band_on[0] - band_on[2]) / 2,
+               join_on[3] - join_on[1]),
+              ("TM1", y_centre - (join_on[1] + join_on[3]) / 2, BAND_W),
+              ("M5", (mirror(x_strip) - spines["ON"]) / 2, 2 * STRIP_L)]
+
+    # YEB: pad under the bottom string end, TopMetal1 down, under the bank and up its band
+    pad_yb = (xl - PAD_W, tb[2] + 0.48 - (y_pad - pad_ya[1]), xl, tb[2] + 0.48)
+    via_yb = stack(d, pad_yb, "M5")
+    x_yeb = max(mirror(x_yea + BAND_W), x_rise + TM1_SPACE + 0.06)
+    drop_yb = (pad_yb[2] - BAND_W, low_on[1] - 25.0, pad_yb[2], pad_yb[3])
+    under_yb = (drop_yb[0], drop_yb[1], x_yeb + BAND_W, low_on[1] - 2.0)
+    band_yb = (x_yeb, under_yb[1], x_yeb + BAND_W, arm_hi + 0.5)
+    for box in (drop_yb, under_yb, band_yb):
+        d.rect(TM1, *box)
+    via_yb.append(top_vias(d, pad_yb))
+    wide_yb = (mirror(x_col), arm_hi - arm_w, x_yeb + BAND_W - 1.0, arm_hi)
+    d.rect(M5, *wide_yb)
+    via_yb.append(top_vias(d, (band_yb[0], wide_yb[1], band_yb[2] - 1.0, wide_yb[3])))
+    narrow_yb = (spines["YEB"] - LAND_W / 2 - 0.06, arm_lo, mirror(x_col), arm_hi)
+    d.rect(M5, *narrow_yb)
+    widen_spine(d, spines["YEB"], lo_b, hi_b)
+    via_yb.append(("V4", d.vias("M4", spines["YEB"] - LAND_W / 2, lo_b,
+                                spines["YEB"] + LAND_W / 2, hi_b)))
+    seg_yb = [("M1", NECK, 0.96),
+              ("TM1", (pad_yb[1] + pad_yb[3]) / 2 - (under_yb[1] + under_yb[3]) / 2,
+               drop_yb[2] - drop_yb[0]),
+              ("TM1", (band_yb[0] + band_yb[2]) / 2 - (drop_yb[0] + drop_yb[2]) / 2,
+               under_yb[3] - under_yb[1]),
+              ("TM1", (wide_yb[1] + wide_yb[3] - under_yb[1] - under_yb[3]) / 2, BAND_W),
+              ("M5", (band_yb[0] + band_yb[2]) / 2 - mirror(x_col), arm_w),
+              ("M5", mirror(x_col) - spines["YEB"], arm_hi - arm_lo)]
+
+    r_ya, r_yb = wires.path_ohm(seg_ya, via_ya), wires.path_ohm(seg_yb, via_yb)
     leg_a = leg_ohm(res["RLA"]["links"], seg_op, via_op)
-    rest_b = leg_ohm(res["RLB"]["links"], [("M1", abs(x_out_r + 2.6 - rb[1][1]), 0.96),
-                                           ("M5", y_centre - rb[1][2], LEAD_W)], via_op)
-    # the ON lead's Metal4 run is the shorter one: its width makes the two legs equal
-    w_on = equal_width(leg_a, rest_b, abs(spines["ON"] - x_out_r - 2.6), 1.2)
-    seg_on, via_on = lead(d, rb[1], x_out_r + 2.6, spines["ON"], y_centre, w_on)
     leg_b = leg_ohm(res["RLB"]["links"], seg_on, via_on)
 
     for net, x in spines.items():

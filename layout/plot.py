@@ -16,7 +16,7 @@ from matplotlib.collections import PolyCollection  # noqa: E402
 LAYERS = [((1, 0), "Activ", "#2e8b57", 0.5), ((5, 0), "GatPoly", "#cc3333", 0.7),
           ((8, 0), "Metal1", "#3366cc", 0.35), ((10, 0), "Metal2", "#999933", 0.35),
           ((30, 0), "Metal3", "#cc66cc", 0.35), ((50, 0), "Metal4", "#ff9900", 0.45),
-          ((67, 0), "Metal5", "#33aaaa", 0.35)]
+          ((67, 0), "Metal5", "#33aaaa", 0.35), ((126, 0), "TopMetal1", "#8855cc", 0.25)]
 
 
 def main(gds, png):
