@@ -11,7 +11,9 @@ down, to horizontal Metal3 tracks over the row; its emitter pad meets the row's 
 Metal4 spines near the array's centre column join the rows, and the port labels sit on the spines
 at the array's centre, where the Y pair, the diodes and the load legs feed them. Substrate ties
 (ptap strips) lie between all rows. The rsil units lie in a bank under the array, joined by short
-Metal1 links at their ends (nested, never crossing).
+Metal1 links at their ends (nested, never crossing). Each string's end leaves on a wide pad stacked
+up to TopMetal1, and a TopMetal1 band carries it to the centre rows, where a Metal5 strip lands it
+on its spine; the bands and arms stay under 30 um, the width that needs slits.
 """
 import argparse
 import datetime

@@ -117,9 +117,10 @@ an hour.
 Notes on the figures. K spans −3.5 % (fast_hot) to +3.4 % (slow_cold), centred by the converter's
 ratio 39/16; the 4VT·m loss of both pairs drifts with temperature, and an IX tempco that would
 shrink that spread is not built.
-The extraction is capacitance only: the leads from the resistor strings to the core's ports add
-about 13.4 Ω to each RL leg, 16.7 Ω to RY and 10.8 Ω to RX (layout/draw.py), which would move K
-by about −0.55 % (design note 40); the links inside the strings are held under 0.1 % by rows. In
+The extraction is capacitance only: the links inside the resistor strings and the leads from the
+strings to the spines are measured from the drawn geometry by layout/draw.py and held under 0.1 %
+of their string by rows (leads: 0.054 % of RL, 0.067 % of RY, 0.021 % of RX), which moves K by
+about −0.05 % (against −0.55 % before the leads were redrawn, design note 40). In
 the operating range the worst VCE is the Y pair's at −40 °C with 3.6 V. During power-up the quad
 sees up to 2.7 V for about 0.6 µs while VD droops (design notes 25, 27 and 43): three attempts at
 a power-up order are recorded and the rows stay on signoff/pending.
