@@ -19,7 +19,7 @@ xnext W2 VMID2 VDD VSS tqb_linked
 + v(xdut2.xtop.on)=2.48 v(xdut2.xtop.vdiv)=1.5 v(xdut2.xtop.nb)=0.925 v(xdut2.xtop.nbx)=0.965
 + v(xdut2.xtop.nby)=0.965 v(xdut2.xtop.vcx)=2.90 v(xdut2.xtop.xea)=0.75 v(xdut2.xtop.xeb)=0.75
 + v(xdut2.xtop.yea)=0.72 v(xdut2.xtop.yeb)=0.72 v(xdut2.xtop.xca)=1.69 v(xdut2.xtop.xcb)=1.69
-+ v(xdut2.xtop.xcore.yca)=1.65 v(xdut2.xtop.xcore.ycb)=1.65 v(xdut2.xtop.xvd.pgv)=2.52
++ v(xdut2.xtop.yca)=1.65 v(xdut2.xtop.ycb)=1.65 v(xdut2.xtop.xvd.pgv)=2.52
 + v(xdut2.xtop.xvd.fbn)=1.65 v(xdut2.xtop.xvd.half)=1.65 v(xdut2.xtop.xvd.tm)=2.74
 + v(xdut2.xtop.xvd.qb)=2.38 v(xdut2.xtop.xbias.pg)=2.355 v(xdut2.xtop.xbias.pc)=1.96
 + v(xdut2.xtop.xbias.tap)=1.2 v(xdut2.xtop.xbias.su)=0.01 v(xdut2.xtop.xconv.xop.x)=0.81
