@@ -8,6 +8,7 @@ usage: python3 benches/blocks/core_dc.py [--out build/h1/core_dc] [--no-run] [co
 Runs at most two ngspice processes at a time (sim/run_ngspice.sh, one thread each).
 """
 import argparse
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -25,10 +26,11 @@ CORNERS = {
     "cold_3v6": ("mos_ss", "hbt_wcs", "res_wcs", "cap_wcs", -40, 3.6),   # crossing
     "hot_3v3": ("mos_ff", "hbt_bcs", "res_bcs", "cap_bcs", 105, 3.3),    # crossing
 }
-# Converter network in Ru: RL = 3, RC = 9, RF = 29. With the real (ideal-gain) converter
-# OUT - VMID = RF/(RC+RL) * RL * (I(ON) - I(OP)); the bench's passive network (RC+RF to 1.5 V)
-# gives V(OP) - V(ON) = RL||(RC+RF) * (I(ON) - I(OP)), so W - VMID = GW * (V(OP) - V(ON)).
-RL, RC, RF, RX, RY = 3, 9, 29, 8, 4
+# Converter network in Ru: RL = 3, RC = 13, RF = 39, as tq_conv is built. With the real
+# (ideal-gain) converter OUT - VMID = RF/(RC+RL) * RL * (I(ON) - I(OP)); the bench's passive
+# network (RC+RF to 1.5 V) gives V(OP) - V(ON) = RL||(RC+RF) * (I(ON) - I(OP)), so
+# W - VMID = GW * (V(OP) - V(ON)).
+RL, RC, RF, RX, RY = 3, 13, 39, 8, 4
 RPAR = RL * (RC + RF) / (RL + RC + RF)
 GW = RF / (RC + RL) * RL / RPAR
 K_NOM, VMID = 4.0, 1.5
@@ -52,7 +54,7 @@ def deck_for(corner, vcxs=None):
         elif line.startswith(".param vdd="):
             line = line.replace("vdd=3.3", f"vdd={vdd}")
             if vcxs is not None:
-                line = line.replace("vcxs=1.75", f"vcxs={vcxs}")
+                line = re.sub(r"vcxs=[0-9.]+", f"vcxs={vcxs}", line)
         elif line.startswith(".include ../../"):
             line = ".include " + str(ROOT / line.split("../../", 1)[1])
         out.append(line)
@@ -191,7 +193,7 @@ def main():
     ap.add_argument("corners", nargs="*", default=list(CORNERS))
     ap.add_argument("--out", default=str(ROOT / "build/h1/core_dc"))
     ap.add_argument("--no-run", action="store_true")
-    ap.add_argument("--vcxs", type=float, help="cascode replica source level (default 1.75 V)")
+    ap.add_argument("--vcxs", type=float, help="cascode replica source level (default 1.70 V)")
     a = ap.parse_args()
     out = Path(a.out)
     if not a.no_run:
