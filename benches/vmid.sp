@@ -33,7 +33,8 @@ op
 let vmid_v = v(vmid)
 let vdiv_v = v(vdiv)
 let vref_v = v(vref)
-print vmid_v vdiv_v vref_v
+let conv_offset_mv = 1000 * abs(v(out) - v(vmid))
+print vmid_v vdiv_v vref_v conv_offset_mv
 shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end
