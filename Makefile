@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PY ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: venv tables blocks test pytest signoff product units walks mismatch window window-table layout rules crossings curves datasheet clean model model-maps
+.PHONY: venv tables blocks test pytest signoff product units walks mismatch window window-table layout rules crossings curves datasheet clean model model-maps psr-tran
 VENV := .venv
 PYV := $(VENV)/bin/python
 
@@ -124,3 +124,10 @@ rules: venv layout ## the own rule script (LU.b, wide-metal spacing) on the draw
 
 crossings: venv    ## each block's shortest bench at the crossings, outside CI (build/crossings/)
 	$(PYV) sim/crossings.py --out build/crossings
+
+# psr-tran: supply rejection at X = Y = +0.5 V by .ac and by transient in one run, and one npn13G2
+# unit's self-heating in .ac against its DC slope (sim/psr_tran.toml, outside CI)
+psr-tran: venv layout ## psr_tran and npn_selft_ac at fast_hot -> build/psr_tran/
+	export PATH="$$PWD/$(VENV)/bin:$$PATH"; for b in psr_tran npn_selft_ac; do \
+	  signoff sim sim/psr_tran.toml $$b --corner fast_hot -j 1 --out build/psr_tran/$$b > build/psr_tran_$$b.log 2>&1 || { tail -n 3 build/psr_tran_$$b.log; exit 1; }; \
+	  head -n 1 build/psr_tran_$$b.log; done

@@ -201,3 +201,44 @@ def test_startup_never_settled_fails(tmp_path):
     startup_records(tmp_path, tau=1.0e-3)                             # still 10 % off at the end
     r = run("startup.py", tmp_path)
     assert r.returncode != 0 and "never settled" in r.stderr
+
+
+# supply rejection by transient (benches/post/psr_tran.py)
+
+def psr_tran_record(path, out_gain, drift=0.0, columns=9):
+    t = np.linspace(0, 25e-6, 2501)
+    ripple = 0.01 * np.sin(2 * np.pi * 100e3 * t)
+    vdd = 3.6 + ripple
+    out = 2.46 + out_gain * ripple + drift * t
+    others = [1.8 + 0.5 * ripple, 1.5 + 0.001 * ripple, 2.4 + 0.944 * ripple, 2.1 + 0.943 * ripple,
+              0.9 + 3e-4 * ripple, 2.6 + 0.011 * ripple, 2.0 + 0.01 * ripple]
+    write(path, t, *([vdd, out] + others)[:columns])
+
+
+def test_psr_tran_known(tmp_path):
+    psr_tran_record(tmp_path / "psr_tran.txt", 10 ** (-57.0 / 20))
+    r = run("psr_tran.py", tmp_path)
+    assert r.returncode == 0, r.stderr
+    v = figures(r.stdout)
+    for name in ("psr_tran_p1_db", "psr_tran_p2_db", "psr_tran_db"):
+        assert v[name] == pytest.approx(57.0, abs=0.05)
+    assert v["out_ripple_uv"] == pytest.approx(1e4 * 10 ** (-57.0 / 20), rel=1e-3)
+    assert v["vd_tran_db"] == pytest.approx(20 * math.log10(0.5), abs=0.05)
+    assert v["dif_tran_db"] == pytest.approx(-60.0, abs=0.1)
+    assert abs(v["out_drift_uv"]) < 0.01
+
+
+def test_psr_tran_drift_is_shown(tmp_path):
+    # 1 mV/ms on OUT: 10 uV between the two periods' means
+    psr_tran_record(tmp_path / "psr_tran.txt", 10 ** (-57.0 / 20), drift=1.0)
+    r = run("psr_tran.py", tmp_path)
+    assert r.returncode == 0, r.stderr
+    assert figures(r.stdout)["out_drift_uv"] == pytest.approx(10.0, rel=1e-2)
+
+
+@pytest.mark.parametrize("columns", [0, 8])
+def test_psr_tran_missing_or_short_record_fails(tmp_path, columns):
+    if columns:
+        psr_tran_record(tmp_path / "psr_tran.txt", 0.001, columns=columns)
+    r = run("psr_tran.py", tmp_path)
+    assert r.returncode != 0 and "psr_tran:" in r.stderr
