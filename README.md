@@ -157,12 +157,13 @@ cells into W2 = 1.5 V + 8·X·Y1·Y2 (rows chain_error and pm_link).
 
 ## Planted faults
 
-Each is a patch under tests/faults/ that signoff applies to a copy of the project:
+Each is a patch under tests/faults/ that signoff applies to a copy of the project. Both circuit
+faults are caught on benches/vmid.sp, one operating point of under a CPU-second a corner:
 
 | patch | slip | caught by |
 |---|---|---|
-| conv_rc_unit_missing.patch | one unit left out of the converter's RC+ string | function_tt (signoff/tutquad.toml) |
-| vmid_divider_unit_missing.patch | one unit left out of the VMID divider in tq_bias | vmid_level, the model bench's VMID figure (signoff/tutquad.toml) |
+| conv_rc_unit_missing.patch | one unit left out of the converter's RC+ string | conv_offset, the converter's balance on the VMID bench (signoff/tutquad.toml) |
+| vmid_divider_unit_missing.patch | one unit left out of the VMID divider in tq_bias | vmid_level on the VMID bench (signoff/tutquad.toml) |
 | quad_base_on_db.patch | one quad unit's base on DB in the layout script | LVS (signoff/tq_core.toml) |
 
 ## Datasheet
