@@ -128,7 +128,16 @@ a power-up order are recorded and the rows stay on signoff/pending.
 Other runs, outside CI, each recorded with its command and commit: mismatch at slow_cold and
 fast_hot (doc/design_review.rst, F2), each block's shortest bench at the crossings of supply,
 temperature and passives against transistors (doc/crossings.md), each input's common-mode window
-(doc/window.md), and what the model alone gives (doc/model.md, `make model-maps`).
+(doc/window.md), what the model alone gives (doc/model.md, `make model-maps`), and supply
+rejection at full scale by .ac and by transient in one run (`make psr-tran`, sim/psr_tran.toml).
+At fast_hot with X = Y = +0.5 V (extracted tq_xgm and tq_core, schematic rest; `make psr-tran` on
+commit a0ffb21, and `--at ripple=0.001` on 5071d19 with the same benches) the transient reads
+57.26 dB with a 10 mV tone and 57.27 dB with 1 mV, where .ac reads 52.02 dB.
+The two part only in OP − ON (−68.15 dB against −59.66 dB of VDD), and the same run's one-unit
+bench shows why: with self-heating on, ngspice's .ac gives an npn13G2 collector response of 1.060
+where the DC slope and a transient give 0.624, and with it off all three read 0.820. The quad's
+halves carry unequal currents at full scale, so their self-heating differs. The psr row still
+judges the .ac figure.
 
 ## Model
 
