@@ -22,6 +22,10 @@ X_FIT_RMS_MV = 2.0
 CORE_FIT_RMS_MV = 3.0
 CONV_FIT_RMS_MV = 3.0
 
+# largest tail compression a fit may return (1/V^2): the pair equation stays monotonic for drops
+# across R of up to 0.8 V
+TAIL_MAX = 0.5
+
 
 class RecordError(ValueError):
     """A block record that cannot be read as written."""
@@ -78,22 +82,25 @@ def _check(res, what: str, rms_bound_mv: float, scale_v: float):
     return rms_mv
 
 
-def pair_input(u, r_half_i, n, vt, vos):
-    """The degenerated pair's input voltage for an index u: (R I/2) u + 2 n VT atanh(u) + vos."""
-    return r_half_i * u + 2 * n * vt * np.arctanh(u) + vos
+def pair_input(u, r_half_i, t, vt, vos):
+    """The degenerated pair's input voltage for an index u: U (1 - t U^2) + 2 VT atanh(u) + vos,
+    where U = (R I/2) u is the drop across R with ideal tails and t (1/V^2) is the tails' compression:
+    each split tail's output conductance grows as its VDS falls toward the knee."""
+    drop = r_half_i * u
+    return drop * (1 - t * drop * drop) + 2 * vt * np.arctanh(u) + vos
 
 
-def pair_index(v, r_half_i, n, vt, vos):
+def pair_index(v, r_half_i, t, vt, vos):
     """Solve pair_input(u) = v for u (Newton from the linear guess, then bisection's safety)."""
     v = np.asarray(v, dtype=float)
     lo = np.full_like(v, -1 + 1e-12)
     hi = np.full_like(v, 1 - 1e-12)
-    u = np.clip((v - vos) / (r_half_i + 2 * n * vt), -0.99, 0.99)
+    u = np.clip((v - vos) / (r_half_i + 2 * vt), -0.99, 0.99)
     for _ in range(200):
-        f = pair_input(u, r_half_i, n, vt, vos) - v
+        f = pair_input(u, r_half_i, t, vt, vos) - v
         lo = np.where(f < 0, u, lo)
         hi = np.where(f > 0, u, hi)
-        d = r_half_i + 2 * n * vt / (1 - u * u)
+        d = r_half_i * (1 - 3 * t * (r_half_i * u) ** 2) + 2 * vt / (1 - u * u)
         un = u - f / d
         bad = (un <= lo) | (un >= hi) | ~np.isfinite(un)
         un = np.where(bad, 0.5 * (lo + hi), un)
@@ -105,30 +112,33 @@ def pair_index(v, r_half_i, n, vt, vos):
 
 
 def fit_x(xv, x, ix, vt):
-    """X record: x against the pin voltage X. Returns rx (ohm), nx, vos_x (V) and the rms (mV)."""
+    """X record: x against the pin voltage X. Returns rx (ohm), tx (1/V^2), vos_x (V) and the rms
+    (mV)."""
     xv, x = np.asarray(xv), np.asarray(x)
     if np.max(np.abs(x)) >= 1:
         raise FitError("x record: |x| reaches 1")
 
     def resid(p):
-        rx, nx, vos = p
-        return pair_input(x, rx * ix / 2, nx, vt, vos) - xv
+        rx, tx, vos = p
+        return pair_input(x, rx * ix / 2, tx, vt, vos) - xv
 
     r0 = (np.ptp(xv) / np.ptp(x) - 2 * vt) * 2 / ix
-    res = least_squares(resid, [r0, 1.0, 0.0], x_scale=[r0, 1.0, 1e-3], method="lm")
+    res = least_squares(resid, [r0, 0.0, 0.0], x_scale=[r0, 0.01, 1e-3], method="lm")
     rms = _check(res, "x record", X_FIT_RMS_MV, 1.0)
-    rx, nx, vos = res.x
-    return {"rx": rx, "nx": nx, "vos_x": vos}, rms
+    rx, tx, vos = res.x
+    if abs(tx) > TAIL_MAX:
+        raise FitError(f"x record: tail compression {tx:.3g} /V^2 beyond {TAIL_MAX}")
+    return {"rx": rx, "tx": tx, "vos_x": vos}, rms
 
 
 def core_current(xm, yv, p, iy, vt):
     """I(OP) - I(ON) of the diodes and quad for a diode index xm and a Y pin voltage yv."""
-    y = pair_index(yv, p["ry"] * iy / 2, p["ny"], vt, p["vos_y"])
+    y = pair_index(yv, p["ry"] * iy / 2, p["ty"], vt, p["vos_y"])
     xq = np.tanh(np.arctanh(xm) + p["dq"] * xm)
     return -p["gq"] * iy * xq * y - p["fx"] * xm - p["fy"] * y - p["i0"]
 
 
-CORE_FREE = ("ry", "ny", "vos_y", "dq", "fx", "fy", "i0")
+CORE_FREE = ("ry", "ty", "vos_y", "dq", "fx", "fy", "i0")
 
 
 def fit_core(xm, yv, didiff, iy, gq, vt, rt_ohm):
@@ -152,11 +162,11 @@ def fit_core(xm, yv, didiff, iy, gq, vt, rt_ohm):
     ry0 = 2 * (gq * iy / c - 2 * vt) / iy if c > 0 else 0.0
     if not (100.0 < ry0 < 1e5):
         raise FitError(f"core record: the product's slope {c:.4g} A/V gives no first RY guess")
-    p0 = [ry0, 1.0, 0.0, 0.0, 0.0, 0.0, 0.0]
-    scale = [ry0, 1.0, 1e-3, 0.01, 1e-6, 1e-6, 1e-6]
+    p0 = [ry0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0]
+    scale = [ry0, 0.01, 1e-3, 0.01, 1e-6, 1e-6, 1e-6]
     res = least_squares(resid, p0, x_scale=scale, method="trf",
-                        bounds=([10, 0.2, -0.1, -1, -1e-3, -1e-3, -1e-3],
-                                [1e6, 5.0, 0.1, 1, 1e-3, 1e-3, 1e-3]))
+                        bounds=([10, -TAIL_MAX, -0.1, -1, -1e-3, -1e-3, -1e-3],
+                                [1e6, TAIL_MAX, 0.1, 1, 1e-3, 1e-3, 1e-3]))
     rms = _check(res, "core record", CORE_FIT_RMS_MV, 1.0)
     return params(res.x), rms
 
@@ -215,8 +225,8 @@ def model_dc(xv, yv, p, vt, vref=VREF_NOM, vmid=None):
     """The model's DC output on the pin voltages X and Y (model/tutquad.va without the load)."""
     ix = p["ix"] * vref / VREF_NOM
     iy = p["iy"] * vref / VREF_NOM
-    x = pair_index(xv, p["rx"] * ix / 2, p["nx"], vt, p["vos_x"])
-    y = pair_index(yv, p["ry"] * iy / 2, p["ny"], vt, p["vos_y"])
+    x = pair_index(xv, p["rx"] * ix / 2, p["tx"], vt, p["vos_x"])
+    y = pair_index(yv, p["ry"] * iy / 2, p["ty"], vt, p["vos_y"])
     xq = np.tanh(np.arctanh(x) + p["dq"] * x)
     didiff = -p["gq"] * iy * xq * y - p["fx"] * x - p["fy"] * y - p["i0"]
     if vmid is None:

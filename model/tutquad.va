@@ -18,8 +18,8 @@ module tutquad(VDD, VSS, VREF, X1, X2, Y1, Y2, OUT, VMID);
     // input pairs
     parameter real rx = 3920.0 from (0:inf);          // X degeneration (ohm)
     parameter real ry = 1960.0 from (0:inf);          // Y degeneration (ohm)
-    parameter real nx = 1.0 from (0:inf);             // X pair's VT factor (emitter resistance included)
-    parameter real ny = 1.0 from (0:inf);             // Y pair's VT factor
+    parameter real tx = 0.0 from [-0.5:0.5];          // X tails' compression (1/V^2)
+    parameter real ty = 0.0 from [-0.5:0.5];          // Y tails' compression (1/V^2)
     parameter real vos_x = 0.0;                       // X input offset (V)
     parameter real vos_y = 0.0;                       // Y input offset (V)
     parameter real beta = 700.0 from (1:inf);         // pairs' current gain (base current)
@@ -46,7 +46,7 @@ module tutquad(VDD, VSS, VREF, X1, X2, Y1, Y2, OUT, VMID);
     parameter real fp_y = 30e6 from (0:inf);          // Y path pole (Hz)
     parameter real fp_w = 10e6 from (0:inf);          // converter pole (Hz)
 
-    real vt, ixb, iyb, vx, vy, x, y, xa, ya, xq, wx, wy, cmx, cmy, didiff, w, hi, tmp;
+    real vt, ixb, iyb, vx, vy, x, y, ux, uy, xa, ya, xq, wx, wy, cmx, cmy, didiff, w, hi, tmp;
     real gnorm;
 
     // atanh continued straight past |u| = 0.995
@@ -88,12 +88,16 @@ module tutquad(VDD, VSS, VREF, X1, X2, Y1, Y2, OUT, VMID);
         iyb = iy * V(VREF, VSS) / vref_nom;
 
         // x and y: the degenerated pairs' implicit equations
+        // The drop across RX or RY is shortened by the split tails' output conductance, which
+        // grows as a tail's VDS falls toward its knee.
         x = V(xn, VSS);
         y = V(yn, VSS);
         vx = V(X1, X2) - vos_x;
         vy = V(Y1, Y2) - vos_y;
-        I(xn, VSS) <+ gnorm * ((rx * ixb / 2.0) * x + 2.0 * nx * vt * satanh(x) - vx);
-        I(yn, VSS) <+ gnorm * ((ry * iyb / 2.0) * y + 2.0 * ny * vt * satanh(y) - vy);
+        ux = (rx * ixb / 2.0) * x;
+        uy = (ry * iyb / 2.0) * y;
+        I(xn, VSS) <+ gnorm * (ux * (1.0 - tx * ux * ux) + 2.0 * vt * satanh(x) - vx);
+        I(yn, VSS) <+ gnorm * (uy * (1.0 - ty * uy * uy) + 2.0 * vt * satanh(y) - vy);
 
         // base currents of the pairs
         I(X1, VSS) <+ ixb * (1.0 + x) / (2.0 * beta);

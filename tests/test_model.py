@@ -28,8 +28,8 @@ def test_fit_gives_back_the_known_parameters():
     for name in ("rx", "ry", "gconv", "ix", "iy", "kvmid"):
         assert p[name] == pytest.approx(k[name], rel=2e-3), name
     assert p["beta"] == pytest.approx(k["beta"], rel=1e-6)
-    assert p["nx"] == pytest.approx(k["nx"], abs=0.01)
-    assert p["ny"] == pytest.approx(k["ny"], abs=0.02)
+    assert p["tx"] == pytest.approx(k["tx"], abs=1e-3)
+    assert p["ty"] == pytest.approx(k["ty"], abs=1e-3)
     assert p["vos_x"] == pytest.approx(k["vos_x"], abs=5e-5)
     assert p["vos_y"] == pytest.approx(k["vos_y"], abs=5e-5)
     assert p["vout_off"] == pytest.approx(k["vout_off"], abs=5e-5)
@@ -93,10 +93,35 @@ def test_a_factor_of_two_in_the_x_record_shows():
 
 def test_pair_index_solves_its_equation():
     v = np.linspace(-0.6, 0.6, 13)
-    u = mf.pair_index(v, 0.8, 0.95, known.VT, 1e-3)
+    u = mf.pair_index(v, 0.8, 0.01, known.VT, 1e-3)
     assert np.all(np.abs(u) < 1)
-    assert mf.pair_input(u, 0.8, 0.95, known.VT, 1e-3) == pytest.approx(v, abs=1e-12)
-    assert mf.pair_index(np.array([0.3]), 0.8, 1.0, known.VT, 0.0)[0] > 0
+    assert mf.pair_input(u, 0.8, 0.01, known.VT, 1e-3) == pytest.approx(v, abs=1e-12)
+    assert mf.pair_index(np.array([0.3]), 0.8, 0.0, known.VT, 0.0)[0] > 0
+
+
+def test_pair_input_with_tail_compression_is_the_known_value():
+    # U = 0.5 V, t = 0.01 /V^2: 0.5 (1 - 0.0025) + 2 VT atanh(0.5)
+    expect = 0.49875 + 2 * known.VT * 0.5493061443
+    assert mf.pair_input(0.5, 1.0, 0.01, known.VT, 0.0) == pytest.approx(expect, abs=1e-9)
+    assert mf.pair_input(-0.5, 1.0, 0.01, known.VT, 0.0) == pytest.approx(-expect, abs=1e-9)
+
+
+def test_tail_compression_is_fitted_with_its_size_and_sign():
+    x = np.linspace(-0.7, 0.7, 49)
+    ix = 4e-4
+    for t in (0.0, 0.007, 0.014, -0.007):
+        xv = mf.pair_input(x, 3900 * ix / 2, t, known.VT, 0.0)
+        p, rms = mf.fit_x(xv, x, ix, known.VT)
+        assert p["tx"] == pytest.approx(t, abs=2e-4)
+        assert p["rx"] == pytest.approx(3900, rel=1e-4)
+        assert rms < 0.01
+
+
+def test_a_tail_compression_beyond_its_bound_fails():
+    x = np.linspace(-0.7, 0.7, 49)
+    xv = mf.pair_input(x, 0.78, 0.9, known.VT, 0.0)
+    with pytest.raises(mf.FitError):
+        mf.fit_x(xv, x, 4e-4, known.VT)
 
 
 # the worst error

@@ -17,19 +17,20 @@ VT = 1.380649e-23 * (TEMP_C + 273.15) / 1.602176634e-19
 VDD = 3.3
 KNOWN = {
     "ix": 410e-6, "iy": 1.02e-3, "beta": 780.0,
-    "rx": 3900.0, "nx": 0.95, "vos_x": 1.0e-3,
-    "ry": 1975.0, "ny": 0.9, "vos_y": -0.5e-3, "dq": 0.004,
+    "rx": 3900.0, "tx": 0.008, "vos_x": 1.0e-3,
+    "ry": 1975.0, "ty": 0.004, "vos_y": -0.5e-3, "dq": 0.004,
     "fx": 2e-7, "fy": -1e-7, "i0": 3e-7,
     "gconv": 3580.0, "vout_off": -0.8e-3, "out_lo": 0.05, "out_hi": 2.78,
     "kvmid": 1.248, "vmid_off": 0.002, "fp_w": 30e6, "fp_y": 60e6,
 }
 
 
-def index(v, r_half_i, n, vos):
+def index(v, r_half_i, t, vos):
     lo, hi = -1 + 1e-15, 1 - 1e-15
     for _ in range(200):
         u = 0.5 * (lo + hi)
-        f = r_half_i * u + 2 * n * VT * math.atanh(u) + vos - v
+        drop = r_half_i * u
+        f = drop * (1 - t * drop * drop) + 2 * VT * math.atanh(u) + vos - v
         lo, hi = (u, hi) if f < 0 else (lo, u)
     return 0.5 * (lo + hi)
 
@@ -49,7 +50,7 @@ def main():
 
     rows = []
     for xv in np.linspace(-0.6, 0.6, 49):
-        x = index(xv, k["rx"] * k["ix"] / 2, k["nx"], k["vos_x"])
+        x = index(xv, k["rx"] * k["ix"] / 2, k["tx"], k["vos_x"])
         rows.append([xv, 1.5 + xv / 2, 1.5 - xv / 2, k["ix"] / 2 * (1 + x), k["ix"] / 2 * (1 - x)])
     write("xgm.txt", ["v-sweep", "x1", "x2", "ia", "ib"], rows)
 
@@ -76,8 +77,8 @@ def main():
     rows = []
     for j, (xv, yv) in enumerate([points[0]] + points):
         t = 20e-6 * j
-        xm = index(xv, k["rx"] * k["ix"] / 2, k["nx"], k["vos_x"]) * 0.998
-        y = index(yv, k["ry"] * k["iy"] / 2, k["ny"], k["vos_y"])
+        xm = index(xv, k["rx"] * k["ix"] / 2, k["tx"], k["vos_x"]) * 0.998
+        y = index(yv, k["ry"] * k["iy"] / 2, k["ty"], k["vos_y"])
         xq = math.tanh(math.atanh(xm) + k["dq"] * xm)
         dd = -gq * k["iy"] * xq * y - k["fx"] * xm - k["fy"] * y - k["i0"]
         rows.append([t, 1.5 + xv / 2, 1.5 - xv / 2, 1.5 + yv / 2, 1.5 - yv / 2,
