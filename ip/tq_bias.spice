@@ -87,24 +87,31 @@ xmr sr PG VDD VDD sg13_hv_pmos w=80u l=2u ng=8
 xcr PG PC sr VDD sg13_hv_pmos w=20u l=0.5u ng=2
 xrpc PG PC VDD rsil w=1u l=1120u
 
-* NBX leg, 19/16 unit into a unit diode
-* The PTAT sink below takes the extra 3/16 back at 27 C, so IX = 8 I_B there.
+* NBX leg, 20/16 unit into a unit diode
+* The PTAT sink below takes the extra 4/16 back at 27 C, so IX = 8 I_B there.
 xmx sx PG VDD VDD sg13_hv_pmos w=80u l=2u ng=8
-xmxe sx PG VDD VDD sg13_hv_pmos w=15u l=2u ng=2
+xmxe sx PG VDD VDD sg13_hv_pmos w=20u l=2u ng=2
 xcx NBX PC sx VDD sg13_hv_pmos w=20u l=0.5u ng=2
 xnx NBX NBX VSS VSS sg13_hv_nmos w=60u l=8u ng=8
 
 * PTAT sink on NBX
-* IX must fall with temperature as the pairs' 4VT*m loss rises, or K drifts 7 % over the range. A
-* Widlar cell fed from the mirror has no zero-current state of its own, and its current over I_B
-* depends on VT alone because both go as 1/rsil. It sinks 0.153, 0.187 and 0.225 I_B at -40, 27
-* and 105 C, so IX / 8 I_B reads 1.034, 1.000 and 0.962 at every process corner.
-* feed, half unit (25 uA), into 2 units
+* IX must fall with temperature as the pairs' 4VT*m loss rises, or K drifts 7 % over the range. The
+* Widlar cell is fed from the mirror, and its current over I_B depends on VT alone because R_P and
+* R_B are both rsil. The sink has twice the feed's area, which holds its current below I_B at any
+* bias level, so NBX keeps at least I_B / 4 (with 16:2 the sink could take all of NBX below 6 % of
+* I_B, and the operating point stalled there).
+* feed, half unit (25 uA), into 8 units
 xmp sp PG VDD VDD sg13_hv_pmos w=40u l=2u ng=4
 xcp QB PC sp VDD sg13_hv_pmos w=10u l=0.5u ng=1
-xq1a QB QB VSS VSS npn13G2 Nx=1
-xq1b QB QB VSS VSS npn13G2 Nx=1
-* sink, 16 units at 1/21 of the feed's density; collector on NBX, VCE 0.76-1.0 V, VBC below -0.19 V
+xq1_01 QB QB VSS VSS npn13G2 Nx=1
+xq1_02 QB QB VSS VSS npn13G2 Nx=1
+xq1_03 QB QB VSS VSS npn13G2 Nx=1
+xq1_04 QB QB VSS VSS npn13G2 Nx=1
+xq1_05 QB QB VSS VSS npn13G2 Nx=1
+xq1_06 QB QB VSS VSS npn13G2 Nx=1
+xq1_07 QB QB VSS VSS npn13G2 Nx=1
+xq1_08 QB QB VSS VSS npn13G2 Nx=1
+* sink, 16 units at a quarter of the feed's density; collector on NBX, VBC below -0.1 V
 xq2_01 NBX QB qe VSS npn13G2 Nx=1
 xq2_02 NBX QB qe VSS npn13G2 Nx=1
 xq2_03 NBX QB qe VSS npn13G2 Nx=1
@@ -121,25 +128,16 @@ xq2_13 NBX QB qe VSS npn13G2 Nx=1
 xq2_14 NBX QB qe VSS npn13G2 Nx=1
 xq2_15 NBX QB qe VSS npn13G2 Nx=1
 xq2_16 NBX QB qe VSS npn13G2 Nx=1
-* R_P, 17.5 Ru: VT ln 21 (79 mV at 27 C) at 9.4 uA
-xrp01 qe p01 VSS rsil w=1u l=70u
-xrp02 p01 p02 VSS rsil w=1u l=70u
-xrp03 p02 p03 VSS rsil w=1u l=70u
-xrp04 p03 p04 VSS rsil w=1u l=70u
-xrp05 p04 p05 VSS rsil w=1u l=70u
-xrp06 p05 p06 VSS rsil w=1u l=70u
-xrp07 p06 p07 VSS rsil w=1u l=70u
-xrp08 p07 p08 VSS rsil w=1u l=70u
-xrp09 p08 p09 VSS rsil w=1u l=70u
-xrp10 p09 p10 VSS rsil w=1u l=70u
-xrp11 p10 p11 VSS rsil w=1u l=70u
-xrp12 p11 p12 VSS rsil w=1u l=70u
-xrp13 p12 p13 VSS rsil w=1u l=70u
-xrp14 p13 p14 VSS rsil w=1u l=70u
-xrp15 p14 p15 VSS rsil w=1u l=70u
-xrp16 p15 p16 VSS rsil w=1u l=70u
-xrp17 p16 p17 VSS rsil w=1u l=70u
-xrp18 p17 VSS VSS rsil w=1u l=35u
+* R_P, 6 Ru: VT ln 4 (36 mV at 27 C) at I_B / 4
+xrp1 qe p1 VSS rsil w=1u l=70u
+xrp2 p1 p2 VSS rsil w=1u l=70u
+xrp3 p2 p3 VSS rsil w=1u l=70u
+xrp4 p3 p4 VSS rsil w=1u l=70u
+xrp5 p4 p5 VSS rsil w=1u l=70u
+xrp6 p5 VSS VSS rsil w=1u l=70u
+* The operating point is started with the cell conducting, because npn13G2 self-heating stalled
+* gmin stepping from zero current (loop_bias at fast_hot, startup at tt).
+.nodeset v(QB)=0.75 v(qe)=0.036
 
 * NBY leg, unit diode
 xmy sy PG VDD VDD sg13_hv_pmos w=80u l=2u ng=8
