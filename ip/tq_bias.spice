@@ -100,34 +100,70 @@ xnx NBX NBX VSS VSS sg13_hv_nmos w=60u l=8u ng=8
 * R_B are both rsil. The sink has twice the feed's area, which holds its current below I_B at any
 * bias level, so NBX keeps at least I_B / 4 (with 16:2 the sink could take all of NBX below 6 % of
 * I_B, and the operating point stalled there).
-* feed, half unit (25 uA), into 8 units
+* Self-heating is off in Q1 and Q2, which dissipate under 3 uW each (under 0.03 K), because their
+* thermal nodes stalled the operating point from zero current.
+* feed, half unit (25 uA), through R_F into 8 units
 xmp sp PG VDD VDD sg13_hv_pmos w=40u l=2u ng=4
-xcp QB PC sp VDD sg13_hv_pmos w=10u l=0.5u ng=1
-xq1_01 QB QB VSS VSS npn13G2 Nx=1
-xq1_02 QB QB VSS VSS npn13G2 Nx=1
-xq1_03 QB QB VSS VSS npn13G2 Nx=1
-xq1_04 QB QB VSS VSS npn13G2 Nx=1
-xq1_05 QB QB VSS VSS npn13G2 Nx=1
-xq1_06 QB QB VSS VSS npn13G2 Nx=1
-xq1_07 QB QB VSS VSS npn13G2 Nx=1
-xq1_08 QB QB VSS VSS npn13G2 Nx=1
-* sink, 16 units at a quarter of the feed's density; collector on NBX, VBC below -0.1 V
-xq2_01 NBX QB qe VSS npn13G2 Nx=1
-xq2_02 NBX QB qe VSS npn13G2 Nx=1
-xq2_03 NBX QB qe VSS npn13G2 Nx=1
-xq2_04 NBX QB qe VSS npn13G2 Nx=1
-xq2_05 NBX QB qe VSS npn13G2 Nx=1
-xq2_06 NBX QB qe VSS npn13G2 Nx=1
-xq2_07 NBX QB qe VSS npn13G2 Nx=1
-xq2_08 NBX QB qe VSS npn13G2 Nx=1
-xq2_09 NBX QB qe VSS npn13G2 Nx=1
-xq2_10 NBX QB qe VSS npn13G2 Nx=1
-xq2_11 NBX QB qe VSS npn13G2 Nx=1
-xq2_12 NBX QB qe VSS npn13G2 Nx=1
-xq2_13 NBX QB qe VSS npn13G2 Nx=1
-xq2_14 NBX QB qe VSS npn13G2 Nx=1
-xq2_15 NBX QB qe VSS npn13G2 Nx=1
-xq2_16 NBX QB qe VSS npn13G2 Nx=1
+xcp qf PC sp VDD sg13_hv_pmos w=10u l=0.5u ng=1
+* R_F (32 Ru, 0.4 V) makes the feed need more supply than the NBX diode, so that QB lags NBX in a
+* slow supply ramp. Without it the start-up bench lost its time step in the next stage's X pair.
+xrf01 qf f01 VSS rsil w=1u l=70u
+xrf02 f01 f02 VSS rsil w=1u l=70u
+xrf03 f02 f03 VSS rsil w=1u l=70u
+xrf04 f03 f04 VSS rsil w=1u l=70u
+xrf05 f04 f05 VSS rsil w=1u l=70u
+xrf06 f05 f06 VSS rsil w=1u l=70u
+xrf07 f06 f07 VSS rsil w=1u l=70u
+xrf08 f07 f08 VSS rsil w=1u l=70u
+xrf09 f08 f09 VSS rsil w=1u l=70u
+xrf10 f09 f10 VSS rsil w=1u l=70u
+xrf11 f10 f11 VSS rsil w=1u l=70u
+xrf12 f11 f12 VSS rsil w=1u l=70u
+xrf13 f12 f13 VSS rsil w=1u l=70u
+xrf14 f13 f14 VSS rsil w=1u l=70u
+xrf15 f14 f15 VSS rsil w=1u l=70u
+xrf16 f15 f16 VSS rsil w=1u l=70u
+xrf17 f16 f17 VSS rsil w=1u l=70u
+xrf18 f17 f18 VSS rsil w=1u l=70u
+xrf19 f18 f19 VSS rsil w=1u l=70u
+xrf20 f19 f20 VSS rsil w=1u l=70u
+xrf21 f20 f21 VSS rsil w=1u l=70u
+xrf22 f21 f22 VSS rsil w=1u l=70u
+xrf23 f22 f23 VSS rsil w=1u l=70u
+xrf24 f23 f24 VSS rsil w=1u l=70u
+xrf25 f24 f25 VSS rsil w=1u l=70u
+xrf26 f25 f26 VSS rsil w=1u l=70u
+xrf27 f26 f27 VSS rsil w=1u l=70u
+xrf28 f27 f28 VSS rsil w=1u l=70u
+xrf29 f28 f29 VSS rsil w=1u l=70u
+xrf30 f29 f30 VSS rsil w=1u l=70u
+xrf31 f30 f31 VSS rsil w=1u l=70u
+xrf32 f31 QB VSS rsil w=1u l=70u
+xq1_01 QB QB VSS VSS npn13G2 Nx=1 selft=0
+xq1_02 QB QB VSS VSS npn13G2 Nx=1 selft=0
+xq1_03 QB QB VSS VSS npn13G2 Nx=1 selft=0
+xq1_04 QB QB VSS VSS npn13G2 Nx=1 selft=0
+xq1_05 QB QB VSS VSS npn13G2 Nx=1 selft=0
+xq1_06 QB QB VSS VSS npn13G2 Nx=1 selft=0
+xq1_07 QB QB VSS VSS npn13G2 Nx=1 selft=0
+xq1_08 QB QB VSS VSS npn13G2 Nx=1 selft=0
+* sink, 16 units at a quarter of the feed's density; collector on NBX, VBC -0.28 V
+xq2_01 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_02 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_03 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_04 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_05 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_06 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_07 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_08 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_09 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_10 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_11 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_12 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_13 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_14 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_15 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_16 NBX QB qe VSS npn13G2 Nx=1 selft=0
 * R_P, 6 Ru: VT ln 4 (36 mV at 27 C) at I_B / 4
 xrp1 qe p1 VSS rsil w=1u l=70u
 xrp2 p1 p2 VSS rsil w=1u l=70u
@@ -135,9 +171,6 @@ xrp3 p2 p3 VSS rsil w=1u l=70u
 xrp4 p3 p4 VSS rsil w=1u l=70u
 xrp5 p4 p5 VSS rsil w=1u l=70u
 xrp6 p5 VSS VSS rsil w=1u l=70u
-* The operating point is started with the cell conducting, because npn13G2 self-heating stalled
-* gmin stepping from zero current (loop_bias at fast_hot, startup at tt).
-.nodeset v(QB)=0.75 v(qe)=0.036
 
 * NBY leg, unit diode
 xmy sy PG VDD VDD sg13_hv_pmos w=80u l=2u ng=8
@@ -182,6 +215,7 @@ xwy NBY VSS cparasitic c=50f
 xwb NB VSS cparasitic c=50f
 xwv VCX VSS cparasitic c=50f
 xwq QB VSS cparasitic c=30f
+xwf qf VSS cparasitic c=30f
 xwe qe VSS cparasitic c=30f
 xwd VDIV VSS cparasitic c=30f
 * PG runs over the mirror's n-well, so its load is to VDD
