@@ -151,7 +151,7 @@ def read_grid(run: Path):
 def fit_blocks(xgm_run: Path, core_run: Path, conv_run: Path, temp_c: float, vdd: float,
                ypath_run: Path):
     """All parameters of the model from the block records; returns (params, figures)."""
-    vt = mf.thermal_voltage(temp_c)
+    vt = mf.pair_vt(temp_c)
     bias = mf.read_record(xgm_run / "bias.txt", ["ix", "iy", "vmid", "vrefv", "ibase"], 1)
     ix, iy = float(bias["ix"][0]), float(bias["iy"][0])
     ibase = float(bias["ibase"][0])

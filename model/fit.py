@@ -17,6 +17,10 @@ VREF_NOM = 1.2
 VMID_NOM = 1.5
 K_NOM = 4.0
 
+# npn13G2 emission coefficient at 27 C and its temperature coefficient (1/K), the kit's nf and tnf
+NF = 1.018
+TNF = 1.5e-4
+
 # worst rms residual a converged fit may leave (the records are noise-free simulations)
 X_FIT_RMS_MV = 2.0
 CORE_FIT_RMS_MV = 3.0
@@ -37,6 +41,11 @@ class FitError(RuntimeError):
 
 def thermal_voltage(temp_c: float) -> float:
     return K_BOLTZMANN * (temp_c + 273.15) / Q_ELECTRON
+
+
+def pair_vt(temp_c: float) -> float:
+    """n VT of the pairs' junctions: the emission coefficient at the temperature times kT/q."""
+    return NF * (1 + TNF * (temp_c - 27.0)) * thermal_voltage(temp_c)
 
 
 def read_record(path, names: list[str], min_rows: int) -> dict[str, np.ndarray]:
@@ -83,9 +92,9 @@ def _check(res, what: str, rms_bound_mv: float, scale_v: float):
 
 
 def pair_input(u, r_half_i, t, vt, vos):
-    """The degenerated pair's input voltage for an index u: U (1 - t U^2) + 2 VT atanh(u) + vos,
-    where U = (R I/2) u is the drop across R with ideal tails and t (1/V^2) is the tails' compression:
-    each split tail's output conductance grows as its VDS falls toward the knee."""
+    """The degenerated pair's input voltage for an index u: U (1 - t U^2) + 2 n VT atanh(u) + vos,
+    where U = (R I/2) u is the drop across R with ideal tails, t (1/V^2) is the tails' compression
+    (each split tail's output conductance grows as its VDS falls toward the knee) and vt is n VT."""
     drop = r_half_i * u
     return drop * (1 - t * drop * drop) + 2 * vt * np.arctanh(u) + vos
 

@@ -13,11 +13,13 @@ module tutquad(VDD, VSS, VREF, X1, X2, Y1, Y2, OUT, VMID);
     parameter real kvmid = 1.25 from (0:inf);         // VMID per VREF
     parameter real vmid_off = 0.0;                    // VMID buffer offset (V)
     parameter real rvmid = 12.0 from (0:inf);         // VMID output resistance (ohm)
-    parameter real idd = 2.3e-3 from [0:inf);         // supply current (A)
+    parameter real idd = 2.37e-3 from [0:inf);        // supply current (A)
 
     // input pairs
     parameter real rx = 3920.0 from (0:inf);          // X degeneration (ohm)
     parameter real ry = 1960.0 from (0:inf);          // Y degeneration (ohm)
+    parameter real nf = 1.018 from (0:inf);           // npn13G2 emission coefficient at 27 C (kit)
+    parameter real tnf = 1.5e-4;                      // its temperature coefficient (1/K, kit)
     parameter real tx = 0.0 from [-0.5:0.5];          // X tails' compression (1/V^2)
     parameter real ty = 0.0 from [-0.5:0.5];          // Y tails' compression (1/V^2)
     parameter real vos_x = 0.0;                       // X input offset (V)
@@ -80,7 +82,7 @@ module tutquad(VDD, VSS, VREF, X1, X2, Y1, Y2, OUT, VMID);
     endfunction
 
     analog begin
-        vt = $vt($temperature);
+        vt = nf * (1.0 + tnf * ($temperature - `P_CELSIUS0 - 27.0)) * $vt($temperature);
         gnorm = 1e-3;
 
         // bias from VREF

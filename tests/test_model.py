@@ -91,6 +91,13 @@ def test_a_factor_of_two_in_the_x_record_shows():
     assert p2["rx"] > 1.8 * known.KNOWN["rx"]
 
 
+def test_pair_vt_is_the_kits_emission_coefficient_times_kt_over_q():
+    # nf = 1.018 at 27 C, tnf = 1.5e-4 /K: n = 1.00777 at -40 C and 1.02995 at 105 C
+    assert mf.pair_vt(27.0) == pytest.approx(0.0263305, rel=2e-5)
+    assert mf.pair_vt(-40.0) == pytest.approx(0.0202474, rel=2e-5)
+    assert mf.pair_vt(105.0) == pytest.approx(0.0335611, rel=2e-5)
+
+
 def test_pair_index_solves_its_equation():
     v = np.linspace(-0.6, 0.6, 13)
     u = mf.pair_index(v, 0.8, 0.01, known.VT, 1e-3)

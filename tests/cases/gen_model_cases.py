@@ -13,7 +13,8 @@ import numpy as np
 
 OUT = Path(__file__).resolve().parent / "model_blocks"
 TEMP_C = 27.0
-VT = 1.380649e-23 * (TEMP_C + 273.15) / 1.602176634e-19
+# n VT of the pairs: the kit's npn13G2 emission coefficient (1.018 at 27 C) times kT/q
+VT = 1.018 * 1.380649e-23 * (TEMP_C + 273.15) / 1.602176634e-19
 VDD = 3.3
 KNOWN = {
     "ix": 410e-6, "iy": 1.02e-3, "beta": 780.0,
