@@ -87,10 +87,90 @@ xmr sr PG VDD VDD sg13_hv_pmos w=80u l=2u ng=8
 xcr PG PC sr VDD sg13_hv_pmos w=20u l=0.5u ng=2
 xrpc PG PC VDD rsil w=1u l=1120u
 
-* NBX leg, unit diode
+* NBX leg, 20/16 unit into a unit diode
+* The PTAT sink below takes the extra 4/16 back at 27 C, so IX = 8 I_B there.
 xmx sx PG VDD VDD sg13_hv_pmos w=80u l=2u ng=8
+xmxe sx PG VDD VDD sg13_hv_pmos w=20u l=2u ng=2
 xcx NBX PC sx VDD sg13_hv_pmos w=20u l=0.5u ng=2
 xnx NBX NBX VSS VSS sg13_hv_nmos w=60u l=8u ng=8
+
+* PTAT sink on NBX
+* IX must fall with temperature as the pairs' 4VT*m loss rises, or K drifts 7 % over the range. The
+* Widlar cell is fed from the mirror, and its current over I_B depends on VT alone because R_P and
+* R_B are both rsil. The sink has twice the feed's area, which holds its current below I_B at any
+* bias level, so NBX keeps at least I_B / 4 (with 16:2 the sink could take all of NBX below 6 % of
+* I_B, and the operating point stalled there).
+* Self-heating is off in Q1 and Q2, which dissipate under 3 uW each (under 0.03 K), because their
+* thermal nodes stalled the operating point from zero current.
+* feed, half unit (25 uA), through R_F into 8 units
+xmp sp PG VDD VDD sg13_hv_pmos w=40u l=2u ng=4
+xcp qf PC sp VDD sg13_hv_pmos w=10u l=0.5u ng=1
+* R_F (32 Ru, 0.4 V) makes the feed need more supply than the NBX diode, so that QB lags NBX in a
+* slow supply ramp. Without it the start-up bench lost its time step in the next stage's X pair.
+xrf01 qf f01 VSS rsil w=1u l=70u
+xrf02 f01 f02 VSS rsil w=1u l=70u
+xrf03 f02 f03 VSS rsil w=1u l=70u
+xrf04 f03 f04 VSS rsil w=1u l=70u
+xrf05 f04 f05 VSS rsil w=1u l=70u
+xrf06 f05 f06 VSS rsil w=1u l=70u
+xrf07 f06 f07 VSS rsil w=1u l=70u
+xrf08 f07 f08 VSS rsil w=1u l=70u
+xrf09 f08 f09 VSS rsil w=1u l=70u
+xrf10 f09 f10 VSS rsil w=1u l=70u
+xrf11 f10 f11 VSS rsil w=1u l=70u
+xrf12 f11 f12 VSS rsil w=1u l=70u
+xrf13 f12 f13 VSS rsil w=1u l=70u
+xrf14 f13 f14 VSS rsil w=1u l=70u
+xrf15 f14 f15 VSS rsil w=1u l=70u
+xrf16 f15 f16 VSS rsil w=1u l=70u
+xrf17 f16 f17 VSS rsil w=1u l=70u
+xrf18 f17 f18 VSS rsil w=1u l=70u
+xrf19 f18 f19 VSS rsil w=1u l=70u
+xrf20 f19 f20 VSS rsil w=1u l=70u
+xrf21 f20 f21 VSS rsil w=1u l=70u
+xrf22 f21 f22 VSS rsil w=1u l=70u
+xrf23 f22 f23 VSS rsil w=1u l=70u
+xrf24 f23 f24 VSS rsil w=1u l=70u
+xrf25 f24 f25 VSS rsil w=1u l=70u
+xrf26 f25 f26 VSS rsil w=1u l=70u
+xrf27 f26 f27 VSS rsil w=1u l=70u
+xrf28 f27 f28 VSS rsil w=1u l=70u
+xrf29 f28 f29 VSS rsil w=1u l=70u
+xrf30 f29 f30 VSS rsil w=1u l=70u
+xrf31 f30 f31 VSS rsil w=1u l=70u
+xrf32 f31 QB VSS rsil w=1u l=70u
+xq1_01 QB QB VSS VSS npn13G2 Nx=1 selft=0
+xq1_02 QB QB VSS VSS npn13G2 Nx=1 selft=0
+xq1_03 QB QB VSS VSS npn13G2 Nx=1 selft=0
+xq1_04 QB QB VSS VSS npn13G2 Nx=1 selft=0
+xq1_05 QB QB VSS VSS npn13G2 Nx=1 selft=0
+xq1_06 QB QB VSS VSS npn13G2 Nx=1 selft=0
+xq1_07 QB QB VSS VSS npn13G2 Nx=1 selft=0
+xq1_08 QB QB VSS VSS npn13G2 Nx=1 selft=0
+* sink, 16 units at a quarter of the feed's density; collector on NBX, VBC -0.28 V
+xq2_01 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_02 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_03 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_04 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_05 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_06 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_07 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_08 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_09 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_10 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_11 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_12 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_13 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_14 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_15 NBX QB qe VSS npn13G2 Nx=1 selft=0
+xq2_16 NBX QB qe VSS npn13G2 Nx=1 selft=0
+* R_P, 6 Ru: VT ln 4 (36 mV at 27 C) at I_B / 4
+xrp1 qe p1 VSS rsil w=1u l=70u
+xrp2 p1 p2 VSS rsil w=1u l=70u
+xrp3 p2 p3 VSS rsil w=1u l=70u
+xrp4 p3 p4 VSS rsil w=1u l=70u
+xrp5 p4 p5 VSS rsil w=1u l=70u
+xrp6 p5 VSS VSS rsil w=1u l=70u
 
 * NBY leg, unit diode
 xmy sy PG VDD VDD sg13_hv_pmos w=80u l=2u ng=8
@@ -134,6 +214,9 @@ xwx NBX VSS cparasitic c=50f
 xwy NBY VSS cparasitic c=50f
 xwb NB VSS cparasitic c=50f
 xwv VCX VSS cparasitic c=50f
+xwq QB VSS cparasitic c=30f
+xwf qf VSS cparasitic c=30f
+xwe qe VSS cparasitic c=30f
 xwd VDIV VSS cparasitic c=30f
 * PG runs over the mirror's n-well, so its load is to VDD
 xwg PG VDD cparasitic c=30f

@@ -151,7 +151,7 @@ def read_grid(run: Path):
 def fit_blocks(xgm_run: Path, core_run: Path, conv_run: Path, temp_c: float, vdd: float,
                ypath_run: Path):
     """All parameters of the model from the block records; returns (params, figures)."""
-    vt = mf.thermal_voltage(temp_c)
+    vt = mf.pair_vt(temp_c)
     bias = mf.read_record(xgm_run / "bias.txt", ["ix", "iy", "vmid", "vrefv", "ibase"], 1)
     ix, iy = float(bias["ix"][0]), float(bias["iy"][0])
     ibase = float(bias["ibase"][0])
@@ -204,8 +204,8 @@ def fit_blocks(xgm_run: Path, core_run: Path, conv_run: Path, temp_c: float, vdd
         "iy_bias_ua": 1e6 * iy,
         "rx_ohm": x_fit["rx"],
         "ry_ohm": core_fit["ry"],
-        "nx": x_fit["nx"],
-        "ny": core_fit["ny"],
+        "tx": x_fit["tx"],
+        "ty": core_fit["ty"],
         "beta": beta,
         "gq": gq,
         "dq": core_fit["dq"],
