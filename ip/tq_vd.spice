@@ -1,5 +1,6 @@
 .subckt tq_vd VD VS VMID NB VDD VSS
-* VMID is unused because the reference is VDD/2.
+* VMID is unused because the reference is VDD/2. NB is unused because every current here must flow
+* before the bias is up.
 
 * VDD/2 divider, 15 uA at 3.3 V
 xrh1 VDD h1 VSS rsil w=1u l=2000u
@@ -20,7 +21,9 @@ xrl7 l6 l7 VSS rsil w=1u l=2000u
 xrl8 l7 VSS VSS rsil w=1u l=2000u
 
 * sense leg
-* RC = 21 Ru: c = 0.2625 V, VREF-referred; 21 Ru centres the Y input's common-mode window
+* RC = 21 Ru and RS = 132 Ru: c = 0.2625 V at 3.3 V; 21 Ru centres the Y input's common-mode window
+* The leg is sunk by RS rather than an NB copy, so that FBN sits at its regulated fraction of VD from
+* the first instant of a ramp and CFF charges with VD; c then scales with VDD (+24 mV at 3.6 V).
 xrc1 VS rc1 VSS rsil w=1u l=840u
 xrc2 rc1 TM VSS rsil w=1u l=630u
 
@@ -37,16 +40,40 @@ xr14 r13 r14 VSS rsil w=1u l=1120u
 xr15 r14 r15 VSS rsil w=1u l=1120u
 xr16 r15 FBN VSS rsil w=1u l=1120u
 
-* sink, NB unit copy
-xms FBN NB VSS VSS sg13_hv_nmos w=10u l=2u ng=2
+* sink RS, 25 uA at 3.3 V
+xrs1 FBN rs1 VSS rsil w=1u l=1540u
+xrs2 rs1 rs2 VSS rsil w=1u l=1540u
+xrs3 rs2 rs3 VSS rsil w=1u l=1540u
+xrs4 rs3 rs4 VSS rsil w=1u l=1540u
+xrs5 rs4 rs5 VSS rsil w=1u l=1540u
+xrs6 rs5 VSS VSS rsil w=1u l=1540u
 
 * feed-forward capacitor, 8 pF
 * The sense path (about 16 kOhm into 1.5 pF) made a pole near 5 MHz that left 31-37 deg of
 * margin; CFF makes the path capacitive above about 1 MHz.
 xcff VS FBN cap_cmim w=73u l=73u
 
+* amplifier bias, 25 uA at 3.3 V and tt
+* A resistor into a diode biases the error amp from VDD alone, so it regulates while NB is still dead.
+xrb1 VDD rb1 VSS rsil w=1u l=1940u
+xrb2 rb1 rb2 VSS rsil w=1u l=1940u
+xrb3 rb2 rb3 VSS rsil w=1u l=1940u
+xrb4 rb3 rb4 VSS rsil w=1u l=1940u
+xrb5 rb4 rb5 VSS rsil w=1u l=1940u
+xrb6 rb5 rb6 VSS rsil w=1u l=1940u
+xrb7 rb6 NBV VSS rsil w=1u l=1940u
+xnbv NBV NBV VSS VSS sg13_hv_nmos w=10u l=2u ng=2
+
 * error amp, FBN above VDD/2 raises PGV
-xamp FBN HALF PGV NB VDD VSS tq_amp
+xamp FBN HALF PGV NBV VDD VSS tq_amp
+
+* gate pull-down while VDD is low
+* Under about 2.3 V of VDD the amp has no input range; the pull-down then holds the pass device
+* on, so VD follows VDD. The divider tap at 0.31 VDD turns it off above that, so it adds no offset.
+xpg1 pg1 VSS VDD VDD sg13_hv_pmos w=0.5u l=10u
+xpg2 PD VSS pg1 VDD sg13_hv_pmos w=0.5u l=10u
+xpk PD l3 VSS VSS sg13_hv_nmos w=2u l=2u
+xpd PGV PD VSS VSS sg13_hv_nmos w=2u l=1u
 
 * pass device, 1.4-1.8 mA
 * At slow_cold the pass device runs in triode at VSD = 0.12 V and needs VSG near 1.0 V for 2 mA,
@@ -58,4 +85,6 @@ xcc VD PGV cap_cmim w=52u l=52u
 
 * wire load, runs to the core diodes
 xwd VD VSS cparasitic c=100f
+xwb NBV VSS cparasitic c=20f
+xwp PD VSS cparasitic c=10f
 .ends tq_vd

@@ -1,0 +1,102 @@
+.subckt tq_hold VDD VSS NB NBY OP ON YCA YCB
+
+* weak pull-up, 0.5-1 uA
+* HOLD rises with VDD before any bias flows, which asserts the hold from the first instant.
+xpu1 pu1 VSS VDD VDD sg13_hv_pmos w=0.5u l=20u
+xpu2 HOLD VSS pu1 VDD sg13_hv_pmos w=0.5u l=20u
+
+* reference, 0.75 of a detector unit from NB
+* NB is up long before NBY, whose diode drives the Y tails' large gate load.
+xrn rp NB VSS VSS sg13_hv_nmos w=3u l=2u
+xrp rp rp VDD VDD sg13_hv_pmos w=8u l=4u
+xrm HOLD rp VDD VDD sg13_hv_pmos w=8u l=4u
+
+* detector unit, 10 uA from NBY
+* The tails' replica at the same L: HOLD falls once IY passes about 80 %, the reference and the
+* pull-up against one unit, and rises again whenever IY drops back under it. The switch gates hang
+* on this node with no inverters, because with two inverters between the operating point search
+* of the start-up bench took 155 s in place of 98 s.
+xdy HOLD NBY VSS VSS sg13_hv_nmos w=12u l=8u ng=2
+
+* pre-loads, 16 Ru each, 0.37 mA and 0.6 V of RL drop at IY = 0
+* The switch sits at the collector so that only its drain loads OP and ON; off at 105 C it leaks
+* pA, far under 10 uV across RL.
+xsp OP HOLD pa VSS sg13_hv_nmos w=10u l=0.5u
+xra01 pa ra01 VSS rsil w=1u l=70u
+xra02 ra01 ra02 VSS rsil w=1u l=70u
+xra03 ra02 ra03 VSS rsil w=1u l=70u
+xra04 ra03 ra04 VSS rsil w=1u l=70u
+xra05 ra04 ra05 VSS rsil w=1u l=70u
+xra06 ra05 ra06 VSS rsil w=1u l=70u
+xra07 ra06 ra07 VSS rsil w=1u l=70u
+xra08 ra07 ra08 VSS rsil w=1u l=70u
+xra09 ra08 ra09 VSS rsil w=1u l=70u
+xra10 ra09 ra10 VSS rsil w=1u l=70u
+xra11 ra10 ra11 VSS rsil w=1u l=70u
+xra12 ra11 ra12 VSS rsil w=1u l=70u
+xra13 ra12 ra13 VSS rsil w=1u l=70u
+xra14 ra13 ra14 VSS rsil w=1u l=70u
+xra15 ra14 ra15 VSS rsil w=1u l=70u
+xra16 ra15 VSS VSS rsil w=1u l=70u
+xsn ON HOLD pb VSS sg13_hv_nmos w=10u l=0.5u
+xrb01 pb rb01 VSS rsil w=1u l=70u
+xrb02 rb01 rb02 VSS rsil w=1u l=70u
+xrb03 rb02 rb03 VSS rsil w=1u l=70u
+xrb04 rb03 rb04 VSS rsil w=1u l=70u
+xrb05 rb04 rb05 VSS rsil w=1u l=70u
+xrb06 rb05 rb06 VSS rsil w=1u l=70u
+xrb07 rb06 rb07 VSS rsil w=1u l=70u
+xrb08 rb07 rb08 VSS rsil w=1u l=70u
+xrb09 rb08 rb09 VSS rsil w=1u l=70u
+xrb10 rb09 rb10 VSS rsil w=1u l=70u
+xrb11 rb10 rb11 VSS rsil w=1u l=70u
+xrb12 rb11 rb12 VSS rsil w=1u l=70u
+xrb13 rb12 rb13 VSS rsil w=1u l=70u
+xrb14 rb13 rb14 VSS rsil w=1u l=70u
+xrb15 rb14 rb15 VSS rsil w=1u l=70u
+xrb16 rb15 VSS VSS rsil w=1u l=70u
+
+* Y-collector bleeds, 16 Ru each, 0.2 mA
+* They hold YCA and YCB near DA - VBE while the Y tails are off.
+xsa YCA HOLD ba VSS sg13_hv_nmos w=10u l=0.5u
+xba01 ba ba01 VSS rsil w=1u l=70u
+xba02 ba01 ba02 VSS rsil w=1u l=70u
+xba03 ba02 ba03 VSS rsil w=1u l=70u
+xba04 ba03 ba04 VSS rsil w=1u l=70u
+xba05 ba04 ba05 VSS rsil w=1u l=70u
+xba06 ba05 ba06 VSS rsil w=1u l=70u
+xba07 ba06 ba07 VSS rsil w=1u l=70u
+xba08 ba07 ba08 VSS rsil w=1u l=70u
+xba09 ba08 ba09 VSS rsil w=1u l=70u
+xba10 ba09 ba10 VSS rsil w=1u l=70u
+xba11 ba10 ba11 VSS rsil w=1u l=70u
+xba12 ba11 ba12 VSS rsil w=1u l=70u
+xba13 ba12 ba13 VSS rsil w=1u l=70u
+xba14 ba13 ba14 VSS rsil w=1u l=70u
+xba15 ba14 ba15 VSS rsil w=1u l=70u
+xba16 ba15 VSS VSS rsil w=1u l=70u
+xsb YCB HOLD bb VSS sg13_hv_nmos w=10u l=0.5u
+xbb01 bb bb01 VSS rsil w=1u l=70u
+xbb02 bb01 bb02 VSS rsil w=1u l=70u
+xbb03 bb02 bb03 VSS rsil w=1u l=70u
+xbb04 bb03 bb04 VSS rsil w=1u l=70u
+xbb05 bb04 bb05 VSS rsil w=1u l=70u
+xbb06 bb05 bb06 VSS rsil w=1u l=70u
+xbb07 bb06 bb07 VSS rsil w=1u l=70u
+xbb08 bb07 bb08 VSS rsil w=1u l=70u
+xbb09 bb08 bb09 VSS rsil w=1u l=70u
+xbb10 bb09 bb10 VSS rsil w=1u l=70u
+xbb11 bb10 bb11 VSS rsil w=1u l=70u
+xbb12 bb11 bb12 VSS rsil w=1u l=70u
+xbb13 bb12 bb13 VSS rsil w=1u l=70u
+xbb14 bb13 bb14 VSS rsil w=1u l=70u
+xbb15 bb14 bb15 VSS rsil w=1u l=70u
+xbb16 bb15 VSS VSS rsil w=1u l=70u
+
+* wire loads (schematic estimate), matched on both sides
+xwh HOLD VSS cparasitic c=80f
+xwp OP VSS cparasitic c=30f
+xwm ON VSS cparasitic c=30f
+xwa YCA VSS cparasitic c=30f
+xwb YCB VSS cparasitic c=30f
+.ends tq_hold
