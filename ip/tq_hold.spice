@@ -5,6 +5,36 @@
 xpu1 pu1 VSS VDD VDD sg13_hv_pmos w=0.5u l=20u
 xpu2 HOLD VSS pu1 VDD sg13_hv_pmos w=0.5u l=20u
 
+* kick capacitor, 1 pF
+* It lifts HOLD with a 10 ns supply step, where the pull-up alone took 0.5 us and the Y pair
+* reached 2.1 V with its tails still off.
+xck VDD HOLD cap_cmim w=26u l=26u
+
+* supply tap, 6/19 of VDD, 13 uA at 3.6 V
+* The detector compares IY with the present bias, which already flows at 1.6 V of VDD; its series
+* gate on this tap keeps the hold asserted until VDD passes about 2.7 V at slow_cold (2.4 V at tt,
+* 2.0 V at fast_hot), near where the V-I loop can regulate. The series device is wide so that it
+* leaves the detector unit in saturation at 3.3 V.
+xrv01 VDD rv01 VSS rsil w=1u l=2000u
+xrv02 rv01 rv02 VSS rsil w=1u l=2000u
+xrv03 rv02 rv03 VSS rsil w=1u l=2000u
+xrv04 rv03 rv04 VSS rsil w=1u l=2000u
+xrv05 rv04 rv05 VSS rsil w=1u l=2000u
+xrv06 rv05 rv06 VSS rsil w=1u l=2000u
+xrv07 rv06 rv07 VSS rsil w=1u l=2000u
+xrv08 rv07 rv08 VSS rsil w=1u l=2000u
+xrv09 rv08 rv09 VSS rsil w=1u l=2000u
+xrv10 rv09 rv10 VSS rsil w=1u l=2000u
+xrv11 rv10 rv11 VSS rsil w=1u l=2000u
+xrv12 rv11 rv12 VSS rsil w=1u l=2000u
+xrv13 rv12 QTR VSS rsil w=1u l=2000u
+xrv14 QTR rv14 VSS rsil w=1u l=2000u
+xrv15 rv14 rv15 VSS rsil w=1u l=2000u
+xrv16 rv15 rv16 VSS rsil w=1u l=2000u
+xrv17 rv16 rv17 VSS rsil w=1u l=2000u
+xrv18 rv17 rv18 VSS rsil w=1u l=2000u
+xrv19 rv18 VSS VSS rsil w=1u l=2000u
+
 * reference, 0.75 of a detector unit from NB
 * NB is up long before NBY, whose diode drives the Y tails' large gate load.
 xrn rp NB VSS VSS sg13_hv_nmos w=3u l=2u
@@ -12,11 +42,12 @@ xrp rp rp VDD VDD sg13_hv_pmos w=8u l=4u
 xrm HOLD rp VDD VDD sg13_hv_pmos w=8u l=4u
 
 * detector unit, 10 uA from NBY
-* The tails' replica at the same L: HOLD falls once IY passes about 80 %, the reference and the
-* pull-up against one unit, and rises again whenever IY drops back under it. The switch gates hang
-* on this node with no inverters, because with two inverters between the operating point search
-* of the start-up bench took 155 s in place of 98 s.
-xdy HOLD NBY VSS VSS sg13_hv_nmos w=12u l=8u ng=2
+* The tails' replica at the same L: HOLD falls once IY passes about 85 % of the reference and the
+* pull-up, and rises again whenever IY drops back under it. The switch gates hang on this node with
+* no inverter, because with one in the supply-level path the start-up bench's DC walk fell into
+* gmin stepping at each point.
+xde HOLD QTR dy VSS sg13_hv_nmos w=40u l=0.5u ng=4
+xdy dy NBY VSS VSS sg13_hv_nmos w=12u l=8u ng=2
 
 * pre-loads, 16 Ru each, 0.37 mA and 0.6 V of RL drop at IY = 0
 * The switch sits at the collector so that only its drain loads OP and ON; off at 105 C it leaks
