@@ -43,16 +43,27 @@ xrm HOLD rp VDD VDD sg13_hv_pmos w=8u l=4u
 
 * detector unit, 10 uA from NBY
 * The tails' replica at the same L: HOLD falls once IY passes about 85 % of the reference and the
-* pull-up, and rises again whenever IY drops back under it. The switch gates hang on this node with
-* no inverter, because with one in the supply-level path the start-up bench's DC walk fell into
-* gmin stepping at each point.
+* pull-up, and rises again whenever IY drops back under it.
 xde HOLD QTR dy VSS sg13_hv_nmos w=40u l=0.5u ng=4
 xdy dy NBY VSS VSS sg13_hv_nmos w=12u l=8u ng=2
 
+* switch line, two inverters
+* The detector leaves HOLD at 0.25 V once released, where the OP and ON switches leaked 27 and
+* 31 nA at fast_hot (5 uV of collector difference across RL, before mismatch). The inverters put
+* SWITCH at VSS then. The first one is skewed low, so that the hold releases only when
+* HOLD has fallen under about 1.2 V. The second one asserts at once but releases through an NBY copy
+* of 0.3 uA, so that SWITCH falls over about 1.5 us: a release within nanoseconds stepped OP and ON
+* by 0.6 V and ngspice lost its time step in the next stage's X pair.
+xi1n HOLDB HOLD VSS VSS sg13_hv_nmos w=2u l=1u
+xi1p HOLDB HOLD VDD VDD sg13_hv_pmos w=1u l=2u
+xi2n SWITCH HOLDB fall VSS sg13_hv_nmos w=2u l=0.5u
+xi2p SWITCH HOLDB VDD VDD sg13_hv_pmos w=4u l=0.5u
+xi2s fall NBY VSS VSS sg13_hv_nmos w=0.5u l=10u
+
 * pre-loads, 16 Ru each, 0.37 mA and 0.6 V of RL drop at IY = 0
-* The switch sits at the collector so that only its drain loads OP and ON; off at 105 C it leaks
-* pA, far under 10 uV across RL.
-xsp OP HOLD pa VSS sg13_hv_nmos w=10u l=0.5u
+* The switch sits at the collector so that only its drain loads OP and ON. Off at 105 C, with its
+* gate at VSS, it leaks about 0.2 nA, far under 10 uV across RL.
+xsp OP SWITCH pa VSS sg13_hv_nmos w=10u l=0.5u
 xra01 pa ra01 VSS rsil w=1u l=70u
 xra02 ra01 ra02 VSS rsil w=1u l=70u
 xra03 ra02 ra03 VSS rsil w=1u l=70u
@@ -69,7 +80,7 @@ xra13 ra12 ra13 VSS rsil w=1u l=70u
 xra14 ra13 ra14 VSS rsil w=1u l=70u
 xra15 ra14 ra15 VSS rsil w=1u l=70u
 xra16 ra15 VSS VSS rsil w=1u l=70u
-xsn ON HOLD pb VSS sg13_hv_nmos w=10u l=0.5u
+xsn ON SWITCH pb VSS sg13_hv_nmos w=10u l=0.5u
 xrb01 pb rb01 VSS rsil w=1u l=70u
 xrb02 rb01 rb02 VSS rsil w=1u l=70u
 xrb03 rb02 rb03 VSS rsil w=1u l=70u
@@ -89,7 +100,7 @@ xrb16 rb15 VSS VSS rsil w=1u l=70u
 
 * Y-collector bleeds, 16 Ru each, 0.2 mA
 * They hold YCA and YCB near DA - VBE while the Y tails are off.
-xsa YCA HOLD ba VSS sg13_hv_nmos w=10u l=0.5u
+xsa YCA SWITCH ba VSS sg13_hv_nmos w=10u l=0.5u
 xba01 ba ba01 VSS rsil w=1u l=70u
 xba02 ba01 ba02 VSS rsil w=1u l=70u
 xba03 ba02 ba03 VSS rsil w=1u l=70u
@@ -106,7 +117,7 @@ xba13 ba12 ba13 VSS rsil w=1u l=70u
 xba14 ba13 ba14 VSS rsil w=1u l=70u
 xba15 ba14 ba15 VSS rsil w=1u l=70u
 xba16 ba15 VSS VSS rsil w=1u l=70u
-xsb YCB HOLD bb VSS sg13_hv_nmos w=10u l=0.5u
+xsb YCB SWITCH bb VSS sg13_hv_nmos w=10u l=0.5u
 xbb01 bb bb01 VSS rsil w=1u l=70u
 xbb02 bb01 bb02 VSS rsil w=1u l=70u
 xbb03 bb02 bb03 VSS rsil w=1u l=70u
@@ -125,7 +136,8 @@ xbb15 bb14 bb15 VSS rsil w=1u l=70u
 xbb16 bb15 VSS VSS rsil w=1u l=70u
 
 * wire loads (schematic estimate), matched on both sides
-xwh HOLD VSS cparasitic c=80f
+xwh HOLD VSS cparasitic c=20f
+xws SWITCH VSS cparasitic c=80f
 xwp OP VSS cparasitic c=30f
 xwm ON VSS cparasitic c=30f
 xwa YCA VSS cparasitic c=30f
