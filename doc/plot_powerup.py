@@ -17,10 +17,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from meas.netlist import node, npn_devices, read_deck, read_raw  # noqa: E402
 from meas.tqmeas import MeasError  # noqa: E402
 
-NODES = [("VDD", "vdd"), ("HOLD", "xdut.xtop.xhold.hold"), ("NBY", "xdut.xtop.nby"),
+NODES = [("VDD", "vdd"), ("HOLD", "xdut.xtop.xhold.hold"), ("SWITCH", "xdut.xtop.xhold.switch"),
+         ("NBY", "xdut.xtop.nby"),
          ("VD", "xdut.vd"), ("DA", "xdut.xtop.da"), ("OP", "xdut.xtop.op"),
          ("YCA", "xdut.xtop.yca")]
-WINDOW_US = (4.5, 12.0)
+WINDOW_US = (4.5, 14.0)
 
 
 def worst_vce(devices, vectors, keep):
