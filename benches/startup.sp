@@ -40,6 +40,12 @@ let vdip = vl - 0.5
 set vdiplevel = $&vdip
 echo "target $&out_op_v $&idd_op_ma $vlevel"
 
+* unpowered state for each start
+* VDD's DC value goes to 0 V, so that the operating point before each start is the unpowered one with
+* the inputs present. With the DC value at its level, ngspice solved the live state at full scale
+* before each start, which failed at fast_hot (gmin and source stepping) in the next stage's X pair.
+alter vdd dc = 0
+
 * 1 us ramp
 tran 20n 66u 0 0.2u
 wrdata startup_ramp1.txt v(vdd) v(out) i(vdd)
