@@ -87,11 +87,34 @@ xamp FBN HALF PGV NBV VDD VSS tq_amp
 
 * gate pull-down while VDD is low
 * Under about 2.3 V of VDD the amp has no input range, and the pull-down then holds the pass device
-* on so that VD follows VDD. The divider tap at 5/16 of VDD turns it off above that, so it adds no
-* offset. The tap follows a supply step within about 50 ns only because HALF is compensated.
+* on so that VD follows VDD. TH at 5/16 of VDD turns it off above that, so it adds no offset.
+
+* tap TH, 5/16 of VDD, 1.9 uA, compensated
+* TH has its own high-ohmic string because the tap of the VDD/2 string lagged a 10 ns step by
+* 0.3 us, and the pull-down then held VD at VDD while the Y tails came on.
+xrt01 VDD t01 VSS rhigh w=0.5u l=40u
+xrt02 t01 t02 VSS rhigh w=0.5u l=40u
+xrt03 t02 t03 VSS rhigh w=0.5u l=40u
+xrt04 t03 t04 VSS rhigh w=0.5u l=40u
+xrt05 t04 t05 VSS rhigh w=0.5u l=40u
+xrt06 t05 t06 VSS rhigh w=0.5u l=40u
+xrt07 t06 t07 VSS rhigh w=0.5u l=40u
+xrt08 t07 t08 VSS rhigh w=0.5u l=40u
+xrt09 t08 t09 VSS rhigh w=0.5u l=40u
+xrt10 t09 t10 VSS rhigh w=0.5u l=40u
+xrt11 t10 TH VSS rhigh w=0.5u l=40u
+xrt12 TH t12 VSS rhigh w=0.5u l=40u
+xrt13 t12 t13 VSS rhigh w=0.5u l=40u
+xrt14 t13 t14 VSS rhigh w=0.5u l=40u
+xrt15 t14 t15 VSS rhigh w=0.5u l=40u
+xrt16 t15 VSS VSS rhigh w=0.5u l=40u
+xct VDD TH cap_cmim w=11.6u l=11.6u
+xcb TH VSS cap_cmim w=17.2u l=17.2u
+
+* pull-down
 xpg1 pg1 VSS VDD VDD sg13_hv_pmos w=0.5u l=10u
 xpg2 PD VSS pg1 VDD sg13_hv_pmos w=0.5u l=10u
-xpk PD l3 VSS VSS sg13_hv_nmos w=2u l=2u
+xpk PD TH VSS VSS sg13_hv_nmos w=2u l=2u
 xpd PGV PD VSS VSS sg13_hv_nmos w=2u l=1u
 
 * pass device, 1.4-1.8 mA

@@ -241,13 +241,14 @@ from VD to the pass gate, and 8 pF feed-forward across the sense leg removes the
 At power-up the regulator must follow VDD while its target is out of reach and regulate without
 overshoot once it is reachable. Below about 2.3 V of VDD the amplifier has no input range, and a
 gate pull-down (NMOS w=2u l=1u, its gate PD on a weak pull-up) holds the pass device on so that
-VD follows VDD. The VDD/2 string's tap at 5/16 of VDD turns it off above that. In a 10 ns supply
-step VD must reach its target before the bias is up, and each divider in the regulator must land
-on its final ratio within the step, so each one is compensated:
+VD follows VDD. A tap TH at 5/16 of VDD turns it off above that. In a 10 ns supply step VD must
+reach its target before the bias is up, and each divider in the regulator must land on its final
+ratio within the step, so each one is compensated:
 
 | device | size | reason |
 |---|---|---|
-| VDD/2 compensation | cap_cmim 60 × 60 µm above HALF, 52 × 52 µm below (5.3 and 4.0 pF) | the string's own 4.5 pF to the substrate held HALF near 0.9 V for 0.1 µs and its lower tap for 0.3 µs; the upper capacitor carries the string's share |
+| TH string | 16 × rhigh w=0.5u l=40u (1.9 µA), 0.2 pF above and 0.44 pF below TH | its own high-ohmic string, because the tap of the VDD/2 string lagged a step by 0.3 µs and the pull-down then held VD at VDD while the Y tails came on |
+| VDD/2 compensation | cap_cmim 60 × 60 µm above HALF, 52 × 52 µm below (5.3 and 4.0 pF) | the string's own 4.5 pF to the substrate held HALF near 0.9 V for 0.1 µs; the upper capacitor carries the string's share |
 | FBN to VSS | cap_cmim 68 × 68 µm (6.8 pF) | with CFF alone a step put FBN a volt over its level and the amplifier turned the pass device off; with it FBN lands at 0.54·VD |
 | speed-up | cap_cmim 45 × 45 µm (3 pF) across R2 | R1 and R2 to the substrate otherwise left QB 1.9 V under FBN (reverse VBE) in a step |
 | gate to VSS | cap_cmim 26 × 26 µm (1 pF) on PGV | the gate's share of a step between Cgs, CC and this capacitor sets VSG near 1 V, so VD reaches 3.3 V within 10 ns |
@@ -278,8 +279,8 @@ Y collectors while IY is below about 85 % of its value:
 | pull-up | two sg13_hv_pmos w=0.5u l=20u, about 1 µA | HOLD rises with VDD before any bias flows |
 | kick capacitor | cap_cmim 26 × 26 µm (1 pF) from VDD to HOLD | HOLD follows a 10 ns supply step, where the pull-up alone took 0.5 µs |
 | detector | NBY copy of 10 µA (w=12u l=8u) under a series NMOS on a 6/19 tap of VDD, against 0.75 of an NB copy | the tails' replica at the same L; the series gate keeps the hold asserted until VDD passes about 2.7 V at slow_cold |
-| inverters | w=2u l=1u over w=1u l=2u, then w=2u l=0.5u over w=4u l=0.5u | SWITCH at VDD or VSS; the first inverter is skewed low, so the hold releases once HOLD falls under about 1.2 V |
-| release limit | NBY copy of 0.3 µA (w=0.5u l=10u) under the second inverter | SWITCH falls over about 1.5 µs; a release within nanoseconds stepped OP and ON by 0.6 V |
+| inverters | w=2u l=1u over w=1u l=2u with 2 pF on HOLDB, then w=2u l=0.5u over w=4u l=0.5u | SWITCH at VDD or VSS; both assert within nanoseconds and release slowly |
+| release limit | NBY copy of 0.3 µA (w=0.5u l=10u) under the second inverter | SWITCH falls over about 1 µs; release edges of a few nanoseconds made ngspice lose its time step in the next stage's X pair, which sits far out of its window then |
 
 HOLD rises again whenever IY drops back under the threshold, which asserts the hold in a supply dip
 deep enough to starve the bias. Once released, SWITCH is at VSS and each switch leaks about 0.2 nA
