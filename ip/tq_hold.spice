@@ -50,14 +50,12 @@ xdy dy NBY VSS VSS sg13_hv_nmos w=12u l=8u ng=2
 * switch line, two inverters
 * The detector leaves HOLD at 0.25 V once released, where the OP and ON switches leaked 27 and
 * 31 nA at fast_hot (5 uV of collector difference across RL, before mismatch). The inverters put
-* SWITCH at VSS then. Both assert at once and release slowly: the first one drives 2 pF, and the
-* second one releases through an NBY copy of 0.3 uA, so that SWITCH falls over about 1 us. Edges of
-* a few nanoseconds, at the release of the hold or at HOLDB alone, made ngspice lose its time step
-* in the next stage's X pair, which sits far out of its window then. A weaker PMOS in the first
-* inverter (w=0.5u l=20u) left the operating point at slow_cold in gmin stepping.
+* SWITCH at VSS then. The first one is skewed low, so that the hold releases only when HOLD has
+* fallen under about 1.2 V. The second one asserts at once but releases through an NBY copy of
+* 0.3 uA, so that SWITCH falls over about 1.5 us: a release within nanoseconds stepped OP and ON by
+* 0.6 V and ngspice lost its time step in the next stage's X pair.
 xi1n HOLDB HOLD VSS VSS sg13_hv_nmos w=2u l=1u
 xi1p HOLDB HOLD VDD VDD sg13_hv_pmos w=1u l=2u
-xi1c HOLDB VSS cap_cmim w=37u l=37u
 xi2n SWITCH HOLDB fall VSS sg13_hv_nmos w=2u l=0.5u
 xi2p SWITCH HOLDB VDD VDD sg13_hv_pmos w=4u l=0.5u
 xi2s fall NBY VSS VSS sg13_hv_nmos w=0.5u l=10u

@@ -279,8 +279,8 @@ Y collectors while IY is below about 85 % of its value:
 | pull-up | two sg13_hv_pmos w=0.5u l=20u, about 1 µA | HOLD rises with VDD before any bias flows |
 | kick capacitor | cap_cmim 26 × 26 µm (1 pF) from VDD to HOLD | HOLD follows a 10 ns supply step, where the pull-up alone took 0.5 µs |
 | detector | NBY copy of 10 µA (w=12u l=8u) under a series NMOS on a 6/19 tap of VDD, against 0.75 of an NB copy | the tails' replica at the same L; the series gate keeps the hold asserted until VDD passes about 2.7 V at slow_cold |
-| inverters | w=2u l=1u over w=1u l=2u with 2 pF on HOLDB, then w=2u l=0.5u over w=4u l=0.5u | SWITCH at VDD or VSS; both assert within nanoseconds and release slowly |
-| release limit | NBY copy of 0.3 µA (w=0.5u l=10u) under the second inverter | SWITCH falls over about 1 µs; release edges of a few nanoseconds made ngspice lose its time step in the next stage's X pair, which sits far out of its window then |
+| inverters | w=2u l=1u over w=1u l=2u, then w=2u l=0.5u over w=4u l=0.5u | SWITCH at VDD or VSS; the first inverter is skewed low, so the hold releases once HOLD falls under about 1.2 V |
+| release limit | NBY copy of 0.3 µA (w=0.5u l=10u) under the second inverter | SWITCH falls over about 1.5 µs; a release within nanoseconds stepped OP and ON by 0.6 V and made ngspice lose its time step in the next stage's X pair |
 
 HOLD rises again whenever IY drops back under the threshold, which asserts the hold in a supply dip
 deep enough to starve the bias. Once released, SWITCH is at VSS and each switch leaks about 0.2 nA
