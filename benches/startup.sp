@@ -47,11 +47,15 @@ echo "target $&out_op_v $&idd_op_ma $vlevel"
 alter vdd dc = 0
 
 * 1 us ramp
+* Gear integration here, because trap lost its time step at 8.84 us at tt with 3.3 V in the next
+* stage's X pair, as the hold's first inverter switched.
+option method=gear
 tran 20n 66u 0 0.2u
 wrdata startup_ramp1.txt v(vdd) v(out) i(vdd)
 write startup_ramp1.raw
 
 * 100 us ramp, 0.2 us step for -40 C with 3.6 V
+option method=trap
 alter @vdd[pwl] = [ 0 0 5u 0 105u $vlevel ]
 tran 20n 165u 0 0.2u
 wrdata startup_ramp100.txt v(vdd) v(out) i(vdd)
