@@ -34,12 +34,15 @@ At the other corners (`signoff sim signoff/tutquad.toml startup --corner C`):
 | 5e6561f | fast_hot | no value: the operating point before each start (the live state at full scale, VDD's DC value) failed in the next stage's X pair |
 | 5e6561f | slow_cold, 3.6 V | no value: the DC walk stalled in gmin stepping |
 
+| 392dc2b | tt, 3.3 V | met: VCE 1.191 V, reverse VBE 0.769 V, settling 4.33 us (the 1 us ramp with gear integration) |
+
 5e6561f released the pull-down from the VDD/2 string's tap (compensated by then) in place of TH and
 slowed the first inverter (w=0.5u l=20u over 0.5 pF), which removed the time-step loss at tt. Its
 DC walk at -40 C with 3.6 V then stalled, and so did it with the first inverter restored and 2 pF
 on HOLDB (b5a73b3 with TH restored, 17d34d9), so both were returned to 38ce1fd. The start-up bench
 now sets VDD's DC value to 0 V after the walk, so that the operating point before each start is the
-unpowered state.
+unpowered state, and (392dc2b) integrates the 1 us ramp with gear, with which the time step at
+8.84 us survives on the circuit of 38ce1fd.
 
 What bounds it: the rows are met at -40 C with 3.6 V and at tt with 3.6 V. What is missing is
 numerical: each operating point and each start passes through states where the fixture's next-stage
