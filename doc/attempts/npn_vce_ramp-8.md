@@ -34,6 +34,7 @@ At the other corners (`signoff sim signoff/tutquad.toml startup --corner C`):
 | 5e6561f | fast_hot | no value: the operating point before each start (the live state at full scale, VDD's DC value) failed in the next stage's X pair |
 | 5e6561f | slow_cold, 3.6 V | no value: the DC walk stalled in gmin stepping |
 | 392dc2b | tt, 3.3 V | met: VCE 1.191 V, reverse VBE 0.769 V, settling 4.33 us (the 1 us ramp with gear integration) |
+| 392dc2b | slow_cold, 3.6 V | met: VCE 1.363 V, reverse VBE 0.802 V, settling 5.67 us |
 
 5e6561f released the pull-down from the VDD/2 string's tap (compensated by then) in place of TH and
 slowed the first inverter (w=0.5u l=20u over 0.5 pF), which removed the time-step loss at tt. Its
