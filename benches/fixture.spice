@@ -85,8 +85,6 @@ ipg VSS pgm dc 0 ac 0
 + v(xdut.xtop.xvd.qb)=2.38 v(xdut.xtop.xbias.pg)=2.355 v(xdut.xtop.xbias.pc)=1.96
 + v(xdut.xtop.xbias.tap)=1.2 v(xdut.xtop.xbias.su)=0.01 v(xdut.xtop.xconv.xop.x)=0.81
 + v(xdut.xtop.xconv.xop.pb)=2.33 v(xdut.xtop.xconv.xop.tail)=1.33 v(xdut.xtop.xvmid.x)=0.83
-+ v(xdut.xtop.xhold.hold)=0.25 v(xdut.xtop.xhold.dy)=0.01 v(xdut.xtop.xhold.switch)=0
-+ v(xdut.xtop.xvd.pd)=0.02 v(xdut.xtop.xvd.nbv)=0.9
 .nodeset v(xenv.xnext.xin.xca)=1.69 v(xenv.xnext.xin.xcb)=1.69 v(xenv.xnext.xin.xea)=0.75
 + v(xenv.xnext.xin.xeb)=0.75 v(xenv.xnext.xin.nbx)=0.965 v(xenv.xnext.xin.vcx)=2.90
 + v(xenv.xnext.xin.nb)=0.925 v(xenv.xnext.xin.vdiv)=1.5 v(xenv.xnext.xin.pgn)=2.6

@@ -1,7 +1,6 @@
 * tutquad start-up
 * X = +0.5 V, Y = -0.5 V and VREF are present before VDD. Three starts must settle to the operating
-* point at full VDD: 1 us and 100 us ramps, and a 10 ns step from every bias node at 0 V, which is
-* followed by a supply dip of 0.5 V for 10 us with 1 us edges once settled. OUT at
+* point at full VDD: 1 us and 100 us ramps, and a 10 ns step from every bias node at 0 V. OUT at
 * 0.5 V is far from VMID and keeps the next stage's X pair out of saturation, where ngspice lost
 * its time step with self-heating on.
 
@@ -27,48 +26,33 @@ xdut vdd 0 vref x1 x2 y1 y2 out vmid tutquad
 
 .control
 * targets by a DC walk from X = Y = 0
-* Steps of 62.5 mV of X or Y, because with 125 mV steps each point at slow_cold fell into gmin
-* stepping and the walk took over ten minutes; with these it takes about one.
-dc vs 0 8 0.25
-let out_op_v = v(out)[32]
-let idd_op_ma = -1000 * i(vdd)[32]
+dc vs 0 8 1
+let out_op_v = v(out)[8]
+let idd_op_ma = -1000 * i(vdd)[8]
 print out_op_v idd_op_ma
-let vl = v(vdd)[32]
+let vl = v(vdd)[8]
 alter vs dc = 8
 set vlevel = $&vl
-let vdip = vl - 0.5
-set vdiplevel = $&vdip
 echo "target $&out_op_v $&idd_op_ma $vlevel"
 
-* unpowered state for each start
-* VDD's DC value goes to 0 V, so that the operating point before each start is the unpowered one with
-* the inputs present. With the DC value at its level, ngspice solved the live state at full scale
-* before each start, which failed at fast_hot (gmin and source stepping) in the next stage's X pair.
-alter vdd dc = 0
-
 * 1 us ramp
-* Gear integration here, because trap lost its time step at 8.84 us at tt with 3.3 V in the next
-* stage's X pair, as the hold's first inverter switched.
-option method=gear
 tran 20n 66u 0 0.2u
 wrdata startup_ramp1.txt v(vdd) v(out) i(vdd)
 write startup_ramp1.raw
 
 * 100 us ramp, 0.2 us step for -40 C with 3.6 V
-option method=trap
 alter @vdd[pwl] = [ 0 0 5u 0 105u $vlevel ]
 tran 20n 165u 0 0.2u
 wrdata startup_ramp100.txt v(vdd) v(out) i(vdd)
 write startup_ramp100.raw
 
-* forced-zero start, then the dip from 40 us
+* forced-zero start
 * Gear integration here, because trap lost its time step 0.4 us after the step in the next
 * stage's X pair at slow_cold.
 option method=gear
-alter @vdd[pwl] = [ 0 0 10n $vlevel 40u $vlevel 41u $vdiplevel 51u $vdiplevel 52u $vlevel ]
-tran 20n 80u 0 0.2u
+alter @vdd[pwl] = [ 0 0 10n $vlevel ]
+tran 20n 60u 0 0.2u
 wrdata startup_zero.txt v(vdd) v(out) i(vdd)
-write startup_zero.raw
 shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

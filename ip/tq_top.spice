@@ -6,5 +6,4 @@ xconv OP ON VMID OUT FB NB VDD VSS                       tq_conv
 xbias VREF VDIV NBX NBY NB VCX VDD VSS PGA PGM           tq_bias
 xvmid VDIV VMID VMS NB VDD VSS                           tq_vmid
 xvd   VD VDS VMID NB VDD VSS                             tq_vd
-xhold VDD VSS NB NBY OP ON YCA YCB                       tq_hold
 .ends tq_top

@@ -150,32 +150,25 @@ def test_grid_without_deck_fails(tmp_path):
     assert r.returncode != 0 and "no such file" in r.stderr
 
 
-def startup_records(folder, tau=0.5e-6, vce_bump=0.0, vbe_rev_bump=0.0, dip_tau=0.2e-6,
-                    dip_vce_bump=0.0, zero_end=100e-6, zero_tau=None):
-    """Three starts whose OUT settles exponentially to 0.5 V with time constant tau (zero_tau for
-    the forced-zero start, if given) after VDD reaches its level; I(VDD) steps to 2.3 mA. In the
-    forced-zero start's record OUT leaves by 0.1 V in the dip (40-52 us) and settles back with
-    dip_tau. The test deck's DUT at fixed levels in the raw files; vce_bump raises the quad's
-    collector (OUT) in the 100 us ramp, dip_vce_bump in the dip, vbe_rev_bump lifts the X pair's
-    emitter above X1 in the 1 us ramp, each at one sample."""
+def startup_records(folder, tau=0.5e-6, vce_bump=0.0, vbe_rev_bump=0.0):
+    """Three starts whose OUT settles exponentially to 0.5 V with time constant tau after VDD
+    reaches its level; I(VDD) steps to 2.3 mA. The test deck's DUT at fixed levels in the ramps'
+    raw files; vce_bump raises the quad's collector (OUT) in the 100 us ramp, vbe_rev_bump lifts
+    the X pair's emitter above X1 in the 1 us ramp, each at one sample."""
     (folder / "run.log").write_text("target 0.5 2.3 3.3\n")
     write_deck(folder)
     lv = {"v(xdut.xca)": 1.7, "v(xdut.xcb)": 1.7, "v(x1)": 1.5, "v(x2)": 1.5, "v(xdut.xe)": 0.75,
           "v(vdd)": 3.3, "v(xdut.xcore.yca)": 0.95, "v(xdut.xcore.ycb)": 0.95}
     for name, t_level, t_end in (("ramp1", 6e-6, 106e-6), ("ramp100", 105e-6, 205e-6),
-                                 ("zero", 10e-9, zero_end)):
+                                 ("zero", 10e-9, 100e-6)):
         t = np.arange(0, t_end + 1e-12, 10e-9)
         after = t >= t_level
-        tc = zero_tau if name == "zero" and zero_tau else tau
-        out = np.where(after, 0.5 + 0.1 * np.exp(-(t - t_level) / tc), 1.2)
+        out = np.where(after, 0.5 + 0.1 * np.exp(-(t - t_level) / tau), 1.2)
         ivdd = np.where(after, -2.3e-3, -1.0e-3)
-        v = {"time": t, "v(out)": np.full(t.size, 2.0), **{k: np.full(t.size, x) for k, x in lv.items()}}
-        if name == "zero":
-            out = np.where((t > 41e-6) & (t < 52e-6), 0.6, out)
-            out = np.where(t >= 52e-6, 0.5 + 0.1 * np.exp(-(t - 52e-6) / dip_tau), out)
-            if dip_vce_bump:
-                v["v(out)"][np.searchsorted(t, 46e-6)] += dip_vce_bump
         write(folder / f"startup_{name}.txt", t, np.where(after, 3.3, 3.3 * t / t_level), out, ivdd)
+        if name == "zero":
+            continue
+        v = {"time": t, "v(out)": np.full(t.size, 2.0), **{k: np.full(t.size, x) for k, x in lv.items()}}
         if name == "ramp100":
             v["v(out)"][t.size // 2] += vce_bump
         if name == "ramp1":
@@ -195,66 +188,6 @@ def test_startup_known(tmp_path):
     assert f["vbe_rev_xgm_xca_x1_xe_v"] == pytest.approx(0.6, abs=1e-3)
     assert f["vbe_rev_max_v"] == pytest.approx(0.6, abs=1e-3)
     assert f["npn_count"] == 9
-    # the dip: 0.1 exp(-t/dip_tau) < 1 % of 0.5 V after dip_tau ln 20 = 0.599 us from 52 us
-    assert f["settle_dip_us"] == pytest.approx(0.2 * math.log(20), abs=0.02)
-    assert f["settle_zero_us"] == pytest.approx(0.5 * math.log(20), abs=0.02)
-
-
-def test_startup_dip_is_read(tmp_path):
-    startup_records(tmp_path, dip_tau=1.0e-6, dip_vce_bump=0.5)
-    r = run("startup.py", tmp_path)
-    assert r.returncode == 0, r.stderr
-    f = figures(r.stdout)
-    assert f["settle_dip_us"] == pytest.approx(math.log(20), abs=0.02)
-    assert f["vce_max_v"] == pytest.approx(1.55, abs=1e-3)                 # 2.0 + 0.5 - 0.95
-    assert f["settle_us"] == pytest.approx(0.5 * math.log(20), abs=0.02)   # the starts alone
-
-
-def test_startup_without_dip_fails(tmp_path):
-    startup_records(tmp_path, zero_end=45e-6)                         # stops inside the dip
-    r = run("startup.py", tmp_path)
-    assert r.returncode != 0 and "before the dip" in r.stderr
-
-
-def test_startup_without_zero_raw_fails(tmp_path):
-    startup_records(tmp_path)
-    (tmp_path / "startup_zero.raw").unlink()
-    r = run("startup.py", tmp_path)
-    assert r.returncode != 0 and "no such file" in r.stderr
-
-
-@pytest.mark.parametrize("ramp_bump, dip_bump", [(0.35, 0.5), (0.5, 0.35)])
-def test_startup_worst_of_ramp_and_dip(tmp_path, ramp_bump, dip_bump):
-    startup_records(tmp_path, vce_bump=ramp_bump, dip_vce_bump=dip_bump)
-    r = run("startup.py", tmp_path)
-    assert r.returncode == 0, r.stderr
-    assert figures(r.stdout)["vce_max_v"] == pytest.approx(1.55, abs=1e-3)   # 2.0 + 0.5 - 0.95
-
-
-@pytest.mark.parametrize("tau, zero_tau", [(0.5e-6, 1.0e-6), (1.0e-6, 0.5e-6)])
-def test_startup_slowest_start_counts(tmp_path, tau, zero_tau):
-    startup_records(tmp_path, tau=tau, zero_tau=zero_tau)
-    r = run("startup.py", tmp_path)
-    assert r.returncode == 0, r.stderr
-    f = figures(r.stdout)
-    assert f["settle_us"] == pytest.approx(math.log(20), abs=0.02)
-    assert f["settle_zero_us"] == pytest.approx(zero_tau * 1e6 * math.log(20), abs=0.02)
-
-
-def test_startup_dip_never_settled_fails(tmp_path):
-    startup_records(tmp_path, dip_tau=1.0e-3)                         # still 10 % off at the end
-    r = run("startup.py", tmp_path)
-    assert r.returncode != 0 and "never settled" in r.stderr
-
-
-def test_startup_garbled_dip_fails(tmp_path):
-    startup_records(tmp_path)
-    rec = tmp_path / "startup_zero.txt"
-    lines = rec.read_text().splitlines()
-    lines[4500] = lines[4500].replace("e", "x", 1)                    # a line inside the dip
-    rec.write_text("\n".join(lines) + "\n")
-    r = run("startup.py", tmp_path)
-    assert r.returncode != 0 and "unparsed" in r.stderr
 
 
 def test_startup_slower_start_is_worse(tmp_path):

@@ -36,7 +36,6 @@ tq_tails, and ip/gen_conv.py types out tq_conv.
 | tq_bias | V-I loop on R_B, cascoded mirrors, start-up; uses tq_amp | ip/tq_bias.spice |
 | tq_vmid | VMID buffer | ip/tq_vmid.spice |
 | tq_vd | VD regulator; uses tq_amp | ip/tq_vd.spice |
-| tq_hold | power-up hold: pre-loads on OP and ON, bleeds on YCA and YCB, their detector | ip/tq_hold.spice |
 
 tq_top brings out four break points, which tutquad joins and the loop benches open for Tian's
 method:
@@ -220,12 +219,10 @@ The buffer draws 104 µA simulated at tt (budget 200 µA). Its offset is σ = 1.
 
 ### VD regulator (tq_vd)
 
-VD supplies the diodes D1 and D2 and is set to VD = VDD/2 + 1.5·VBE + c. The excess of supply and
-temperature splits between the quad and the Y pair. The sense leg runs from VS through RC (21 Ru)
-and a VBE multiplier (npn13G2 unit, R2/R1 = 1/2) to RS (132 Ru) to VSS, so FBN = VS − c − 1.5·VBE
-with c = 0.2625 V at 3.3 V. Because RS is a resistor and not an NB sink, the leg conducts before
-the bias is up, and c scales with VDD (+24 mV at 3.6 V). The amplifier is biased from a resistor
-into a diode (NBV, 25 µA at tt), so it needs no NB either. tq_amp compares FBN with VDD/2 from a
+VD supplies the diodes D1 and D2 and is set to VD = VDD/2 + 1.5·VBE + c with c = 21 Ru·I_B/2 =
+0.2625 V, VREF-referred. The excess of supply and temperature splits between the quad and the Y
+pair. The sense leg runs from VS through RC (21 Ru) and a VBE multiplier (npn13G2 unit,
+R2/R1 = 1/2) to an NB unit sink, so FBN = VS − c − 1.5·VBE. tq_amp compares FBN with VDD/2 from a
 matched rsil divider (16 segments of 13.9 kΩ, 15 µA at 3.3 V) and drives a PMOS pass device from
 VDD. The load is a current sink, so VD is a high-impedance node: the loop is Miller-compensated
 from VD to the pass gate, and 8 pF feed-forward across the sense leg removes the pole of its
@@ -237,21 +234,6 @@ from VD to the pass gate, and 8 pF feed-forward across the sense leg removes the
 | Miller capacitor | cap_cmim 52 × 52 µm (4 pF) | crossover near 6 MHz, RHP zero above 300 MHz |
 | CFF | cap_cmim 73 × 73 µm (8 pF) | sense path capacitive above about 1 MHz |
 | R1, R2 | 6 and 3 segments of 16 Ru | R1 = 47 kΩ carries 15.5 µA, the npn13G2 about 10 µA, VCE 1.1 to 1.2 V |
-
-At power-up the regulator must follow VDD while its target is out of reach and regulate without
-overshoot once it is reachable. Below about 2.3 V of VDD the amplifier has no input range, and a
-gate pull-down (NMOS w=2u l=1u, its gate PD on a weak pull-up) holds the pass device on so that
-VD follows VDD. A tap TH at 5/16 of VDD turns it off above that. In a 10 ns supply step VD must
-reach its target before the bias is up, and each divider in the regulator must land on its final
-ratio within the step, so each one is compensated:
-
-| device | size | reason |
-|---|---|---|
-| TH string | 16 × rhigh w=0.5u l=40u (1.9 µA), 0.2 pF above and 0.44 pF below TH | its own high-ohmic string, because the tap of the VDD/2 string lagged a step by 0.3 µs and the pull-down then held VD at VDD while the Y tails came on |
-| VDD/2 compensation | cap_cmim 60 × 60 µm above HALF, 52 × 52 µm below (5.3 and 4.0 pF) | the string's own 4.5 pF to the substrate held HALF near 0.9 V for 0.1 µs; the upper capacitor carries the string's share |
-| FBN to VSS | cap_cmim 68 × 68 µm (6.8 pF) | with CFF alone a step put FBN a volt over its level and the amplifier turned the pass device off; with it FBN lands at 0.54·VD |
-| speed-up | cap_cmim 45 × 45 µm (3 pF) across R2 | R1 and R2 to the substrate otherwise left QB 1.9 V under FBN (reverse VBE) in a step |
-| gate to VSS | cap_cmim 26 × 26 µm (1 pF) on PGV | the gate's share of a step between Cgs, CC and this capacitor sets VSG near 1 V, so VD reaches 3.3 V within 10 ns |
 
 Simulated with c = 21 Ru (benches/blocks/vd_dc.sp, the last two through sim/crossings.py; loop figures from vd_loop.sp):
 
@@ -265,27 +247,6 @@ Simulated with c = 21 Ru (benches/blocks/vd_dc.sp, the last two through sim/cros
 
 dVD/dVDD is 0.505, the regulator's own current 67 µA at tt (divider 15 µA, sense 26 µA, amplifier
 25 µA), and the loop has 72° to 75° at a crossover of 1.8 to 4.1 MHz with full and IX-only load.
-
-### Power-up hold (tq_hold)
-
-While IY is low, RL returns to VDD and nothing carries its drop, so the quad would hold most of
-VDD − VD across its VCE, and the Y pair the rest of the stack. tq_hold carries the RL drop and the
-Y collectors while IY is below about 85 % of its value:
-
-| device | size | reason |
-|---|---|---|
-| pre-loads | 16 Ru and an NMOS w=10u l=0.5u on OP and on ON to VSS | 0.37 mA and 0.6 V of RL drop at IY = 0; the switch sits at the collector end so that only its drain loads OP and ON |
-| bleeds | 16 Ru and an NMOS w=10u l=0.5u on YCA and on YCB to VSS | 0.2 mA each, holding YCA and YCB near DA − VBE while the Y tails are off |
-| pull-up | two sg13_hv_pmos w=0.5u l=20u, about 1 µA | HOLD rises with VDD before any bias flows |
-| kick capacitor | cap_cmim 26 × 26 µm (1 pF) from VDD to HOLD | HOLD follows a 10 ns supply step, where the pull-up alone took 0.5 µs |
-| detector | NBY copy of 10 µA (w=12u l=8u) under a series NMOS on a 6/19 tap of VDD, against 0.75 of an NB copy | the tails' replica at the same L; the series gate keeps the hold asserted until VDD passes about 2.7 V at slow_cold |
-| inverters | w=2u l=1u over w=1u l=2u, then w=2u l=0.5u over w=4u l=0.5u | SWITCH at VDD or VSS; the first inverter is skewed low, so the hold releases once HOLD falls under about 1.2 V |
-| release limit | NBY copy of 0.3 µA (w=0.5u l=10u) under the second inverter | SWITCH falls over about 1.5 µs; a release within nanoseconds stepped OP and ON by 0.6 V and made ngspice lose its time step in the next stage's X pair |
-
-HOLD rises again whenever IY drops back under the threshold, which asserts the hold in a supply dip
-deep enough to starve the bias. Once released, SWITCH is at VSS and each switch leaks about 0.2 nA
-at 105 °C (0.25 V on the gates, the detector's own low level, gave 27 and 31 nA on the OP and ON
-switches at fast_hot, or 5 µV of collector difference across RL).
 
 ## Chain link (tq_link)
 
