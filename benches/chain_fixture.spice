@@ -24,3 +24,6 @@ xnext W2 VMID2 VDD VSS tqb_linked
 + v(xdut2.xtop.xvd.qb)=2.38 v(xdut2.xtop.xbias.pg)=2.355 v(xdut2.xtop.xbias.pc)=1.96
 + v(xdut2.xtop.xbias.tap)=1.2 v(xdut2.xtop.xbias.su)=0.01 v(xdut2.xtop.xconv.xop.x)=0.81
 + v(xdut2.xtop.xconv.xop.pb)=2.33 v(xdut2.xtop.xconv.xop.tail)=1.33 v(xdut2.xtop.xvmid.x)=0.83
+
+* start levels of the second cell's PTAT cell (the first cell's and the next stage's are the fixture's)
+.nodeset v(xdut2.xtop.xbias.qb)=0.70 v(xdut2.xtop.xbias.qe)=0.037 v(xdut2.xtop.xbias.qf)=1.10

@@ -128,7 +128,7 @@ them (D rows). ``CI`` is the ``signoff run`` of the README's table.
      - quad VCE 2.27–2.61 V for about 0.6 µs in the 1 µs VDD ramp: the VD sense leg has no current until NB is up, the pass device turns off as the tails come on, VD droops
      - high
      - none adopted after three recorded attempts (doc/attempts/npn_vce_ramp-1.md to -3.md): holding both tails below VDD = 2.4 V with a faster bias start left the 1 µs ramp at 2.608 V (100 µs ramp 1.425 V) at −40 °C with 3.6 V. The bias arrives near VDD = 2.5 V and the tail gates take 0.7 µs, so IY is near a third of its value when VDD reaches its level, and no VD then keeps both the quad and the Y pair under 1.4 V (design notes 25, 27)
-     - startup bench, rows npn_vce_ramp and npn_vce_ramp_cold_high (CI); open, on signoff/pending with the best figure
+     - startup bench, rows npn_vce_ramp and npn_vce_ramp_cold_high (CI); open, on signoff/pending with the best figure; followed up as F12
    * - F2
      - mismatch judged at tt alone; feedthrough at fast_hot never sampled
      - medium
@@ -209,3 +209,101 @@ them (D rows). ``CI`` is the ``signoff run`` of the README's table.
      - medium
      - [[fault]] entries tests/faults/conv_rc_unit_missing.patch (row function_tt) and vmid_divider_unit_missing.patch (row vmid_level on the model bench's VMID figure, 1.5 V ± 5 mV); the layout fault quad_base_on_db.patch stays in signoff/tq_core.toml
      - CI: each fault's row fails on the patched copy
+
+Review of the drawn core and of the plan's revision 3
+-----------------------------------------------------
+
+Findings of the review of the landing with the drawn core and the model, of the plan's revision 3
+(H rows) and of its nine start-up experiments (E rows). The H1 and H2 figures come from scratch
+copies of commit bd43a22 with both RL strings returned from VDD to VD, run once outside CI and not
+committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, status
+   * - F12
+     - power-up rows still missed: quad VCE 2.39 / 2.53 / 2.28 V in the 1 µs ramp, 2.69 V at −40 °C with 3.6 V; the quad holds VDD − VD + VBE_D + VBE_Q whenever IY is low
+     - high
+     - tried as the pre-load hold (tq_hold): matched pre-loads of 16 Ru from OP and ON to VSS (about 0.37 mA) and matched bleeds of 16 Ru from YCA and YCB (about 0.2 mA), switched at the collector end by a line pulled up from VDD and kicked by 1 pF, released through two inverters once IY passes about 80 % of an NB copy and VDD passes about 2.7 V; VD that follows a supply step to its target with no NB (tq_vd: sense leg sunk by a resistor, amplifier biased from a resistor, compensated dividers, a gate pull-down released from a compensated tap). Attempts 4 to 8 (doc/attempts/npn_vce_ramp-4.md to -8.md) record the steps; on commit 392dc2b every npn13G2 stayed inside its rules wherever the start-up bench finished (1.363 V at −40 °C with 3.6 V, 1.191 V at tt, 1.352 V at tt with 3.6 V), but the bench found no value at fast_hot and at slow_cold with 3.3 V, alone or beside the PTAT sink of F13 (attempt 9, design note 77). Not adopted: the circuit as it stands reaches 2.256 / 2.450 / 2.228 V and 2.558 V at −40 °C with 3.6 V (``sim startup`` at the three corners on 20ff2f2)
+     - rows npn_vce_ramp, npn_vce_ramp_cold_high, npn_vbe_rev, npn_vbe_rev_cold_high and startup over both ramps, the forced-zero start and a 0.5 V, 10 µs dip (CI); open, on signoff/pending with the best figure; the hold's 1 µs ramp in doc/attempts/npn_vce_ramp-8.png
+   * - F13
+     - K spread over temperature, 3.859 / 4.000 / 4.137 /V: every configuration inherits ±3.5 %
+     - medium
+     - a PTAT Widlar sink in rsil on the NBX leg of tq_bias (8 feed units through R_F, 16 sink units, R_P 6 Ru), so that IX falls with the pairs' 4VT·m loss (design notes 60 to 62). KFLAT_FIGS
+     - row scale_flat, 3.94 to 4.06 /V at every corner and both crossings (CI); the passive crossings in doc/crossings.md
+   * - F14
+     - the VMID fault reran the model bench, 959–1092 CPU-s at slow_cold, over the 10-minute single-run cap, and CI took 2014 s
+     - medium
+     - both circuit faults aimed at benches/vmid.sp, one operating point: the VMID divider fault at row vmid_level (1.4748 / 1.4746 / 1.4752 V patched against 1.4998 / 1.4996 / 1.5002 V), the converter fault at row conv_offset, the converter's balance with equal currents in matched RL strings (46.6 / 46.7 / 59.9 mV patched against 0.79 / 0.67 / 1.01 mV, limit 2 mV, the systematic room the 16 mV σ offset budget leaves); under a CPU-second a corner against 302 CPU-s of the product bench at tt (``signoff sim ... vmid`` on a patched copy, schematic, commit 94f8e83)
+     - CI: each fault's row fails on the patched copy; sim/bench_times.py prints the sum of ngspice CPU over every configuration and the longest single run
+   * - F15
+     - leads outside the strings added 13.4 Ω to each RL leg, 16.7 Ω to RY and 10.8 Ω to RX (about −0.55 % on K), unseen by capacitance-only extraction
+     - medium
+     - leads redrawn as wide pads at each bank's ends stacked to TopMetal1, TopMetal1 bands over the array and Metal5 landings on the spines; layout/draw.py prints each lead against its string: RL 0.0544 %, RY 0.0670 %, RX 0.0212 % (``signoff run signoff/tq_core.toml`` and ``tq_xgm.toml`` on 94f8e83, SIGNOFF PASS)
+     - rows rl_lead, ry_lead, rx_lead of signoff/tq_core.toml and tq_xgm.toml (CI); pytest case on a small known geometry
+   * - F16
+     - benches/core_fs.sp judged core_gain against a converter of 9/29 Ru where the circuit has 13/39 Ru; benches/blocks/ used the first converter
+     - medium
+     - the stand-in as built (RC 13 Ru, RF 39 Ru): core_gain 1.320 / 1.338 / 1.304 V/V at tt / slow_cold / fast_hot, extracted (``signoff run signoff/tq_core.toml`` on 94f8e83); every block bench brought to the circuit as built, with tq_core's YCA and YCB ports, and runnable on its own
+     - row core_gain (CI); ``make blocks`` runs the 12 block benches (run on cd6ca75)
+   * - F17
+     - supply rejection at fast_hot, X = Y = +0.5 V: .ac 52.0 dB where a transient read at least 56.4 dB
+     - low
+     - cause found: ngspice's .ac linearises npn13G2 self-heating wrongly. One unit at fast_hot gives a collector response of 1.060 by .ac against 0.624 by DC slope and by transient with self-heating on, and 0.820 by all three with it off; the quad's halves heat unequally at full scale. The whole circuit gives 52.02 dB by .ac and 57.26 dB by transient (57.27 dB with a 1 mV tone), parting only in OP − ON (``make psr-tran`` on a0ffb21, extracted tq_xgm and tq_core, schematic rest). The psr row keeps the .ac figure, the lower of the two here
+     - psr row (CI); ``make psr-tran`` (sim/psr_tran.toml, outside CI)
+   * - F18
+     - model VT factors 0.84 and 0.77 at slow_cold stood in for a physical term
+     - low
+     - traced (design note 63): with ideal tails the factor is the junction's emission coefficient (1.015 / 1.026 / 1.040), self-heating moves it under 0.01, series resistance is linear and sits in rx, high injection is absent (IKF 2.25 mA a unit against under 45 µA), and the split tails' output conductance pulls it below 1. The model uses n·VT with the kit's nf and tnf, not fitted, and fits the tails' compression tx, ty (0.0043 / 0.0075 / 0.0017 and 0.0024 / 0.0039 / 0.0007 /V² at tt / slow_cold / fast_hot, ``sim model`` on 10ae5fe); model_dc 1.81 / 2.06 / 1.81 mV
+     - row model_dc at every corner (CI); doc/model.md
+   * - H1
+     - RL returned to VD saturates the quad hot: IY/2·RL = 0.75 V, and at full scale the heavier collector drops about 0.97 V
+     - high
+     - RL stays on VDD. The scratch copy with RL on VD gave a quad VBC of +0.399 V at fast_hot and +0.391 V at 105 °C with 3.3 V against +0.3 V (``sim grid fast_hot --schematic`` and the same with ``--at vdd=3.3``)
+     - rows npn_vbc and npn_vbc_hot_low (CI) on the circuit with RL on VDD; the dead end is not built
+   * - H2
+     - RL on VD is not safe at −40 °C either: with IX on and IY at a few per cent the quad holds VBE_D + VBE_Q − IC·RL, and two VBE cold are 1.59–1.68 V
+     - high
+     - RL stays on VDD; a current carries the RL drop while IY is low (H7). The scratch copy with RL on VD reached 1.41 V on the quad and 1.834 V on the Y pair over the ramps (``sim startup slow_cold --at vdd=3.6 --schematic``)
+     - start-up bench at −40 °C with 3.6 V, row npn_vce_ramp_cold_high (CI)
+   * - H5
+     - the VD loop had 31–37° without its feed-forward capacitor
+     - medium
+     - CFF (8 pF) kept in tq_vd; in the hold of attempt 8 the sense leg's resistor sink and 6.8 pF under CFF put FBN at its share of VD from the first instant (design note 72), not adopted (F12)
+     - row pm_bias at every corner (CI): PMBIAS_FIGS
+   * - H6
+     - currents before VDD passes 2.4 V cannot be had: the V-I loop needs about 3 V at −40 °C, and the 1 µs ramp covers 3.0 → 3.6 V in 0.17 µs
+     - high
+     - no race with VDD: the hold carries the RL drop and holds the Y collectors until the bias is up; its release waits for VDD near 2.7 V as well as for IY (design note 57)
+     - start-up bench at −40 °C with 3.6 V, row npn_vce_ramp_cold_high (CI); built in attempt 8, not adopted (F12)
+   * - H7
+     - no VD serves while IY is low: in the forced-zero start IY rises from zero at full VDD, and below 60–65 % of IY the quad and the Y pair need VD on opposite sides
+     - high
+     - the pre-loads on OP and ON with the bleeds on YCA and YCB, asserted within a 10 ns supply step by the kick capacitor on the hold line (design notes 58, 70 to 73); forced-zero start at −40 °C with 3.6 V: quad 1.335 V, Y pair 1.333 V (``sim startup slow_cold --at vdd=3.6``, commit 79c83c1, extracted tq_xgm and tq_core, schematic rest)
+     - rows npn_vce_ramp and npn_vce_ramp_cold_high over the forced-zero start (CI); built in attempt 8, not adopted (F12)
+   * - H8
+     - a voltage hold of OP at DA and ON at DB turns D1 off, hands the stack to the Y pair (1.5–2.0 V) and latches Q3, Q4 at Y = −0.5 V
+     - high
+     - hold with a current, not a voltage (the pre-loads); the voltage hold is not built
+     - — (dead end, not built)
+   * - H9
+     - CFF read as a slope load; a slope-limited VD target left the quad near 2.5 V for 3 µs
+     - medium
+     - no slope limit on VD's target; the sense leg carries current from the first instant without NB, so VD does not droop as NB comes up
+     - start-up bench; VD and the worst quad VCE of attempt 8 in doc/attempts/npn_vce_ramp-8.png; not adopted (F12)
+   * - H10
+     - stack figures taken at mid-scale: at full scale the stack is 3.19 V and the margin about 0.21 V
+     - medium
+     - the hold's currents sized at X = +0.5 V, Y = −0.5 V; the Y pair's YCA side (Y1 = 1.25 V) is the worst group, 1.340 V in the 1 µs ramp and 1.363 V on the dip's rising edge at −40 °C with 3.6 V (``make powerup`` on ef6d729)
+     - start-up bench at X = +0.5 V, Y = −0.5 V (CI); not adopted (F12)
+   * - E1–E9
+     - the power-up mapped by nine always-on start-up runs on scratch copies (the plan's table): pre-loads alone 2.33 V; a sense leg needing no NB 1.29 V but the Y pair 2.08 V; bleeds on YCA and YCB; a weak pass-gate pull-down; an amplifier biased from a resistor; both together met the rows as a demonstration
+     - high
+     - all three parts built as switched circuits sized together in attempts 7 and 8 (F12), not adopted: VD following VDD while its target is out of reach and regulating without overshoot once reachable, with no NB; pre-loads on OP and ON; switched bleeds on YCA and YCB, released once IY is established. The nine runs themselves are the plan's and were not repeated
+     - npn_vce_ramp rows (CI), open; doc/attempts/npn_vce_ramp-8.png

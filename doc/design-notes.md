@@ -1,7 +1,8 @@
 # tutquad design notes: failures met, their causes, their fixes
 
 Each entry: what failed, why, what was changed. Figures name the run that made them; all are from
-the schematic (no block is drawn yet) unless stated otherwise.
+the schematic unless stated otherwise (the drawn tq_xgm and tq_core are named extracted where
+they were).
 
 ## Converter op-amp (tq_opamp) and converter (tq_conv)
 
@@ -363,3 +364,124 @@ the schematic (no block is drawn yet) unless stated otherwise.
     point at slow_cold, patched or not, and was not adopted. Not mended: the walk's step control
     on the patched bias is where the time goes, and the fault still catches its row within the
     bench's 30-minute cap.
+56. The start-up bench's DC walk stalled. At −40 °C with 3.6 V, in 125 mV steps, every point fell
+    into gmin stepping with NaN in an npn13G2 thermal node, and the walk was stopped after more than
+    ten minutes. The fixture's guesses for YCA and YCB named the old internal nodes, which have not
+    existed since tq_core took them as ports, and the hold's new nodes had no guess. Fix: the names
+    corrected, guesses for HOLD, dy, PD and NBV, and the walk in 62.5 mV steps. The walk now takes
+    about a minute and the whole bench about 4 minutes.
+57. The hold was released at VDD = 1.72 V in the 100 µs ramp. The detector compares an NBY copy with
+    an NB copy, that is, IY with the present bias, and the bias already flows at 1.6 V. The hold
+    fell while the Y pair saturated (YCA 0.23 V) and the quad reached 1.400 V. Fix: an NMOS in
+    series with the detector unit, its gate on a 6/19 tap of VDD, holds the release until VDD is
+    about 2.7 V at slow_cold. The quad fell to 1.292 V (up to 80.65 µs of the ramp).
+58. The forced-zero start asserted the hold too late. The weak pull-up needed about 0.5 µs to raise
+    HOLD, and the Y pair reached 2.10 V with its tails off. Fix: a 1 pF capacitor from VDD to HOLD,
+    which brought the Y pair to 1.565 V. The quad then reached 1.872 V, because the bleeds act
+    before VD's pass-gate pull-down (PD) rises; note 70 mends that.
+59. The supply-level term first kept the hold on at the operating point. A 20/1 µm series gate on a
+    5/19 tap pushed the detector unit out of saturation, and supply current rose from 2.71 to 3.64
+    mA. An earlier version through a CMOS inverter stalled the DC walk in gmin stepping. Fix: no
+    inverter, and a 40/0.5 µm series gate on a 6/19 tap, which gives the live state at 2.723 mA. The
+    switches were later driven through two inverters after all (note 74).
+60. The first PTAT sink in tq_bias (16 sink units on a 2-unit feed, R_P 17.5 Ru) held K at 3.999 /
+    4.013 / 3.990 /V. However, loop_bias at fast_hot stayed in dynamic gmin stepping for 850 s and
+    was stopped; the same deck without the sink ran in 142 s (71.5°). The start-up bench at tt also
+    lost its time step at 47 µs of the 100 µs ramp, in the next stage's X pair; without the sink it
+    ran. Cause: at low bias a Widlar cell's current tends to its area ratio times the feed. Here
+    that is 8 × I_B/2 = 4 I_B, against the NBX leg's 19/16 I_B. So below about 6 % of I_B the sink
+    saturates and takes all of NBX, and both the operating-point search and the ramp pass through
+    that state. Fix: the sink at twice the feed's area (8 feed units, 16 sink units), a 20/16 NBX
+    leg and R_P = 6 Ru (VT ln 4 at I_B/4). The sink then stays below I_B at any bias level and NBX
+    keeps at least I_B/4. loop_bias at fast_hot then ran in 179 s (71.4°).
+61. With the 2:1 cell the start-up bench at tt stalled in its first operating point: over 6 min in
+    gmin stepping, then stopped. A .nodeset on QB and qe inside tq_bias mended tt. But it stalled
+    the third operating point at slow_cold (VDD = 0), which was stopped after 10 min. Cause: the
+    self-heating thermal nodes of the new npn13G2, which stall at zero current. Fix: selft = 0 on Q1
+    and Q2, which dissipate under 3 µW each (under 0.03 K), and no .nodeset. The operating points
+    then converge as they did before the sink (start-up 153 s at tt, 162 s at slow_cold).
+62. The start-up bench lost its time step ('timestep too small') in the next stage's X pair
+    (xenv.xnext.xgm) in four of seven runs with the sink. This happened at tt at 47 µs, at tt with
+    3.6 V at 44 µs, and at slow_cold at 6.5 µs of the 1 µs ramp. It did not happen in either run
+    without the sink (tt, tt with 3.6 V). Cause: in a supply ramp the Widlar feed reaches QB (0.75
+    V) before the NBX diode (0.9 V) conducts. Q2 then saturates (forward VBC 0.61–0.70 V), holds the
+    next stage's NBX low, then lets it go. Fix: R_F (32 Ru, 0.4 V) between the feed's cascode and
+    QB, so that the feed needs more supply than the NBX diode. Three of three runs then ran through
+    (tt, slow_cold, tt with 3.6 V). Q2 still reaches a forward VBC of 0.52–0.59 V in the fast ramps
+    (printed, not judged).
+63. The model's VT factors (nx = 0.80 and ny = 0.77 at slow_cold, 1.00 at fast_hot) were traced. The
+    X record re-run with ideal tail sinks gave nx = 1.015 / 1.026 / 1.040 at slow_cold / tt /
+    fast_hot. That is the junction's emission coefficient: a VBE-difference fit gives n = 1.011 /
+    1.023 / 1.037, and the kit's nf(T) is 1.008 / 1.018 / 1.030. Self-heating off moved nx by under
+    0.01. Series resistance (4–6 Ω a side) is linear and sits in rx. The split tails' output
+    conductance pulls the factor below 1 (9.8 µA/V at 0.39 V VDS and 2.3 µA/V at 0.96 V, at
+    slow_cold). Fix: the pair equations use n·VT with the kit's nf and tnf, not fitted, and fit the
+    tails' compression tx and ty. With ideal tails the fitted tx is zero within 0.001 /V² at every
+    corner. model_dc reads 1.81 / 2.06 / 1.81 mV.
+64. Stale first guesses after tq_core brought out YCA and YCB, in the other benches (as note 56
+    found for the start-up bench). The fixtures' nodesets still named `v(xdut.xtop.xcore.yca)` and
+    `v(xdut.xtop.xcore.ycb)`, and ngspice ignored them with a warning. Without them a mismatch
+    sample's operating point failed gmin and source stepping and fell back to a transient one: 358
+    CPU-s for one offset sample at tt. Fix: the names are retyped to `v(xdut.xtop.yca)` and
+    `v(xdut.xtop.ycb)` in both fixtures. Two samples then took 9.3 and 12.1 CPU-s and read 1.89 and
+    30.26 mV.
+65. The converter fault on a long bench. The product bench takes 302 CPU-s at tt. With the patch,
+    the whole-circuit offset bench's operating point stayed in gmin stepping for over 13 CPU-minutes
+    at slow_cold. Fix: row conv_offset on the VMID bench, abs(OUT − VMID) of tq_conv with equal
+    currents in matched RL strings, at most 2 mV. That is the systematic room left by the 16 mV
+    sigma offset budget. It reads 0.79 / 0.67 / 1.01 mV unpatched and 46.6 / 46.7 / 59.9 mV patched,
+    under a CPU-second a corner.
+66. Supply rejection at full scale, `.ac` against transient. At fast_hot with X = Y = +0.5 V the
+    `.ac` reads 52.02 dB and a transient 57.26 dB (57.27 dB at 1 mV). They part only in OP − ON:
+    −59.66 dB by `.ac` against −68.15 dB by transient, and −68.9 dB as a DC slope. Cause: ngspice's
+    `.ac` linearises npn13G2 self-heating wrongly. One unit reads 1.060 by `.ac` against 0.624 as a
+    DC slope and 0.624 by transient with selft=1, and 0.820 by all three with selft=0. The quad's
+    halves heat unequally at full scale. The psr row still judges the `.ac` figure.
+67. The transient bench's first runs lost their `.ac` figures. In ngspice-45, `ac lin 1` and `ac lin
+    2` give a single point, so `v(out)[0]` fails with 'indexing a scalar'. Fix: `ac lin 10 100k
+    1meg`, as in the psr bench.
+68. The start-up bench's DC walk at tt with 3.6 V stops ('timestep too small' in the next stage's X
+    pair) once the Y-collector guesses are active. With the stale guesses it ran through. CI does
+    not run that combination, and slow_cold at 3.6 V runs in 175.6 CPU-s. Not mended.
+69. `signoff run signoff/tutquad.toml --only faults` first runs every row unpatched, so it is no
+    short way to see one fault's catch. A fault's effect is seen by `signoff sim` of its row's bench
+    on a patched copy under build/.
+70. Forced-zero start, quad VCE 1.87 V at 15 ns. Cause: in a 10 ns step the pass gate follows VDD
+    through Cgs while CC holds it to the low VD, so the pass device conducted little and VD stalled
+    near 2.6 V. The gate pull-down only acted after 30 ns. Fix: 1 pF from PGV to VSS. It sets VSG
+    near 1 V during the step, so VD reaches 3.3 V within it.
+71. Forced-zero start, Y-pair VCE 1.57 V at 0.6 µs. Cause: the pull-down's release tap on the VDD/2
+    string lagged the step by 0.3 µs under the string's own 4.5 pF to the substrate. PGV went to 0 V
+    and VD to VDD, and the amplifier (25 µA into 5 pF) took 0.5 µs to recover while the Y tails came
+    on. Fix: compensate the VDD/2 string (5.3 pF over 4.0 pF) and release the pull-down from a
+    compensated high-ohmic tap TH.
+72. Forced-zero start, VD pulled down to 2.6 V by its own amplifier (quad 1.42–1.52 V). Cause: CFF
+    lifted FBN to 2.8 V, a volt over its level, while HALF lagged. Fix: 6.8 pF from FBN to VSS, so
+    FBN lands at 0.54·VD. The VD loop keeps 71–73°.
+73. Forced-zero start, the VBE-multiplier npn13G2 in tq_vd at 1.94 V of reverse VBE, then 1.5 V of
+    VCE. Cause: QB sits on the R2/R1 string, whose capacitance to the substrate holds it back while
+    CFF lifts the emitter. Fix: 3 pF across R2.
+74. HOLD rests at 0.25 V once released, and the OP and ON switches leak 27 and 31 nA at fast_hot (5
+    µV across RL before mismatch). Cause: the detector is a single current comparator, whose low
+    level is its triode stack. Fix: two inverters drive SWITCH to VSS (about 0.2 nA a switch at 105
+    °C). The second inverter releases through a 0.3 µA NBY copy.
+75. Start-up bench, tt 3.3 V: ngspice lost its time step at 8.84 µs of the 1 µs ramp in the next
+    stage's X pair, at the first inverter's edge. Cause: that X pair sits far out of its window
+    while the hold is asserted, so any nanosecond edge drives the time step into trouble. Slowing
+    the inverter (w=0.5u l=20u, or 2 pF on HOLDB) stalled the slow_cold DC walk. Fix: gear
+    integration for the 1 µs ramp (bench setting).
+76. Start-up bench, fast_hot: every start failed before it began, in the next stage's X pair. Cause:
+    VDD kept its DC value at the supply level, so ngspice solved the live state at full scale before
+    each start. Fix: the bench sets VDD's DC value to 0 V after the walk. Run at fast_hot
+    afterwards, the unpowered operating point itself failed (note 77).
+77. The pre-load hold was not adopted. Joined with the PTAT sink in tq_bias, the start-up bench's DC
+    walk at slow_cold fell into gmin stepping at every point and was stopped after 12 CPU-minutes,
+    the unpowered operating point at fast_hot failed (a singular matrix in an npn13G2 of the next
+    stage's bias, then 'timestep too small' in its X pair), and loop_bias at tt stalled in gmin
+    stepping. Without the sink the hold met the rows at tt (1.191 V, and 1.352 V at 3.6 V) and at
+    −40 °C with 3.6 V (1.363 V), but the bench found no value at fast_hot (the same unpowered
+    operating point) or at slow_cold with 3.3 V ('timestep too small' at 41.6 µs in the next stage's
+    X pair). Both failures sit in the bench's state, not in a row: the fixture's next-stage X pair
+    is driven far out of its window while OUT is near 0 V, and each start solves an operating point
+    with the inputs present and VDD at 0 V. The circuit stands as before the hold (revert b55dd6b),
+    the rows stay pending with attempts 4 to 9, and the scale factor's sink stays. Not mended.

@@ -163,6 +163,23 @@ The mirror gate PG is a diode node that rides on VDD, so VDD ripple does not rea
 | NB leg | half a unit | I_B/2 = 25 µA into the NB unit diode |
 | VCX replica | X cascode unit over 65 Ru | 65/48·VREF = 1.625 V; uncascoded, since VCX (2.82 V) leaves no room |
 
+IX carries a term that falls with temperature, because the pairs' 4VT·m loss rises with it and
+would move K by about 7 % over the range. The NBX leg is a 20/16 copy of I_B, and a Widlar cell in
+npn13G2 and rsil takes the extra 4/16 back at 27 °C. Its current over I_B depends on VT alone,
+because R_P and R_B are the same unit resistor, so IX/(8·I_B) reads 8.272 / 7.993 / 7.700 at
+slow_cold / tt / fast_hot (benches/blocks/bias_dc.sp, doc/crossings.md).
+
+| device | size | reason |
+|---|---|---|
+| NBX leg | sg13_hv_pmos w=80u plus w=20u, l=2u, cascode w=20u l=0.5u | 20/16 of I_B, of which the sink takes 4/16 at 27 °C |
+| feed | sg13_hv_pmos w=40u l=2u (I_B/2) through R_F into Q1, 8 npn13G2 units | the feed at a quarter of the sink's density |
+| sink Q2 | 16 npn13G2 units, collectors on NBX | twice the feed's area, so that the sink stays below I_B at any bias level and NBX keeps at least I_B/4 (design note 60) |
+| R_P | 6 Ru | VT·ln 4, 36 mV at 27 °C, at I_B/4 |
+| R_F | 32 Ru (0.4 V) | the feed needs more supply than the NBX diode, so that Q2 does not saturate in a supply ramp (design note 62) |
+
+Self-heating is off in Q1 and Q2 (selft = 0): they dissipate under 3 µW each, under 0.03 K, and
+their thermal nodes stalled the operating point from zero current (design note 61).
+
 Start-up uses a weak pull-up (two sg13_hv_pmos w=0.5u l=10u, 1 to 2 µA) that sets SU high while NB
 is dead. SU turns on an NMOS from VDD into the follower gate, so the follower conducts and the
 mirrors, NB and the amplifier come up. Once NB carries current its copy pulls SU to VSS, and the
