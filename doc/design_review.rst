@@ -235,7 +235,7 @@ committed.
    * - F13
      - K spread over temperature, 3.859 / 4.000 / 4.137 /V: every configuration inherits ±3.5 %
      - medium
-     - a PTAT Widlar sink in rsil on the NBX leg of tq_bias (8 feed units through R_F, 16 sink units, R_P 6 Ru), so that IX falls with the pairs' 4VT·m loss (design notes 60 to 62). KFLAT_FIGS
+     - a PTAT Widlar sink in rsil on the NBX leg of tq_bias (8 feed units through R_F, 16 sink units, R_P 6 Ru), so that IX falls with the pairs' 4VT·m loss (design notes 60 to 62, 78). K reads 3.9985 / 4.0043 / 3.9897 /V at tt / slow_cold / fast_hot, 4.0049 /V at −40 °C with 3.6 V and 3.9904 /V at 105 °C with 3.3 V (``sim scale`` on cbcc1af), against 4.000 / 4.137 / 3.859 /V before; 4.0062 and 3.9859 /V at the passive crossings (printed, not judged)
      - row scale_flat, 3.94 to 4.06 /V at every corner and both crossings (CI); the passive crossings in doc/crossings.md
    * - F14
      - the VMID fault reran the model bench, 959–1092 CPU-s at slow_cold, over the 10-minute single-run cap, and CI took 2014 s
@@ -276,7 +276,7 @@ committed.
      - the VD loop had 31–37° without its feed-forward capacitor
      - medium
      - CFF (8 pF) kept in tq_vd; in the hold of attempt 8 the sense leg's resistor sink and 6.8 pF under CFF put FBN at its share of VD from the first instant (design note 72), not adopted (F12)
-     - row pm_bias at every corner (CI): PMBIAS_FIGS
+     - row pm_bias at every corner (CI): 72.67 / 73.55 / 71.41° at tt / slow_cold / fast_hot (``sim loop_bias`` on 20ff2f2)
    * - H6
      - currents before VDD passes 2.4 V cannot be had: the V-I loop needs about 3 V at −40 °C, and the 1 µs ramp covers 3.0 → 3.6 V in 0.17 µs
      - high

@@ -116,8 +116,10 @@ for the VMID fault's model bench at slow_cold, whose core record took most of it
 patched copy against 15 s on the product (design note 55). On 2 cores the 6243 CPU-s come to about
 an hour.
 
-Notes on the figures. K stays within KSPREAD of 4.0 /V at the corners and at both crossings of
-supply and temperature (rows scale_flat, ±1.5 %), where it spanned −3.5 % to +3.4 % before the
+Notes on the figures. K stays within 0.26 % of 4.0 /V at the corners and at both crossings of
+supply and temperature (3.9985 / 4.0043 / 3.9897 /V at tt / slow_cold / fast_hot, 4.0049 /V at
+−40 °C with 3.6 V and 3.9904 /V at 105 °C with 3.3 V, `signoff sim ... scale` on cbcc1af; rows
+scale_flat, ±1.5 %), where it spanned −3.5 % to +3.4 % before the
 PTAT sink in tq_bias (design notes 60 to 62). The passive crossings, which a temperature term cannot
 correct, are printed in doc/crossings.md (4.0062 /V with cold passives, 3.9859 /V with hot ones,
 `signoff sim ... scale` on cbcc1af).
@@ -126,7 +128,8 @@ strings to the spines are measured from the drawn geometry by layout/draw.py and
 of their string by rows (leads: 0.054 % of RL, 0.067 % of RY, 0.021 % of RX), which moves K by
 about −0.05 % (against −0.55 % before the leads were redrawn, design note 40). In
 the operating range the worst VCE is the Y pair's at −40 °C with 3.6 V. During power-up the quad
-sees up to RAMPWORST while IY is low (design notes 25, 27 and 43), and the rows stay on
+sees up to 2.56 V while IY is low (2.256 / 2.450 / 2.228 V at tt / slow_cold /
+fast_hot and 2.558 V at −40 °C with 3.6 V, `signoff sim ... startup` on 20ff2f2) (design notes 25, 27 and 43), and the rows stay on
 signoff/pending with nine recorded attempts. The pre-load hold of attempts 7 and 8 (pre-loads on OP
 and ON, bleeds on YCA and YCB, VD that follows a supply step) kept every npn13G2 inside its rules
 wherever the start-up bench finished, worst 1.363 V at −40 °C with 3.6 V, but the bench found no
