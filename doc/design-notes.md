@@ -488,10 +488,13 @@ they were).
 78. With the PTAT sink in tq_bias, the chain bench's first operating point sat in dynamic gmin
     stepping for over 12 CPU-minutes at slow_cold and at fast_hot, and the grid walk at 105 °C with
     3.3 V ran over 17 CPU-minutes against under 3 before, after its operating point had passed a
-    singular matrix in an npn13G2 of the next stage's PTAT cell. Cause: the new cell's nodes (QB,
-    its emitter node and the feed) had no start level, and the search passed through the cell's
-    zero-current state. Fix: start levels from the tt operating point of tq_bias (QB 0.70 V, emitter
-    node 0.037 V, feed 1.10 V) for the DUT's and the next stage's cell in benches/fixture.spice and
-    for the second cell's in benches/chain_fixture.spice. The chain bench then ran in 126 CPU-s at
-    slow_cold and 265 CPU-s at fast_hot, chain_error 2.63 and 9.51 mV (`signoff sim ... chain
-    --corner slow_cold,fast_hot` on the working tree of 5f112e3).
+    singular matrix in an npn13G2 of the next stage's PTAT cell (CI run on 108d2f4, stopped). Cause:
+    the new cell's nodes (QB, its emitter node and the feed) had no start level, and the search
+    passed through the cell's zero-current state. Fix: start levels from the tt operating point of
+    tq_bias (QB 0.70 V, emitter node 0.037 V, feed 1.10 V) for the DUT's and the next stage's cell
+    in benches/fixture.spice and for the second cell's in benches/chain_fixture.spice. With them in
+    benches/chain_fixture.spice alone, the chain bench ran in 126 CPU-s at slow_cold and 265 CPU-s
+    at fast_hot, chain_error 2.63 and 9.51 mV (`signoff sim ... chain --corner slow_cold,fast_hot`).
+    They did not shorten the grid walk at 105 °C with 3.3 V, the loop_conv bench at slow_cold or the
+    start-up bench at −40 °C with 3.6 V, each over 10 CPU-minutes in the CI run on 5f112e3. Not
+    mended.
