@@ -87,7 +87,7 @@ ipg VSS pgm dc 0 ac 0
 + v(xdut.xtop.xconv.xop.pb)=2.33 v(xdut.xtop.xconv.xop.tail)=1.33 v(xdut.xtop.xvmid.x)=0.83
 * start levels of the PTAT cell in the DUT's and the next stage's bias generators (tt)
 * Without them the chain's first operating point sat in gmin stepping for over 12 CPU-minutes at
-* slow_cold and fast_hot, and the grid walk at 105 C with 3.3 V took over 17 CPU-minutes.
+* slow_cold and fast_hot.
 .nodeset v(xdut.xtop.xbias.qb)=0.70 v(xdut.xtop.xbias.qe)=0.037 v(xdut.xtop.xbias.qf)=1.10
 + v(xenv.xnext.xin.xbi.qb)=0.70 v(xenv.xnext.xin.xbi.qe)=0.037 v(xenv.xnext.xin.xbi.qf)=1.10
 .nodeset v(xenv.xnext.xin.xca)=1.69 v(xenv.xnext.xin.xcb)=1.69 v(xenv.xnext.xin.xea)=0.75
