@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PY ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: venv tables blocks test pytest signoff product units walks mismatch window window-table layout rules crossings curves datasheet clean model model-maps psr-tran
+.PHONY: venv tables blocks test pytest signoff product units walks mismatch window window-table layout rules crossings curves datasheet clean model model-maps psr-tran powerup
 VENV := .venv
 PYV := $(VENV)/bin/python
 
@@ -94,6 +94,14 @@ RUN ?= build/signoff
 DATASHEET_FLAGS ?= --curves-from-run
 datasheet: venv    ## doc/datasheet.md from RUN (default build/signoff), build/curves and build/model
 	$(PYV) doc/mkdatasheet.py $(RUN) --curves build/curves --model build/model $(DATASHEET_FLAGS)
+
+# powerup: the 1 us ramp of the start-up bench at -40 C with 3.6 V -> doc/img/powerup.png
+POWERUP_RUN := build/signoff/tutquad.sim.startup/spec/startup/slow_cold_vdd_3.6
+powerup: venv layout ## start-up bench at slow_cold, 3.6 V, then its 1 us ramp plotted
+	export PATH="$$PWD/$(VENV)/bin:$$PATH"; rev="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- ip benches || echo '+')"; \
+	signoff sim signoff/tutquad.toml startup --corner slow_cold --at vdd=3.6 > build/powerup.log 2>&1 || { tail -n 3 build/powerup.log; exit 1; }; \
+	$(PYV) doc/plot_powerup.py $(POWERUP_RUN) doc/img/powerup.png \
+	  --title "start-up bench, 1 us ramp, slow_cold at 3.6 V (-40 C), commit $$rev; extracted tq_xgm, tq_core, schematic rest"
 
 clean:
 	rm -rf build

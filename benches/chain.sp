@@ -9,6 +9,10 @@
 .include ../ip/tutquad.spice
 .include fixture.spice
 .include chain_fixture.spice
+
+* KLU: every operating point of the whole circuit falls into gmin stepping (design note 79), and
+* KLU takes a tenth to a third of Sparse's time there; the mismatch benches stay on Sparse.
+.option klu
 vdd vdd 0 {vdd}
 vs s 0 pwl(0 0 20u 0 25u 1 40u 1 45u 2 60u 2 65u 3 80u 3 85u 4 100u 4 105u 5 120u 5 125u 6 140u 6 145u 7 160u 7 165u 8 180u 8 185u 9 200u 9 205u 10 220u 10 225u 11 240u 11 245u 12 260u 12 265u 13 280u 13 285u 14 300u 14 305u 15 320u 15 325u 16 340u 16 345u 17 360u 17 365u 18 380u 18 385u 19 400u 19 405u 20 420u 20 425u 21 440u 21 445u 22 460u 22 465u 23 480u 23 485u 24 500u 24 505u 25 520u 25 525u 26 540u 26)
 bxd xd 0 v = pwl(v(s), 0,0, 1,-0.5, 2,-0.5, 3,0, 4,0.5, 5,0.5, 6,0.5, 7,0, 8,-0.5, 9,-0.5, 10,0, 11,0.5, 12,0.5, 13,0, 14,-0.5, 15,-0.5, 16,0, 17,0.5, 18,0.5, 19,0, 20,-0.5, 21,-0.5, 22,0, 23,0.5, 24,0.5, 25,0, 26,-0.5)

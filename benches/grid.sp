@@ -9,6 +9,10 @@
 .include ../ip/tutquad.spice
 .include fixture.spice
 
+* KLU: every operating point of the whole circuit falls into gmin stepping (design note 79), and
+* KLU takes a tenth to a third of Sparse's time there; the mismatch benches stay on Sparse.
+.option klu
+
 vdd vdd 0 {vdd}
 
 * walk (vs, bxd, byd from benches/gen_walks.py)

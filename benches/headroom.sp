@@ -9,7 +9,9 @@
 .include ../ip/tutquad.spice
 .include fixture.spice
 
-.option gmin=1e-10
+* KLU: every operating point of the whole circuit falls into gmin stepping (design note 79), and
+* KLU takes a tenth to a third of Sparse's time there; the mismatch benches stay on Sparse.
+.option gmin=1e-10 klu
 vdd vdd 0 {vdd}
 
 * walk (bxd, byd from benches/gen_walks.py)

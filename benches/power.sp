@@ -6,6 +6,10 @@
 .include ../ip/tutquad.spice
 .include fixture.spice
 
+* KLU: every operating point of the whole circuit falls into gmin stepping (design note 79), and
+* KLU takes a tenth to a third of Sparse's time there; the mismatch benches stay on Sparse.
+.option klu
+
 vdd vdd 0 {vdd}
 vxd xd 0 0
 vyd yd 0 0

@@ -1,12 +1,15 @@
 * tutquad start-up
 * X = +0.5 V, Y = -0.5 V and VREF are present before VDD. Three starts must settle to the operating
-* point at full VDD: 1 us and 100 us ramps, and a 10 ns step from every bias node at 0 V. OUT at
+* point at full VDD: 1 us and 100 us ramps, and a 10 ns step from every bias node at 0 V; then a
+* 0.5 V supply dip of 10 us with 1 us edges, from the live state, must recover the same way. OUT at
 * 0.5 V is far from VMID and keeps the next stage's X pair out of saturation, where ngspice lost
 * its time step with self-heating on.
 
 * Trapezoidal integration, because with gear the 100 us ramp stopped at 42.7 us with 'timestep too
 * small' in an X-pair unit. gmin = 100 pS and itl2 = 200 let the cold ramp and the hot DC walk finish.
-.option method=trap gmin=1e-10 itl2=200
+* KLU: every operating point of the whole circuit falls into gmin stepping (design note 79), and
+* KLU takes a tenth to a third of Sparse's time there; the mismatch benches stay on Sparse.
+.option method=trap gmin=1e-10 itl2=200 klu
 
 .include ../ip/tq_conv.spice
 .include ../ip/tq_bias.spice
@@ -33,6 +36,8 @@ print out_op_v idd_op_ma
 let vl = v(vdd)[8]
 alter vs dc = 8
 set vlevel = $&vl
+let vdip = vl - 0.5
+set vdiplevel = $&vdip
 echo "target $&out_op_v $&idd_op_ma $vlevel"
 
 * 1 us ramp
@@ -53,6 +58,12 @@ option method=gear
 alter @vdd[pwl] = [ 0 0 10n $vlevel ]
 tran 20n 60u 0 0.2u
 wrdata startup_zero.txt v(vdd) v(out) i(vdd)
+
+* supply dip from the live state: 0.5 V down in 1 us at 5 us, held 10 us, back up in 1 us
+alter @vdd[pwl] = [ 0 $vlevel 5u $vlevel 6u $vdiplevel 16u $vdiplevel 17u $vlevel ]
+tran 20n 70u 0 0.2u
+wrdata startup_dip.txt v(vdd) v(out) i(vdd)
+write startup_dip.raw
 shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

@@ -1,5 +1,5 @@
-"""Settling after each start of benches/startup.sp, and every npn13G2 group's worst reverse VBE,
-VCE and forward VBC over the ramps.
+"""Settling after each start of benches/startup.sp and after its supply dip, and every npn13G2
+group's worst reverse VBE, VCE and forward VBC over the ramps and the dip.
 
 The forward VBC is printed and not judged, because with the inputs present before VDD the pairs'
 base-collector junctions conduct at under-voltage. The target must be the live state (OUT within
@@ -27,8 +27,9 @@ def main():
     if abs(out_op - 0.5) > 0.25:
         raise MeasError(f"the operating point is not the live state: OUT = {out_op:.3f} V")
     worst = 0.0
-    # VDD reaches its level at 6 us, 105 us and 10 ns (the ramps start at 5 us)
-    for name, t_level in (("ramp1", 6e-6), ("ramp100", 105e-6), ("zero", 10e-9)):
+    # VDD reaches its level at 6 us, 105 us and 10 ns (the ramps start at 5 us); after the dip it
+    # is back at 17 us
+    for name, t_level in (("ramp1", 6e-6), ("ramp100", 105e-6), ("zero", 10e-9), ("dip", 17e-6)):
         d = read_columns(run / f"startup_{name}.txt", len(NAMES))
         t = d[:, 0]
         col = {n: d[:, i + 1] for i, n in enumerate(NAMES)}
@@ -37,7 +38,8 @@ def main():
         ts = max(ts_out, ts_idd)
         print(f"settle_{name}_us = {ts * 1e6:.3f}")
         worst = max(worst, ts)
-    devices, npn = npn_report(run, ["startup_ramp1.raw", "startup_ramp100.raw"])
+    devices, npn = npn_report(run, ["startup_ramp1.raw", "startup_ramp100.raw",
+                                           "startup_dip.raw"])
     for grp, (vce, _, vbc, veb) in sorted(npn.items()):
         print(f"vbe_rev_{grp}_v = {veb:.3f}")
         print(f"vce_max_{grp}_v = {vce:.3f}")

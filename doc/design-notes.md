@@ -498,3 +498,22 @@ they were).
     They did not shorten the grid walk at 105 °C with 3.3 V, the loop_conv bench at slow_cold or the
     start-up bench at −40 °C with 3.6 V, each over 10 CPU-minutes in the CI run on 5f112e3. Not
     mended.
+79. CI over its time and a bench without a value: in the CI run on a9402f7 the ngspice CPU time was
+    11227 s against 9000, the grid walk at 105 °C with 3.3 V took 1859 CPU-s, the chain bench 850
+    CPU-s at tt, and loop_conv at slow_cold never finished (its first operating point sat in
+    dynamic gmin stepping, with NaN in an npn13G2 thermal node, for over 40 CPU-minutes), so the
+    row pm_converter had no value there. Cause, found by cutting the circuit down (decks run by
+    hand, outside the repository): plain Newton never converges on any whole-circuit deck, at any
+    corner, even started from every node's exact solution (1300 iterations of gmin stepping, and
+    still none at 2000 plain iterations). The smallest deck that shows it is one X pair with its
+    emitter string, its MOS tails and its NMOS cascodes: with X at full scale the off side's
+    collector node is held only by femtoampere currents of the off npn13G2 and the cascode's
+    subthreshold channel; without the cascodes, or without the emitter string, it converges in 11
+    iterations. Every bench therefore pays gmin stepping at ~22 ms an iteration with the Sparse
+    solver, and at slow_cold that search stalled. Fix, in the benches: the KLU solver (it was kept
+    out after it lost 3 to 6 of 30 mismatch samples, note 73, and it still does: 3 of 30 offset
+    samples at tt found no operating point with KLU on this circuit), so the mismatch benches
+    (offset, feedthrough) stay on Sparse and the others take `.option klu`, as ybw already did.
+    With KLU, loop_conv ran in about 2 minutes at slow_cold with the pm of Sparse's other corners'
+    runs within 0.1° at tt (71.35°), the grid walk at 105 °C with 3.3 V in 70 CPU-s (4.62 mV) and
+    the chain bench at tt in 86 CPU-s (5.788 mV, as Sparse's 5.79 mV).
