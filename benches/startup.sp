@@ -1,7 +1,7 @@
 * tutquad start-up
 * X = +0.5 V, Y = -0.5 V and VREF are present before VDD. Three starts must settle to the operating
-* point at full VDD: 1 us and 100 us ramps, and a 10 ns step from every bias node at 0 V; then a
-* 0.5 V supply dip of 10 us with 1 us edges, from the live state, must recover the same way. OUT at
+* point at full VDD: 1 us and 100 us ramps, and a 10 ns step from every bias node at 0 V, after which
+* a 0.5 V supply dip of 10 us with 1 us edges must recover the same way. OUT at
 * 0.5 V is far from VMID and keeps the next stage's X pair out of saturation, where ngspice lost
 * its time step with self-heating on.
 
@@ -51,19 +51,16 @@ tran 20n 165u 0 0.2u
 wrdata startup_ramp100.txt v(vdd) v(out) i(vdd)
 write startup_ramp100.raw
 
-* forced-zero start
+* forced-zero start, then the dip from 40 us
 * Gear integration here, because trap lost its time step 0.4 us after the step in the next
-* stage's X pair at slow_cold.
+* stage's X pair at slow_cold. The dip follows the start in the same run because an operating point
+* solved cold at full supply and full scale failed at tt ('timestep too small' in the next stage's
+* X pair).
 option method=gear
-alter @vdd[pwl] = [ 0 0 10n $vlevel ]
-tran 20n 60u 0 0.2u
+alter @vdd[pwl] = [ 0 0 10n $vlevel 40u $vlevel 41u $vdiplevel 51u $vdiplevel 52u $vlevel ]
+tran 20n 100u 0 0.2u
 wrdata startup_zero.txt v(vdd) v(out) i(vdd)
-
-* supply dip from the live state: 0.5 V down in 1 us at 5 us, held 10 us, back up in 1 us
-alter @vdd[pwl] = [ 0 $vlevel 5u $vlevel 6u $vdiplevel 16u $vdiplevel 17u $vlevel ]
-tran 20n 70u 0 0.2u
-wrdata startup_dip.txt v(vdd) v(out) i(vdd)
-write startup_dip.raw
+write startup_zero.raw
 shell sh $ROOT/sim/cpu_seconds.sh
 .endc
 .end

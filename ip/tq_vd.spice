@@ -37,6 +37,13 @@ xr14 r13 r14 VSS rsil w=1u l=1120u
 xr15 r14 r15 VSS rsil w=1u l=1120u
 xr16 r15 FBN VSS rsil w=1u l=1120u
 
+* reverse-VBE clamp of the VBE multiplier, one diode-connected unit
+* In a 10 ns supply step CFF lifts FBN faster than the R1/R2 string lifts QB, and Q1's emitter stood
+* up to 2.27 V over its base (start-up bench, forced-zero start, fast_hot). The clamp conducts once
+* FBN passes QB by about 0.7 V; in operation it sits in reverse at Q1's VBE (0.75 V) with no current,
+* and its junction adds a few fF to QB.
+xqc FBN FBN QB VSS npn13G2 Nx=1
+
 * sink, NB unit copy
 xms FBN NB VSS VSS sg13_hv_nmos w=10u l=2u ng=2
 

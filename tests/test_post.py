@@ -151,33 +151,39 @@ def test_grid_without_deck_fails(tmp_path):
 
 
 def startup_records(folder, tau=0.5e-6, vce_bump=0.0, vbe_rev_bump=0.0, dip_tau=None,
-                    dip_vce_bump=0.0):
-    """Three starts and a supply dip whose OUT settles exponentially to 0.5 V with time constant
-    tau (dip_tau for the dip, tau if None) after VDD reaches its level; I(VDD) steps to 2.3 mA.
-    The test deck's DUT at fixed levels in the raw files; vce_bump raises the quad's collector
-    (OUT) in the 100 us ramp and dip_vce_bump in the dip, vbe_rev_bump lifts the X pair's emitter
-    above X1 in the 1 us ramp, each at one sample."""
+                    dip_vce_bump=0.0, zero_end=100e-6):
+    """Three starts whose OUT settles exponentially to 0.5 V with time constant tau after VDD
+    reaches its level, and in the forced-zero start's record a supply dip from 40 to 52 us after
+    which OUT settles with dip_tau (tau if None); I(VDD) steps to 2.3 mA. The test deck's DUT at
+    fixed levels in the raw files; vce_bump raises the quad's collector (OUT) in the 100 us ramp and
+    dip_vce_bump during the dip, vbe_rev_bump lifts the X pair's emitter above X1 in the 1 us
+    ramp, each at one sample."""
     (folder / "run.log").write_text("target 0.5 2.3 3.3\n")
     write_deck(folder)
     lv = {"v(xdut.xca)": 1.7, "v(xdut.xcb)": 1.7, "v(x1)": 1.5, "v(x2)": 1.5, "v(xdut.xe)": 0.75,
           "v(vdd)": 3.3, "v(xdut.xcore.yca)": 0.95, "v(xdut.xcore.ycb)": 0.95}
     for name, t_level, t_end in (("ramp1", 6e-6, 106e-6), ("ramp100", 105e-6, 205e-6),
-                                 ("zero", 10e-9, 100e-6), ("dip", 17e-6, 70e-6)):
+                                 ("zero", 10e-9, zero_end)):
         t = np.arange(0, t_end + 1e-12, 10e-9)
         after = t >= t_level
-        tc = dip_tau if (name == "dip" and dip_tau is not None) else tau
-        out = np.where(after, 0.5 + 0.1 * np.exp(-(t - t_level) / tc), 1.2)
+        out = np.where(after, 0.5 + 0.1 * np.exp(-(t - t_level) / tau), 1.2)
         ivdd = np.where(after, -2.3e-3, -1.0e-3)
-        write(folder / f"startup_{name}.txt", t, np.where(after, 3.3, 3.3 * t / t_level), out, ivdd)
+        vdd = np.where(after, 3.3, 3.3 * t / t_level)
         if name == "zero":
-            continue
+            in_dip = (t >= 40e-6) & (t < 52e-6)
+            vdd = np.where(in_dip, 2.8, vdd)
+            out = np.where(in_dip, 0.7, out)
+            back = t >= 52e-6
+            tc = tau if dip_tau is None else dip_tau
+            out = np.where(back, 0.5 + 0.1 * np.exp(-(t - 52e-6) / tc), out)
+        write(folder / f"startup_{name}.txt", t, vdd, out, ivdd)
         v = {"time": t, "v(out)": np.full(t.size, 2.0), **{k: np.full(t.size, x) for k, x in lv.items()}}
         if name == "ramp100":
             v["v(out)"][t.size // 2] += vce_bump
         if name == "ramp1":
             v["v(xdut.xe)"][t.size // 3] = 1.5 + vbe_rev_bump
-        if name == "dip":
-            v["v(out)"][t.size // 4] += dip_vce_bump
+        if name == "zero":
+            v["v(out)"][np.searchsorted(t, 45e-6)] += dip_vce_bump
         write_raw(folder / f"startup_{name}.raw", v)
 
 
@@ -208,7 +214,7 @@ def test_startup_slow_recovery_from_the_dip_is_worse(tmp_path):
     assert r.returncode == 0, r.stderr
     f = figures(r.stdout)
     assert f["settle_dip_us"] == pytest.approx(2.0 * math.log(20), abs=0.02)
-    assert f["settle_ramp1_us"] == pytest.approx(0.5 * math.log(20), abs=0.02)
+    assert f["settle_zero_us"] == pytest.approx(0.5 * math.log(20), abs=0.02)
     assert f["settle_us"] == pytest.approx(2.0 * math.log(20), abs=0.02)
 
 
@@ -219,11 +225,16 @@ def test_startup_dip_vce_is_read(tmp_path):
     assert figures(r.stdout)["vce_max_v"] == pytest.approx(1.55, abs=1e-3)   # 2.0 + 0.5 - 0.95
 
 
-def test_startup_without_dip_record_fails(tmp_path):
-    startup_records(tmp_path)
-    (tmp_path / "startup_dip.txt").unlink()
+def test_startup_record_that_ends_in_the_dip_fails(tmp_path):
+    startup_records(tmp_path, zero_end=50e-6)
     r = run("startup.py", tmp_path)
-    assert r.returncode != 0
+    assert r.returncode != 0 and "before the dip" in r.stderr
+
+
+def test_startup_without_the_zero_start_raw_fails(tmp_path):
+    startup_records(tmp_path)
+    (tmp_path / "startup_zero.raw").unlink()
+    assert run("startup.py", tmp_path).returncode != 0
 
 
 def test_startup_never_settled_fails(tmp_path):

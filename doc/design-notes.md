@@ -514,6 +514,8 @@ they were).
     out after it lost 3 to 6 of 30 mismatch samples, note 73, and it still does: 3 of 30 offset
     samples at tt found no operating point with KLU on this circuit), so the mismatch benches
     (offset, feedthrough) stay on Sparse and the others take `.option klu`, as ybw already did.
-    With KLU, loop_conv ran in about 2 minutes at slow_cold with the pm of Sparse's other corners'
-    runs within 0.1° at tt (71.35°), the grid walk at 105 °C with 3.3 V in 70 CPU-s (4.62 mV) and
-    the chain bench at tt in 86 CPU-s (5.788 mV, as Sparse's 5.79 mV).
+    With KLU (`signoff sim ... BENCH --corner tt,slow_cold,fast_hot` on d44ef2d, extracted tq_xgm
+    and tq_core, schematic rest) loop_conv ran at slow_cold in 132 CPU-s (pm 73.03°), the grid walk
+    at 105 °C with 3.3 V in 70 CPU-s and the chain bench at tt in 86 CPU-s; where the Sparse runs of
+    the CI run on 5f112e3 gave a figure, KLU gave the same to the digits printed (pm_bias 72.67 /
+    73.55 / 71.41°, K 3.9985 / 4.0043 / 3.9897 /V, chain_error 5.79 / 2.63 / 9.51 mV).
