@@ -230,8 +230,8 @@ committed.
    * - F12
      - power-up rows still missed: quad VCE 2.39 / 2.53 / 2.28 V in the 1 µs ramp, 2.69 V at −40 °C with 3.6 V; the quad holds VDD − VD + VBE_D + VBE_Q whenever IY is low
      - high
-     - tried as the pre-load hold (tq_hold): matched pre-loads of 16 Ru from OP and ON to VSS (about 0.37 mA) and matched bleeds of 16 Ru from YCA and YCB (about 0.2 mA), switched at the collector end by a line pulled up from VDD and kicked by 1 pF, released through two inverters once IY passes about 80 % of an NB copy and VDD passes about 2.7 V; VD that follows a supply step to its target with no NB (tq_vd: sense leg sunk by a resistor, amplifier biased from a resistor, compensated dividers, a gate pull-down released from a compensated tap). Attempts 4 to 8 (doc/attempts/npn_vce_ramp-4.md to -8.md) record the steps; on commit 392dc2b every npn13G2 stayed inside its rules wherever the start-up bench finished (1.363 V at −40 °C with 3.6 V, 1.191 V at tt, 1.352 V at tt with 3.6 V), but the bench found no value at fast_hot and at slow_cold with 3.3 V, alone or beside the PTAT sink of F13 (attempt 9, design note 77). Not adopted: the circuit as it stands reaches 2.256 / 2.450 / 2.228 V and 2.558 V at −40 °C with 3.6 V (``sim startup`` at the three corners on 20ff2f2)
-     - rows npn_vce_ramp, npn_vce_ramp_cold_high, npn_vbe_rev, npn_vbe_rev_cold_high and startup over both ramps, the forced-zero start and a 0.5 V, 10 µs dip (CI); open, on signoff/pending with the best figure; the hold's 1 µs ramp in doc/attempts/npn_vce_ramp-8.png
+     - tried as the pre-load hold (tq_hold): matched pre-loads of 16 Ru from OP and ON to VSS (about 0.37 mA) and matched bleeds of 16 Ru from YCA and YCB (about 0.2 mA), switched at the collector end by a line pulled up from VDD and kicked by 1 pF, released through two inverters once IY passes about 80 % of an NB copy and VDD passes about 2.7 V; VD that follows a supply step to its target with no NB (tq_vd: sense leg sunk by a resistor, amplifier biased from a resistor, compensated dividers, a gate pull-down released from a compensated tap). Attempts 4 to 8 (doc/attempts/npn_vce_ramp-4.md to -8.md) record the steps; on commit 392dc2b every npn13G2 stayed inside its rules wherever the start-up bench finished (1.363 V at −40 °C with 3.6 V, 1.191 V at tt, 1.352 V at tt with 3.6 V), but the bench found no value at fast_hot and at slow_cold with 3.3 V, alone or beside the PTAT sink of F13 (attempt 9, design note 77), nor with the KLU solver (attempt 10: no value at tt, slow_cold and fast_hot with 3.3 V, 1.332 V at tt with 3.6 V, each failure in the fixture's next-stage X pair). Not adopted: the circuit as it stands reaches 2.280 / 2.492 / 2.228 V and 2.661 V at −40 °C with 3.6 V over both ramps, the forced-zero start and the 0.5 V, 10 µs dip (``sim startup`` at the three corners on the tree of 34d1616). Reading the forced-zero start also showed 1.83–2.27 V of reverse VBE in tq_vd's VBE multiplier, now clamped by a diode-connected unit to 0.72–0.87 V (design note 80)
+     - rows npn_vce_ramp, npn_vce_ramp_cold_high, npn_vbe_rev, npn_vbe_rev_cold_high and startup over both ramps, the forced-zero start and a 0.5 V, 10 µs dip (CI); open, on signoff/pending with the best figure; the 1 µs ramp at −40 °C with 3.6 V in doc/img/powerup.png (``make powerup``), the hold's in doc/attempts/npn_vce_ramp-8.png
    * - F13
      - K spread over temperature, 3.859 / 4.000 / 4.137 /V: every configuration inherits ±3.5 %
      - medium

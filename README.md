@@ -127,14 +127,20 @@ The extraction is capacitance only: the links inside the resistor strings and th
 strings to the spines are measured from the drawn geometry by layout/draw.py and held under 0.1 %
 of their string by rows (leads: 0.054 % of RL, 0.067 % of RY, 0.021 % of RX), which moves K by
 about −0.05 % (against −0.55 % before the leads were redrawn, design note 40). In
-the operating range the worst VCE is the Y pair's at −40 °C with 3.6 V. During power-up the quad
-sees up to 2.56 V while IY is low (2.256 / 2.450 / 2.228 V at tt / slow_cold /
-fast_hot and 2.558 V at −40 °C with 3.6 V, `signoff sim ... startup` on 20ff2f2) (design notes 25, 27 and 43), and the rows stay on
-signoff/pending with nine recorded attempts. The pre-load hold of attempts 7 and 8 (pre-loads on OP
-and ON, bleeds on YCA and YCB, VD that follows a supply step) kept every npn13G2 inside its rules
-wherever the start-up bench finished, worst 1.363 V at −40 °C with 3.6 V, but the bench found no
-value with it at fast_hot and at slow_cold with 3.3 V, so it is not adopted (design note 77; its
-1 µs ramp is plotted in doc/attempts/npn_vce_ramp-8.png).
+the operating range the worst VCE is the Y pair's at −40 °C with 3.6 V. The start-up bench reads
+every npn13G2 over both VDD ramps, the forced-zero start and a 0.5 V, 10 µs supply dip that follows
+it. During power-up the quad sees up to 2.66 V while IY is low (2.280 / 2.492 / 2.228 V at tt /
+slow_cold / fast_hot and 2.661 V at −40 °C with 3.6 V, `signoff sim ... startup` on the tree of
+34d1616; the 1 µs ramp at −40 °C with 3.6 V is plotted in doc/img/powerup.png) (design notes 25,
+27 and 43), and the rows stay on signoff/pending with ten recorded attempts. The pre-load hold of
+attempts 7 and 8 (pre-loads on OP and ON, bleeds on YCA and YCB, VD that follows a supply step)
+kept every npn13G2 inside its rules wherever the start-up bench finished, worst 1.363 V at −40 °C
+with 3.6 V, but the bench found no value with it at fast_hot and at tt and slow_cold with 3.3 V,
+with either solver, each failure in the fixture's next-stage X pair, so it is not adopted (design
+note 77, attempt 10; its 1 µs ramp is plotted in doc/attempts/npn_vce_ramp-8.png). Reading the
+forced-zero start showed 1.83 to 2.27 V of reverse VBE in tq_vd's VBE multiplier; a clamp unit
+holds it at 0.72 to 0.87 V (design note 80). The supply dip leaves OUT back within 1 % by the end
+of its rising edge at every corner.
 
 Other runs, outside CI, each recorded with its command and commit: mismatch at slow_cold and
 fast_hot (doc/design_review.rst, F2), each block's shortest bench at the crossings of supply,

@@ -519,3 +519,14 @@ they were).
     at 105 °C with 3.3 V in 70 CPU-s and the chain bench at tt in 86 CPU-s; where the Sparse runs of
     the CI run on 5f112e3 gave a figure, KLU gave the same to the digits printed (pm_bias 72.67 /
     73.55 / 71.41°, K 3.9985 / 4.0043 / 3.9897 /V, chain_error 5.79 / 2.63 / 9.51 mV).
+80. Reverse VBE of tq_vd's VBE multiplier in the forced-zero start: 1.938 / 1.826 / 2.265 V at tt /
+    slow_cold / fast_hot against the 1.0 V rule, once the start-up bench's rows read that start too
+    (`signoff sim ... startup --corner tt,slow_cold,fast_hot` on d44ef2d with the forced-zero
+    record added to the report). Before, the rows read the two ramps only, and the forced-zero start
+    was judged for settling alone. Cause: in a 10 ns supply step CFF (8 pF) lifts FBN with VS at
+    once, while QB follows through R1 and R2 (72 kOhm with their substrate capacitance), so Q1's
+    emitter stands above its base. Fix: a diode-connected npn13G2 unit from FBN to QB, which
+    conducts once FBN passes QB by about 0.7 V and otherwise sits in reverse at Q1's VBE with no
+    current (the hold of attempt 8 had used a 3 pF capacitor from TM to QB, which moves a zero near
+    the VD loop's crossover). Reverse VBE with it: 0.803 / 0.870 / 0.723 V, 0.874 V at -40 C with
+    3.6 V; pm_bias unchanged (71.41 deg at fast_hot; same runs on the tree of 34d1616).

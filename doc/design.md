@@ -251,6 +251,7 @@ from VD to the pass gate, and 8 pF feed-forward across the sense leg removes the
 | Miller capacitor | cap_cmim 52 × 52 µm (4 pF) | crossover near 6 MHz, RHP zero above 300 MHz |
 | CFF | cap_cmim 73 × 73 µm (8 pF) | sense path capacitive above about 1 MHz |
 | R1, R2 | 6 and 3 segments of 16 Ru | R1 = 47 kΩ carries 15.5 µA, the npn13G2 about 10 µA, VCE 1.1 to 1.2 V |
+| reverse-VBE clamp | one npn13G2 unit, diode-connected from FBN to QB | in a 10 ns supply step CFF lifts FBN before the string lifts QB, which left Q1 at 1.83 to 2.27 V of reverse VBE (start-up bench, forced-zero start); with the clamp 0.72 to 0.87 V; in operation it sits in reverse at Q1's VBE with no current (design note 80) |
 
 Simulated with c = 21 Ru (benches/blocks/vd_dc.sp, the last two through sim/crossings.py; loop figures from vd_loop.sp):
 
