@@ -8,7 +8,9 @@
 
 * KLU: every operating point of the whole circuit falls into gmin stepping (design note 79), and
 * KLU takes a tenth to a third of Sparse's time there; the mismatch benches stay on Sparse.
-.option klu
+* gmin = 100 pS, as in the scale and start-up benches: with KLU and tq_vd's clamp unit this
+* bench's first operating point failed at one corner (the CI run on 19fe1e8).
+.option klu gmin=1e-10
 
 vdd vdd 0 {vdd}
 vxd xd 0 0

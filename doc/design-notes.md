@@ -504,21 +504,34 @@ they were).
     dynamic gmin stepping, with NaN in an npn13G2 thermal node, for over 40 CPU-minutes), so the
     row pm_converter had no value there. Cause, found by cutting the circuit down (decks run by
     hand, outside the repository): plain Newton never converges on any whole-circuit deck, at any
-    corner, even started from every node's exact solution (1300 iterations of gmin stepping, and
-    still none at 2000 plain iterations). The smallest deck that shows it is one X pair with its
-    emitter string, its MOS tails and its NMOS cascodes: with X at full scale the off side's
-    collector node is held only by femtoampere currents of the off npn13G2 and the cascode's
-    subthreshold channel; without the cascodes, or without the emitter string, it converges in 11
-    iterations. Every bench therefore pays gmin stepping at ~22 ms an iteration with the Sparse
-    solver, and at slow_cold that search stalled. Fix, in the benches: the KLU solver (it was kept
-    out after it lost 3 to 6 of 30 mismatch samples, note 73, and it still does: 3 of 30 offset
-    samples at tt found no operating point with KLU on this circuit), so the mismatch benches
-    (offset, feedthrough) stay on Sparse and the others take `.option klu`, as ybw already did.
-    With KLU (`signoff sim ... BENCH --corner tt,slow_cold,fast_hot` on d44ef2d, extracted tq_xgm
-    and tq_core, schematic rest) loop_conv ran at slow_cold in 132 CPU-s (pm 73.03°), the grid walk
-    at 105 °C with 3.3 V in 70 CPU-s and the chain bench at tt in 86 CPU-s; where the Sparse runs of
-    the CI run on 5f112e3 gave a figure, KLU gave the same to the digits printed (pm_bias 72.67 /
-    73.55 / 71.41°, K 3.9985 / 4.0043 / 3.9897 /V, chain_error 5.79 / 2.63 / 9.51 mV).
+    corner, even started from every node's exact solution, so every operating point pays about
+    1300 iterations of gmin stepping at ~22 ms each with the Sparse solver, and at slow_cold that
+    search stalled. Three things each stop it. (a) An npn13G2 whose base-emitter junction sits at
+    zero or in reverse does not converge by plain Newton even alone between two ideal sources
+    (about 245 iterations of gmin stepping; 8 to 9 iterations forward-biased, self-heating on or
+    off): the kit's VBIC card in ngspice, and the four power-up clamps of tq_core sit there, in
+    reverse by a quad VBE; without them the core, X pair and tails converge in 13 iterations at
+    X = Y = 0. (b) tq_bias and tq_vd converge only from start levels on their PMOS cascode nodes and
+    tq_amp's inner nodes, which the fixtures do not give (tq_bias alone: 0.03 s with them, gmin
+    stepping without). (c) At full-scale X the off side of the X pair leaves its cascode's source
+    held by femtoamperes (the pair with its emitter string, MOS tails and cascodes fails; without
+    the cascodes or the string it converges in 11 iterations). Fix, in the benches: the KLU solver,
+    which takes a third to a tenth of Sparse's time over the same gmin stepping. KLU was kept out
+    after it lost 3 to 6 of 30 mismatch samples (note 73), and it still does (3 of 30 offset
+    samples at tt with no operating point), so the mismatch benches (offset, feedthrough) stay on
+    Sparse and the others take `.option klu`, as ybw already did. With KLU (`signoff sim ... BENCH
+    --corner tt,slow_cold,fast_hot` on d44ef2d, extracted tq_xgm and tq_core, schematic rest)
+    loop_conv ran at slow_cold in 132 CPU-s (pm 73.03°), the grid walk at 105 °C with 3.3 V in 70
+    CPU-s and the chain bench at tt in 86 CPU-s; where the Sparse runs of the CI run on 5f112e3
+    gave a figure, KLU gave the same to the digits printed (pm_bias 72.67 / 73.55 / 71.41°, K
+    3.9985 / 4.0043 / 3.9897 /V, chain_error 5.79 / 2.63 / 9.51 mV). KLU is not robust either: one
+    more reverse-biased unit (the clamp first tried for note 80) cost the operating points of psr
+    and power at tt and of the grid at fast_hot in the CI run on 19fe1e8; with gmin = 100 pS, as
+    the scale, headroom and start-up benches already had, those three converged (psr 55.60 dB,
+    power 7.8226 mW, grid error 4.197 mV at fast_hot against 4.333 mV without clamp and gmin; decks
+    of that CI run rerun by hand), so those benches take it too. Not mended at the root:
+    the core's clamps as a kit diode or a MOS device, and start levels for (b), would let plain
+    Newton converge; the clamps are drawn in the core, so that is a layout change.
 80. Reverse VBE of tq_vd's VBE multiplier in the forced-zero start: 1.938 / 1.826 / 2.265 V at tt /
     slow_cold / fast_hot against the 1.0 V rule, once the start-up bench's rows read that start too
     (`signoff sim ... startup --corner tt,slow_cold,fast_hot` on d44ef2d with the forced-zero
@@ -529,4 +542,9 @@ they were).
     conducts once FBN passes QB by about 0.7 V and otherwise sits in reverse at Q1's VBE with no
     current (the hold of attempt 8 had used a 3 pF capacitor from TM to QB, which moves a zero near
     the VD loop's crossover). Reverse VBE with it: 0.803 / 0.870 / 0.723 V, 0.874 V at -40 C with
-    3.6 V; pm_bias unchanged (71.41 deg at fast_hot; same runs on the tree of 34d1616).
+    3.6 V; pm_bias unchanged (71.41 deg at fast_hot; same runs on the tree of 34d1616). Tried
+    instead, each with `signoff sim ... startup,loop_bias,psr,power,grid` at the three corners: a
+    3 pF capacitor from TM to QB (the hold's fix of attempt 8) left 1.34 to 1.67 V of reverse VBE;
+    1 pF from FBN to QB held it to 0.82 to 0.94 V (0.06 V of margin at tt with 3.6 V) and raised
+    pm_bias to 72.13 deg, but the start-up bench lost its time step at fast_hot. The clamp unit
+    stays; it is one more reverse-biased npn13G2 of note 79's kind (a).
