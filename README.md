@@ -39,7 +39,7 @@ V-I loop), which tutquad joins and the loop benches open.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit c724d6e (2026-12-25, 2014 s wall on 8 cores), where
+From `.ci/run` on a clean clone of commit 89d6467 (2026-12-26, 1049 s wall on 8 cores), where
 `signoff run` judged the three configurations in signoff/. The tables were typed out by
 `python3 sim/results_table.py build/signoff/NAME NAME signoff/NAME.toml` from that run's
 spec/values.csv. In signoff/tutquad.toml the drawn tq_xgm and tq_core are simulated from their
@@ -47,7 +47,7 @@ extracted netlists (capacitance only) and every other block from its schematic, 
 column says ("extracted tq_xgm, tq_core; schematic rest"; signoff's own values.csv calls such a
 row "schematic", since undrawn blocks take part). Rows with mismatch samples (offset,
 x_feedthrough) give the range of 30 fixed-seed samples at tt. The rows from npn_vce on are the project's own: every npn13G2 under the
-DUT (741 devices, read from the deck that ran) within the kit's rules over the input grid at every
+DUT (766 devices, read from the deck that ran) within the kit's rules over the input grid at every
 corner and at the two crossings the corners leave out (−40 °C at 3.6 V, 105 °C at 3.3 V), over the
 VDD ramps of the start-up bench, and the avalanche rule; then the model's VMID figure, the chain of
 two cells and the chain link's loop.
@@ -56,65 +56,81 @@ two cells and the chain link's loop.
 
 | row | figure | limit | tt | slow_cold | fast_hot | worst (where) | margin | source |
 |---|---|---|---|---|---|---|---|---|
-| scale_factor | scale.k_per_v | ≥ 3.8 ≤ 4.2 /V | 4 | 4.137 | 3.859 | 3.859 (fast_hot) | 0.05892 /V | extracted tq_xgm, tq_core; schematic rest |
-| thd | thd.thd_db | ≤ -40 dB | -53.15 | -54.41 | -51.54 | -51.54 (fast_hot) | 11.54 dB | extracted tq_xgm, tq_core; schematic rest |
-| x_feedthrough | feedthrough.xft_db | ≤ -36 dB | -99.23…-45.96 (30 samples) | — | — | -45.96 (tt sample 9) | 9.96 dB | extracted tq_xgm, tq_core; schematic rest |
-| offset | offset.offset_mv | ≤ 50 mV | 1.087…30.26 (30 samples) | — | — | 30.26 (tt sample 2) | 19.74 mV | extracted tq_xgm, tq_core; schematic rest |
-| y_bandwidth | ybw.f3db_mhz | ≥ 5 MHz | 26.17 | 32.39 | 21.98 | 21.98 (fast_hot) | 16.98 MHz | extracted tq_xgm, tq_core; schematic rest |
-| psr | psr.psr_100k_db | ≥ 40 dB | 55.56 | 55.3 | 51.99 | 51.99 (fast_hot) | 11.99 dB | extracted tq_xgm, tq_core; schematic rest |
-| power | power.power_mw | ≤ 10 mW | 7.695 | — | — | 7.695 (tt) | 2.305 mW | extracted tq_xgm, tq_core; schematic rest |
-| pm_converter | loop_conv.pm_deg | ≥ 55 deg | 71.39 | 73.07 | 69.08 | 69.08 (fast_hot) | 14.08 deg | extracted tq_xgm, tq_core; schematic rest |
-| pm_bias | loop_bias.pm_min_deg | ≥ 55 deg | 72.68 | 73.49 | 71.5 | 71.5 (fast_hot) | 16.5 deg | extracted tq_xgm, tq_core; schematic rest |
-| startup | startup.settle_us | ≤ 50 us | 1.065 | 1.14 | 1.09 | 1.14 (slow_cold) | 48.86 us | extracted tq_xgm, tq_core; schematic rest |
-| function_tt | product.err_mv | ≤ 40 mV | 5.456 | — | — | 5.456 (tt) | 34.54 mV | extracted tq_xgm, tq_core; schematic rest |
-| function_corners | grid.err_mv | ≤ 80 mV | 4.624 | 35.6 | 36.07 | 36.07 (fast_hot) | 43.93 mV | extracted tq_xgm, tq_core; schematic rest |
-| model_dc | model.max_err_mv | ≤ 20 mV | 1.724 | 1.879 | 1.8 | 1.879 (slow_cold) | 18.12 mV | model against extracted tq_xgm, tq_core; schematic rest |
-| thd_typ | thd.thd_db | ≤ -50 dB (stretch) | -53.15 | — | — | -53.15 (tt) | 3.146 dB | extracted tq_xgm, tq_core; schematic rest |
-| psr_1m | psr.psr_1m_db | ≥ 30 dB (stretch) | 34.2 | 35.12 | 33.53 | 33.53 (fast_hot) | 3.533 dB | extracted tq_xgm, tq_core; schematic rest |
-| npn_vce | grid.vce_max_v | ≤ 1.4 V | 1.177 | 1.26 | 1.291 | 1.291 (fast_hot) | 0.109 V | extracted tq_xgm, tq_core; schematic rest |
-| npn_vbc | grid.vbc_max_v | ≤ 0.3 V | 0.177 | 0.207 | 0.172 | 0.207 (slow_cold) | 0.093 V | extracted tq_xgm, tq_core; schematic rest |
-| npn_vce_cold_high | headroom.vce_max_v | ≤ 1.4 V | — | 1.312 (vdd=3.6) | — | 1.312 (slow_cold vdd=3.6) | 0.088 V | extracted tq_xgm, tq_core; schematic rest |
-| npn_vbc_cold_high | headroom.vbc_max_v | ≤ 0.3 V | — | 0.167 (vdd=3.6) | — | 0.167 (slow_cold vdd=3.6) | 0.133 V | extracted tq_xgm, tq_core; schematic rest |
-| npn_vce_hot_low | grid.vce_max_v | ≤ 1.4 V | — | — | 1.139 (vdd=3.3) | 1.139 (fast_hot vdd=3.3) | 0.261 V | extracted tq_xgm, tq_core; schematic rest |
-| npn_vbc_hot_low | grid.vbc_max_v | ≤ 0.3 V | — | — | 0.179 (vdd=3.3) | 0.179 (fast_hot vdd=3.3) | 0.121 V | extracted tq_xgm, tq_core; schematic rest |
-| npn_vbe_rev_grid | grid.vbe_rev_max_v | ≤ 1.0 V | 0.7 | 0.792 | 0.586 | 0.792 (slow_cold) | 0.208 V | extracted tq_xgm, tq_core; schematic rest |
-| npn_vbe_rev_cold_high_grid | headroom.vbe_rev_max_v | ≤ 1.0 V | — | 0.792 (vdd=3.6) | — | 0.792 (slow_cold vdd=3.6) | 0.208 V | extracted tq_xgm, tq_core; schematic rest |
-| npn_vce_ramp | startup.vce_max_v | ≤ 1.4 V | 2.391 | 2.527 | 2.28 | 2.527 (slow_cold) **missed** | -1.127 V | extracted tq_xgm, tq_core; schematic rest |
-| npn_vbe_rev | startup.vbe_rev_max_v | ≤ 1.0 V | 0.7 | 0.813 | 0.586 | 0.813 (slow_cold) | 0.187 V | extracted tq_xgm, tq_core; schematic rest |
-| npn_vce_ramp_cold_high | startup.vce_max_v | ≤ 1.4 V | — | 2.69 (vdd=3.6) | — | 2.69 (slow_cold vdd=3.6) **missed** | -1.29 V | extracted tq_xgm, tq_core; schematic rest |
-| npn_vbe_rev_cold_high | startup.vbe_rev_max_v | ≤ 1.0 V | — | 0.811 (vdd=3.6) | — | 0.811 (slow_cold vdd=3.6) | 0.189 V | extracted tq_xgm, tq_core; schematic rest |
+| scale_factor | scale.k_per_v | ≥ 3.8 ≤ 4.2 /V | 3.999 | 4.004 | 3.99 | 3.99 (fast_hot) | 0.1897 /V | extracted tq_xgm, tq_core; schematic rest |
+| thd | thd.thd_db | ≤ -40 dB | -53.16 | -55.53 | -50.38 | -50.38 (fast_hot) | 10.38 dB | extracted tq_xgm, tq_core; schematic rest |
+| x_feedthrough | feedthrough.xft_db | ≤ -36 dB | -113.6…-48.1 (30 samples) | — | — | -48.1 (tt sample 26) | 12.1 dB | extracted tq_xgm, tq_core; schematic rest |
+| offset | offset.offset_mv | ≤ 50 mV | 0.07063…35.47 (30 samples) | — | — | 35.47 (tt sample 14) | 14.53 mV | extracted tq_xgm, tq_core; schematic rest |
+| y_bandwidth | ybw.f3db_mhz | ≥ 5 MHz | 25.68 | 31.6 | 21.71 | 21.71 (fast_hot) | 16.71 MHz | extracted tq_xgm, tq_core; schematic rest |
+| psr | psr.psr_100k_db | ≥ 40 dB | 55.6 | 55.34 | 51.47 | 51.47 (fast_hot) | 11.47 dB | extracted tq_xgm, tq_core; schematic rest |
+| power | power.power_mw | ≤ 10 mW | 7.823 | — | — | 7.823 (tt) | 2.177 mW | extracted tq_xgm, tq_core; schematic rest |
+| pm_converter | loop_conv.pm_deg | ≥ 55 deg | 71.35 | 73.03 | 69.03 | 69.03 (fast_hot) | 14.03 deg | extracted tq_xgm, tq_core; schematic rest |
+| pm_bias | loop_bias.pm_min_deg | ≥ 55 deg | 72.67 | 73.55 | 71.41 | 71.41 (fast_hot) | 16.41 deg | extracted tq_xgm, tq_core; schematic rest |
+| startup | startup.settle_us | ≤ 50 us | 1.059 | 1.114 | 1.113 | 1.114 (slow_cold) | 48.89 us | extracted tq_xgm, tq_core; schematic rest |
+| function_tt | product.err_mv | ≤ 40 mV | 5.168 | — | — | 5.168 (tt) | 34.83 mV | extracted tq_xgm, tq_core; schematic rest |
+| function_corners | grid.err_mv | ≤ 80 mV | 4.183 | 4.175 | 4.197 | 4.197 (fast_hot) | 75.8 mV | extracted tq_xgm, tq_core; schematic rest |
+| model_dc | model.max_err_mv | ≤ 20 mV | 2.076 | 2.329 | 2.017 | 2.329 (slow_cold) | 17.67 mV | model against extracted tq_xgm, tq_core; schematic rest |
+| thd_typ | thd.thd_db | ≤ -50 dB (stretch) | -53.16 | — | — | -53.16 (tt) | 3.164 dB | extracted tq_xgm, tq_core; schematic rest |
+| psr_1m | psr.psr_1m_db | ≥ 30 dB (stretch) | 34.53 | 36 | 33.24 | 33.24 (fast_hot) | 3.24 dB | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce | grid.vce_max_v | ≤ 1.4 V | 1.177 | 1.256 | 1.293 | 1.293 (fast_hot) | 0.107 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbc | grid.vbc_max_v | ≤ 0.3 V | 0.177 | 0.208 | 0.169 | 0.208 (slow_cold) | 0.092 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_cold_high | headroom.vce_max_v | ≤ 1.4 V | — | 1.31 (vdd=3.6) | — | 1.31 (slow_cold vdd=3.6) | 0.09 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbc_cold_high | headroom.vbc_max_v | ≤ 0.3 V | — | 0.17 (vdd=3.6) | — | 0.17 (slow_cold vdd=3.6) | 0.13 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_hot_low | grid.vce_max_v | ≤ 1.4 V | — | — | 1.142 (vdd=3.3) | 1.142 (fast_hot vdd=3.3) | 0.258 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbc_hot_low | grid.vbc_max_v | ≤ 0.3 V | — | — | 0.175 (vdd=3.3) | 0.175 (fast_hot vdd=3.3) | 0.125 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbe_rev_grid | grid.vbe_rev_max_v | ≤ 1.0 V | 0.727 | 0.809 | 0.628 | 0.809 (slow_cold) | 0.191 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbe_rev_cold_high_grid | headroom.vbe_rev_max_v | ≤ 1.0 V | — | 0.809 (vdd=3.6) | — | 0.809 (slow_cold vdd=3.6) | 0.191 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_ramp | startup.vce_max_v | ≤ 1.4 V | 2.28 | 2.492 | 2.228 | 2.492 (slow_cold) **missed** | -1.092 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbe_rev | startup.vbe_rev_max_v | ≤ 1.0 V | 0.803 | 0.87 | 0.723 | 0.87 (slow_cold) | 0.13 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_ramp_cold_high | startup.vce_max_v | ≤ 1.4 V | — | 2.661 (vdd=3.6) | — | 2.661 (slow_cold vdd=3.6) **missed** | -1.261 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbe_rev_cold_high | startup.vbe_rev_max_v | ≤ 1.0 V | — | 0.874 (vdd=3.6) | — | 0.874 (slow_cold vdd=3.6) | 0.126 V | extracted tq_xgm, tq_core; schematic rest |
 | npn_avalanche | avalanche.vce_01pct_v | ≥ 1.25 V | 1.458 | 1.597 | 1.294 | 1.294 (fast_hot) | 0.0443 V | one kit device, no block |
-| npn_vce_quad_hot | grid.vce_max_quad_v | ≤ 1.25 V | — | — | 1.12 | 1.12 (fast_hot) | 0.13 V | extracted tq_xgm, tq_core; schematic rest |
-| npn_vce_quad_hot_low | grid.vce_max_quad_v | ≤ 1.25 V | — | — | 0.988 (vdd=3.3) | 0.988 (fast_hot vdd=3.3) | 0.262 V | extracted tq_xgm, tq_core; schematic rest |
-| chain_error | chain.err_mv | ≤ 160 mV | 4.79 | 67.27 | 72.87 | 72.87 (fast_hot) | 87.13 mV | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_quad_hot | grid.vce_max_quad_v | ≤ 1.25 V | — | — | 1.124 | 1.124 (fast_hot) | 0.126 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_quad_hot_low | grid.vce_max_quad_v | ≤ 1.25 V | — | — | 0.992 (vdd=3.3) | 0.992 (fast_hot vdd=3.3) | 0.258 V | extracted tq_xgm, tq_core; schematic rest |
+| scale_flat | scale.k_per_v | ≥ 3.94 ≤ 4.06 /V | 3.999 | 4.004 | 3.99 | 3.99 (fast_hot) | 0.04973 /V | extracted tq_xgm, tq_core; schematic rest |
+| scale_flat_cold_high | scale.k_per_v | ≥ 3.94 ≤ 4.06 /V | — | 4.005 (vdd=3.6) | — | 4.005 (slow_cold vdd=3.6) | 0.05506 /V | extracted tq_xgm, tq_core; schematic rest |
+| scale_flat_hot_low | scale.k_per_v | ≥ 3.94 ≤ 4.06 /V | — | — | 3.99 (vdd=3.3) | 3.99 (fast_hot vdd=3.3) | 0.05035 /V | extracted tq_xgm, tq_core; schematic rest |
+| chain_error | chain.err_mv | ≤ 160 mV | 5.788 | 2.628 | 9.515 | 9.515 (fast_hot) | 150.5 mV | extracted tq_xgm, tq_core; schematic rest |
 | pm_link | loop_link.pm_deg | ≥ 55 deg | 72.05 | 72.93 | 70.67 | 70.67 (fast_hot) | 15.67 deg | extracted tq_xgm, tq_core; schematic rest |
-| vmid_level | model.vmid_v | ≥ 1.495 ≤ 1.505 V | 1.5 | 1.5 | 1.5 | 1.5 (slow_cold) | 0.0046 V | block record of the model bench (schematic) |
+| vmid_level | vmid.vmid_v | ≥ 1.495 ≤ 1.505 V | 1.5 | 1.5 | 1.5 | 1.5 (slow_cold) | 0.004604 V | extracted tq_xgm, tq_core; schematic rest |
+| conv_offset | vmid.conv_offset_mv | ≤ 2 mV | 0.7892 | 0.6718 | 1.011 | 1.011 (fast_hot) | 0.9893 mV | extracted tq_xgm, tq_core; schematic rest |
+
+Source run: tutquad
 
 ### The drawn blocks alone (signoff/tq_core.toml, signoff/tq_xgm.toml)
 
 | row | figure | limit | tt | slow_cold | fast_hot | worst (where) | margin | source |
 |---|---|---|---|---|---|---|---|---|
-| core_gain | core_fs.g_fs | ≥ 1.23 ≤ 1.36 V/V | 1.294 | 1.311 | 1.278 | 1.278 (fast_hot) | 0.04844 V/V | drawn layout (extracted) |
-| core_linearity | core_fs.lin_err_pct | ≤ 0.25 % | 0.006955 | 0.06764 | 0.03664 | 0.06764 (slow_cold) | 0.1824 % | drawn layout (extracted) |
+| core_gain | core_fs.g_fs | ≥ 1.23 ≤ 1.36 V/V | 1.32 | 1.338 | 1.304 | 1.338 (slow_cold) | 0.02222 V/V | drawn layout (extracted) |
+| core_linearity | core_fs.lin_err_pct | ≤ 0.25 % | 0.008176 | 0.06658 | 0.0395 | 0.06658 (slow_cold) | 0.1834 % | drawn layout (extracted) |
 | ry_link | layout.ry_link_pct | ≤ 0.1 % | 0.09357 | 0.09357 | 0.09357 | 0.09357 (tt) | 0.006426 % | drawn layout (extracted) |
 | rla_link | layout.rla_link_pct | ≤ 0.1 % | 0.06 | 0.06 | 0.06 | 0.06 (tt) | 0.04 % | drawn layout (extracted) |
 | rlb_link | layout.rlb_link_pct | ≤ 0.1 % | 0.06 | 0.06 | 0.06 | 0.06 (tt) | 0.04 % | drawn layout (extracted) |
-| rl_legs | layout.rl_leg_diff_ohm | ≤ 1.0 Ohm | 0.01283 | 0.01283 | 0.01283 | 0.01283 (tt) | 0.9872 Ohm | drawn layout (extracted) |
+| ry_lead | layout.ry_lead_pct | ≤ 0.1 % | 0.06698 | 0.06698 | 0.06698 | 0.06698 (tt) | 0.03302 % | drawn layout (extracted) |
+| rl_lead | layout.rl_lead_pct | ≤ 0.1 % | 0.0544 | 0.0544 | 0.0544 | 0.0544 (tt) | 0.0456 % | drawn layout (extracted) |
+| rl_legs | layout.rl_leg_diff_ohm | ≤ 1.0 Ohm | 0.1992 | 0.1992 | 0.1992 | 0.1992 (tt) | 0.8008 Ohm | drawn layout (extracted) |
 | feed_drop | layout.feed_drop_diff_uv | ≤ 50 uV | 0.003606 | 0.003606 | 0.003606 | 0.003606 (tt) | 50 uV | drawn layout (extracted) |
+
+Source run: tq_core
 
 | row | figure | limit | tt | slow_cold | fast_hot | worst (where) | margin | source |
 |---|---|---|---|---|---|---|---|---|
 | xgm_index | xgm_fs.m_fs | ≥ 0.55 ≤ 0.61  | 0.5795 | 0.5885 | 0.5691 | 0.5691 (fast_hot) | 0.01912  | drawn layout (extracted) |
 | rx_link | layout.rx_link_pct | ≤ 0.1 % | 0.02698 | 0.02698 | 0.02698 | 0.02698 (tt) | 0.07302 % | drawn layout (extracted) |
+| rx_lead | layout.rx_lead_pct | ≤ 0.1 % | 0.02122 | 0.02122 | 0.02122 | 0.02122 (tt) | 0.07878 % | drawn layout (extracted) |
+
+Source run: tq_xgm
 
 Verdicts of that run: SIGNOFF PASS tq_core: 6 passed; not applicable: lef, rebuilt, goals; SIGNOFF PASS tq_xgm: 5 passed; not applicable: lef, rebuilt, goals, faults; SIGNOFF OPEN tutquad (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals.
 
-ngspice CPU seconds of that run (each run's own process, sim/bench_times.py): vmid_divider_unit_missing:model 1430, grid 740, startup 664, feedthrough 561, loop_conv 529, offset 423, model 335, chain 316, loop_bias 307, scale 281, psr 239, thd 173, product 99, headroom 51, conv_rc_unit_missing:product 31, ybw 20, power 14, loop_link 10, avalanche 1; 6222 s in all for signoff/tutquad.toml, 21 s for the two drawn blocks' configurations. The longest single run: vmid_divider_unit_missing:model/slow_cold (959 s).
+ngspice CPU seconds of that run (each run's own process, sim/bench_times.py): feedthrough 1939, offset 1316, startup 801, model 467, loop_conv 389, loop_bias 292, grid 263, chain 202, scale 157, thd 126, psr 116, headroom 57, product 52, ybw 46, loop_link 23, power 14, vmid 6, vmid_divider_unit_missing:vmid 6, conv_rc_unit_missing:vmid 5, avalanche 1; 6277 s in all for signoff/tutquad.toml, 24 s for the two drawn blocks' configurations. The longest single run: feedthrough/tt_sample_9 (408 s).
 
-The run took 2014 s on 8 cores, over the 30 minutes that CI aims at: the faults' stage waited 987 s
-for the VMID fault's model bench at slow_cold, whose core record took most of its 959 CPU-s on the
-patched copy against 15 s on the product (design note 55). On 2 cores the 6243 CPU-s come to about
-an hour.
+The run took 1049 s on 8 cores, inside the 30 minutes that CI aims at, with 6301 ngspice CPU-s
+(about 55 minutes on 2 cores) and no run over 10 minutes. The two mismatch benches (offset and
+feedthrough, 30 samples each) take 3255 of those CPU-s: they stay on the Sparse solver, on which
+every operating point pays about 1300 iterations of gmin stepping, while the other benches take
+KLU (design note 79: a reverse-biased npn13G2, such as the core's four power-up clamps, never
+converges by plain Newton with the kit's card in ngspice). Before, the CI run on a9402f7 took
+11227 CPU-s and loop_conv at slow_cold did not finish.
 
 Notes on the figures. K stays within 0.26 % of 4.0 /V at the corners and at both crossings of
 supply and temperature (3.9985 / 4.0043 / 3.9897 /V at tt / slow_cold / fast_hot, 4.0049 /V at
