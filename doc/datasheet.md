@@ -1,6 +1,6 @@
 # tutquad
 
-This datasheet is typed out by doc/mkdatasheet.py (`make datasheet`) from the records of one run, `signoff run signoff/tutquad.toml` on commit c724d6e. Every figure names its bench, corner, commit and source.
+This datasheet is typed out by doc/mkdatasheet.py (`make datasheet`) from the records of one run, `signoff run signoff/tutquad.toml` on commit 89d6467. Every figure names its bench, corner, commit and source.
 
 tutquad is a linearized four-quadrant analog multiplier (Gilbert's technique) on IHP SG13G2 for the nonlinear controller of a servo chip:
 
@@ -49,43 +49,47 @@ A VREF 1 % low raises K by 1 % and lowers VMID by 15 mV. The rows below run at V
 
 ## Electrical characteristics
 
-From `signoff run signoff/tutquad.toml` on commit c724d6e. Min and max are taken over the corners, the crossings of supply and temperature and the mismatch samples that each row names; typ is the tt value (the median of the 30 fixed-seed samples where a row has them). In the source column, tq_xgm and tq_core are simulated from their extracted layout (capacitance only) and every other block from its schematic.
+From `signoff run signoff/tutquad.toml` on commit 89d6467. Min and max are taken over the corners, the crossings of supply and temperature and the mismatch samples that each row names; typ is the tt value (the median of the 30 fixed-seed samples where a row has them). In the source column, tq_xgm and tq_core are simulated from their extracted layout (capacitance only) and every other block from its schematic.
 
 | parameter | conditions | min | typ | max | limit | unit | worst (where) | source |
 |---|---|---|---|---|---|---|---|---|
-| scale_factor | scale factor K, four-point at X, Y = ±0.5 V, within ±5% of 4.0/V, extracted core | 3.859 | 4 | 4.137 | ≥ 3.8 ≤ 4.2 | /V | 3.859 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
-| thd | THD, X a 10 kHz full-scale sine, Y = +0.5 V | -54.41 | -53.15 | -51.54 | ≤ -40 | dB | -51.54 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
-| x_feedthrough | X feedthrough, Y = 0, X a 10 kHz full-scale sine, output at the X frequency relative to 1 V full scale, worst mismatch sample (30 mismatch samples at tt) | -99.23 | -55.62 (median of 30) | -45.96 | ≤ -36 | dB | -45.96 (tt sample 9) | extracted tq_xgm, tq_core; schematic rest |
-| offset | output offset abs(OUT - 1.5 V) at X = Y = 0, worst mismatch sample (30 mismatch samples at tt) | 1.087 | 10.4 (median of 30) | 30.26 | ≤ 50 | mV | 30.26 (tt sample 2) | extracted tq_xgm, tq_core; schematic rest |
-| y_bandwidth | Y small-signal -3 dB bandwidth, X = +0.5 V, into 5 pF and a following multiplier input, extracted core | 21.98 | 26.17 | 32.39 | ≥ 5 | MHz | 21.98 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
-| psr | supply rejection at 100 kHz, worst of X = Y = 0 and X = Y = +0.5 V | 51.99 | 55.56 | 55.56 | ≥ 40 | dB | 51.99 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
-| power | power from VDD at X = Y = 0, typical corner (tt) | 7.695 | 7.695 | 7.695 | ≤ 10 | mW | 7.695 (tt) | extracted tq_xgm, tq_core; schematic rest |
-| pm_converter | phase margin of the converter loop | 69.08 | 71.39 | 73.07 | ≥ 55 | deg | 69.08 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
-| pm_bias | phase margin, worst of the bias-generator loops | 71.5 | 72.68 | 73.49 | ≥ 55 | deg | 71.5 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
-| startup | from VDD reaching its level (1 us and 100 us ramps) until OUT and the supply current settle within 1% | 1.065 | 1.065 | 1.14 | ≤ 50 | us | 1.14 (slow_cold) | extracted tq_xgm, tq_core; schematic rest |
-| function_tt | four-quadrant product, X 10 kHz and Y 1 kHz full-scale sines, worst abs(OUT - 1.5 V - 4XY) over 1 ms (tt) | 5.456 | 5.456 | 5.456 | ≤ 40 | mV | 5.456 (tt) | extracted tq_xgm, tq_core; schematic rest |
-| function_corners | total error, worst abs(OUT - 1.5 V - 4XY) on a 9 by 9 DC grid over ±0.5 V | 4.624 | 4.624 | 36.07 | ≤ 80 | mV | 36.07 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
-| model_dc | Verilog-A model, fitted from the block benches at the same corner, against the transistors' DC transfer on a 9 by 9 grid | 1.724 | 1.724 | 1.879 | ≤ 20 | mV | 1.879 (slow_cold) | model against extracted tq_xgm, tq_core; schematic rest |
-| thd_typ | THD at the typical corner (stretch) (tt) | -53.15 | -53.15 | -53.15 | ≤ -50 | dB | -53.15 (tt) | extracted tq_xgm, tq_core; schematic rest |
-| psr_1m | supply rejection at 1 MHz (stretch) | 33.53 | 34.2 | 35.12 | ≥ 30 | dB | 33.53 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
-| npn_vce | worst collector-emitter voltage of any npn13G2 over the 9 by 9 grid (BVCEO 1.4 V minimum) | 1.177 | 1.177 | 1.291 | ≤ 1.4 | V | 1.291 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
-| npn_vbc | worst base-collector forward voltage of any npn13G2 over the 9 by 9 grid | 0.172 | 0.177 | 0.207 | ≤ 0.3 | V | 0.207 (slow_cold) | extracted tq_xgm, tq_core; schematic rest |
-| npn_vce_cold_high | worst collector-emitter voltage of any npn13G2 at the grid's extremes, -40 C, 3.6 V (slow_cold; vdd = 3.6) | 1.312 | — | 1.312 | ≤ 1.4 | V | 1.312 (slow_cold vdd=3.6) | extracted tq_xgm, tq_core; schematic rest |
-| npn_vbc_cold_high | worst base-collector forward voltage of any npn13G2 at the grid's extremes, -40 C, 3.6 V (slow_cold; vdd = 3.6) | 0.167 | — | 0.167 | ≤ 0.3 | V | 0.167 (slow_cold vdd=3.6) | extracted tq_xgm, tq_core; schematic rest |
-| npn_vce_hot_low | worst collector-emitter voltage of any npn13G2 over the 9 by 9 grid, 105 C, 3.3 V (fast_hot; vdd = 3.3) | 1.139 | — | 1.139 | ≤ 1.4 | V | 1.139 (fast_hot vdd=3.3) | extracted tq_xgm, tq_core; schematic rest |
-| npn_vbc_hot_low | worst base-collector forward voltage of any npn13G2 over the 9 by 9 grid, 105 C, 3.3 V (fast_hot; vdd = 3.3) | 0.179 | — | 0.179 | ≤ 0.3 | V | 0.179 (fast_hot vdd=3.3) | extracted tq_xgm, tq_core; schematic rest |
-| npn_vbe_rev_grid | worst reverse base-emitter voltage of any npn13G2 over the 9 by 9 grid (BVEBO 1.0 V minimum) | 0.586 | 0.7 | 0.792 | ≤ 1 | V | 0.792 (slow_cold) | extracted tq_xgm, tq_core; schematic rest |
-| npn_vbe_rev_cold_high_grid | worst reverse base-emitter voltage of any npn13G2 at the grid's extremes, -40 C, 3.6 V (slow_cold; vdd = 3.6) | 0.792 | — | 0.792 | ≤ 1 | V | 0.792 (slow_cold vdd=3.6) | extracted tq_xgm, tq_core; schematic rest |
-| npn_vce_ramp | worst collector-emitter voltage of any npn13G2 over the 1 us and 100 us VDD ramps | 2.28 | 2.391 | 2.527 | ≤ 1.4 | V | 2.527 (slow_cold) **missed** | extracted tq_xgm, tq_core; schematic rest |
-| npn_vbe_rev | worst reverse base-emitter voltage of any npn13G2 over the VDD ramps, inputs present before VDD (BVEBO 1.0 V minimum) | 0.586 | 0.7 | 0.813 | ≤ 1 | V | 0.813 (slow_cold) | extracted tq_xgm, tq_core; schematic rest |
-| npn_vce_ramp_cold_high | worst collector-emitter voltage of any npn13G2 over the VDD ramps, -40 C, 3.6 V (slow_cold; vdd = 3.6) | 2.69 | — | 2.69 | ≤ 1.4 | V | 2.69 (slow_cold vdd=3.6) **missed** | extracted tq_xgm, tq_core; schematic rest |
-| npn_vbe_rev_cold_high | worst reverse base-emitter voltage of any npn13G2 over the VDD ramps, -40 C, 3.6 V (slow_cold; vdd = 3.6) | 0.811 | — | 0.811 | ≤ 1 | V | 0.811 (slow_cold vdd=3.6) | extracted tq_xgm, tq_core; schematic rest |
+| scale_factor | scale factor K, four-point at X, Y = ±0.5 V, within ±5% of 4.0/V, extracted core | 3.99 | 3.999 | 4.004 | ≥ 3.8 ≤ 4.2 | /V | 3.99 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
+| thd | THD, X a 10 kHz full-scale sine, Y = +0.5 V | -55.53 | -53.16 | -50.38 | ≤ -40 | dB | -50.38 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
+| x_feedthrough | X feedthrough, Y = 0, X a 10 kHz full-scale sine, output at the X frequency relative to 1 V full scale, worst mismatch sample (30 mismatch samples at tt) | -113.6 | -51.54 (median of 30) | -48.1 | ≤ -36 | dB | -48.1 (tt sample 26) | extracted tq_xgm, tq_core; schematic rest |
+| offset | output offset abs(OUT - 1.5 V) at X = Y = 0, worst mismatch sample (30 mismatch samples at tt) | 0.07063 | 8.398 (median of 30) | 35.47 | ≤ 50 | mV | 35.47 (tt sample 14) | extracted tq_xgm, tq_core; schematic rest |
+| y_bandwidth | Y small-signal -3 dB bandwidth, X = +0.5 V, into 5 pF and a following multiplier input, extracted core | 21.71 | 25.68 | 31.6 | ≥ 5 | MHz | 21.71 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
+| psr | supply rejection at 100 kHz, worst of X = Y = 0 and X = Y = +0.5 V | 51.47 | 55.6 | 55.6 | ≥ 40 | dB | 51.47 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
+| power | power from VDD at X = Y = 0, typical corner (tt) | 7.823 | 7.823 | 7.823 | ≤ 10 | mW | 7.823 (tt) | extracted tq_xgm, tq_core; schematic rest |
+| pm_converter | phase margin of the converter loop | 69.03 | 71.35 | 73.03 | ≥ 55 | deg | 69.03 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
+| pm_bias | phase margin, worst of the bias-generator loops | 71.41 | 72.67 | 73.55 | ≥ 55 | deg | 71.41 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
+| startup | from VDD reaching its level (1 us and 100 us ramps) until OUT and the supply current settle within 1% | 1.059 | 1.059 | 1.114 | ≤ 50 | us | 1.114 (slow_cold) | extracted tq_xgm, tq_core; schematic rest |
+| function_tt | four-quadrant product, X 10 kHz and Y 1 kHz full-scale sines, worst abs(OUT - 1.5 V - 4XY) over 1 ms (tt) | 5.168 | 5.168 | 5.168 | ≤ 40 | mV | 5.168 (tt) | extracted tq_xgm, tq_core; schematic rest |
+| function_corners | total error, worst abs(OUT - 1.5 V - 4XY) on a 9 by 9 DC grid over ±0.5 V | 4.175 | 4.183 | 4.197 | ≤ 80 | mV | 4.197 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
+| model_dc | Verilog-A model, fitted from the block benches at the same corner, against the transistors' DC transfer on a 9 by 9 grid | 2.017 | 2.076 | 2.329 | ≤ 20 | mV | 2.329 (slow_cold) | model against extracted tq_xgm, tq_core; schematic rest |
+| thd_typ | THD at the typical corner (stretch) (tt) | -53.16 | -53.16 | -53.16 | ≤ -50 | dB | -53.16 (tt) | extracted tq_xgm, tq_core; schematic rest |
+| psr_1m | supply rejection at 1 MHz (stretch) | 33.24 | 34.53 | 36 | ≥ 30 | dB | 33.24 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce | worst collector-emitter voltage of any npn13G2 over the 9 by 9 grid (BVCEO 1.4 V minimum) | 1.177 | 1.177 | 1.293 | ≤ 1.4 | V | 1.293 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbc | worst base-collector forward voltage of any npn13G2 over the 9 by 9 grid | 0.169 | 0.177 | 0.208 | ≤ 0.3 | V | 0.208 (slow_cold) | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_cold_high | worst collector-emitter voltage of any npn13G2 at the grid's extremes, -40 C, 3.6 V (slow_cold; vdd = 3.6) | 1.31 | — | 1.31 | ≤ 1.4 | V | 1.31 (slow_cold vdd=3.6) | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbc_cold_high | worst base-collector forward voltage of any npn13G2 at the grid's extremes, -40 C, 3.6 V (slow_cold; vdd = 3.6) | 0.17 | — | 0.17 | ≤ 0.3 | V | 0.17 (slow_cold vdd=3.6) | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_hot_low | worst collector-emitter voltage of any npn13G2 over the 9 by 9 grid, 105 C, 3.3 V (fast_hot; vdd = 3.3) | 1.142 | — | 1.142 | ≤ 1.4 | V | 1.142 (fast_hot vdd=3.3) | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbc_hot_low | worst base-collector forward voltage of any npn13G2 over the 9 by 9 grid, 105 C, 3.3 V (fast_hot; vdd = 3.3) | 0.175 | — | 0.175 | ≤ 0.3 | V | 0.175 (fast_hot vdd=3.3) | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbe_rev_grid | worst reverse base-emitter voltage of any npn13G2 over the 9 by 9 grid (BVEBO 1.0 V minimum) | 0.628 | 0.727 | 0.809 | ≤ 1 | V | 0.809 (slow_cold) | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbe_rev_cold_high_grid | worst reverse base-emitter voltage of any npn13G2 at the grid's extremes, -40 C, 3.6 V (slow_cold; vdd = 3.6) | 0.809 | — | 0.809 | ≤ 1 | V | 0.809 (slow_cold vdd=3.6) | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_ramp | worst collector-emitter voltage of any npn13G2 over the 1 us and 100 us VDD ramps, the forced-zero start and a 0.5 V, 10 us supply dip | 2.228 | 2.28 | 2.492 | ≤ 1.4 | V | 2.492 (slow_cold) **missed** | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbe_rev | worst reverse base-emitter voltage of any npn13G2 over the VDD ramps, the forced-zero start and the dip, inputs present before VDD (BVEBO 1.0 V minimum) | 0.723 | 0.803 | 0.87 | ≤ 1 | V | 0.87 (slow_cold) | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_ramp_cold_high | worst collector-emitter voltage of any npn13G2 over the VDD ramps, the forced-zero start and the dip, -40 C, 3.6 V (slow_cold; vdd = 3.6) | 2.661 | — | 2.661 | ≤ 1.4 | V | 2.661 (slow_cold vdd=3.6) **missed** | extracted tq_xgm, tq_core; schematic rest |
+| npn_vbe_rev_cold_high | worst reverse base-emitter voltage of any npn13G2 over the VDD ramps, the forced-zero start and the dip, -40 C, 3.6 V (slow_cold; vdd = 3.6) | 0.874 | — | 0.874 | ≤ 1 | V | 0.874 (slow_cold vdd=3.6) | extracted tq_xgm, tq_core; schematic rest |
 | npn_avalanche | VCE at which one npn13G2 unit's avalanche current reaches 0.1 % of IC, at 0.3 uA (the quad's least current, the worst) | 1.294 | 1.458 | 1.597 | ≥ 1.25 | V | 1.294 (fast_hot) | one kit device |
-| npn_vce_quad_hot | worst collector-emitter voltage of the quad over the 9 by 9 grid at 105 C, under the avalanche row's 1.25 V (fast_hot) | 1.12 | — | 1.12 | ≤ 1.25 | V | 1.12 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
-| npn_vce_quad_hot_low | worst collector-emitter voltage of the quad over the 9 by 9 grid, 105 C, 3.3 V (fast_hot; vdd = 3.3) | 0.988 | — | 0.988 | ≤ 1.25 | V | 0.988 (fast_hot vdd=3.3) | extracted tq_xgm, tq_core; schematic rest |
-| chain_error | worst abs(W2 - 1.5 - 8 X Y1 Y2) of two cells joined by tq_link over X, Y1, Y2 in {-0.5, 0, +0.5} V: the second cell's function_corners bound (80 mV) plus the first cell's (80 mV) carried to W2 at K \|Y2\| / 2 = 1; the link's own error (unit-string ratios, loop gain over 70 dB, equal source resistance on P and N) is kept inside those, printed as link_err_mv | 4.79 | 4.79 | 72.87 | ≤ 160 | mV | 72.87 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_quad_hot | worst collector-emitter voltage of the quad over the 9 by 9 grid at 105 C, under the avalanche row's 1.25 V (fast_hot) | 1.124 | — | 1.124 | ≤ 1.25 | V | 1.124 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_quad_hot_low | worst collector-emitter voltage of the quad over the 9 by 9 grid, 105 C, 3.3 V (fast_hot; vdd = 3.3) | 0.992 | — | 0.992 | ≤ 1.25 | V | 0.992 (fast_hot vdd=3.3) | extracted tq_xgm, tq_core; schematic rest |
+| scale_flat | four-point scale factor within 1.5 % of 4.0 /V, the pairs' 4VT*m drift cancelled by IX | 3.99 | 3.999 | 4.004 | ≥ 3.94 ≤ 4.06 | /V | 3.99 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
+| scale_flat_cold_high | four-point scale factor within 1.5 % of 4.0 /V, -40 C, 3.6 V (slow_cold; vdd = 3.6) | 4.005 | — | 4.005 | ≥ 3.94 ≤ 4.06 | /V | 4.005 (slow_cold vdd=3.6) | extracted tq_xgm, tq_core; schematic rest |
+| scale_flat_hot_low | four-point scale factor within 1.5 % of 4.0 /V, 105 C, 3.3 V (fast_hot; vdd = 3.3) | 3.99 | — | 3.99 | ≥ 3.94 ≤ 4.06 | /V | 3.99 (fast_hot vdd=3.3) | extracted tq_xgm, tq_core; schematic rest |
+| chain_error | worst abs(W2 - 1.5 - 8 X Y1 Y2) of two cells joined by tq_link over X, Y1, Y2 in {-0.5, 0, +0.5} V: the second cell's function_corners bound (80 mV) plus the first cell's (80 mV) carried to W2 at K \|Y2\| / 2 = 1; the link's own error (unit-string ratios, loop gain over 70 dB, equal source resistance on P and N) is kept inside those, printed as link_err_mv | 2.628 | 5.788 | 9.515 | ≤ 160 | mV | 9.515 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
 | pm_link | phase margin of the chain link's amplifier (tq_link), worst of IN = 0.5, 1.5 and 2.5 V, into the next cell's X input | 70.67 | 72.05 | 72.93 | ≥ 55 | deg | 70.67 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
-| vmid_level | VMID block output at VREF = 1.2 V within 5 mV of 1.5 V (model bench, block record) | 1.5 | 1.5 | 1.5 | ≥ 1.495 ≤ 1.505 | V | 1.5 (slow_cold) | block record of the model bench (schematic) |
+| vmid_level | VMID block output at VREF = 1.2 V within 5 mV of 1.5 V (tq_bias divider into tq_vmid with its loads) | 1.5 | 1.5 | 1.5 | ≥ 1.495 ≤ 1.505 | V | 1.5 (slow_cold) | extracted tq_xgm, tq_core; schematic rest |
+| conv_offset | abs(OUT - VMID) of tq_conv with equal currents in matched RL strings, nominal devices: the converter's balance | 0.6718 | 0.7892 | 1.011 | ≤ 2 | mV | 1.011 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
 
 ### The drawn blocks alone
 
@@ -93,18 +97,21 @@ From the same run (signoff/tq_core.toml, signoff/tq_xgm.toml); source: extracted
 
 | parameter | conditions | min | typ | max | limit | unit | worst (where) | source |
 |---|---|---|---|---|---|---|---|---|
-| core_gain | four-point differential output per (x * Y) at x = 0.6, Y = 0.5 V: 2 RL\|\|(RC+RF)/RY = 1.39 less the Y pair's VT loss; the window is K's +/-5 % about the typical 1.295 | 1.278 | 1.294 | 1.311 | ≥ 1.23 ≤ 1.36 | V/V | 1.278 (fast_hot) | extracted |
-| core_linearity | output at x = 0.6 against twice that at x = 0.3 (Y = 0.5 V): the diode/quad predistortion, with the diode feed wires; a quarter of the 1 % that THD -40 dB allows | 0.006955 | 0.006955 | 0.06764 | ≤ 0.25 | % | 0.06764 (slow_cold) | extracted |
+| core_gain | four-point differential output per (x * Y) at x = 0.6, Y = 0.5 V: 2 RL\|\|(RC+RF)/RY = 1.42 with RC = 13 Ru and RF = 39 Ru as built, less the Y pair's VT loss; the window is K's +/-5 % about 1.295 | 1.304 | 1.32 | 1.338 | ≥ 1.23 ≤ 1.36 | V/V | 1.338 (slow_cold) | extracted |
+| core_linearity | output at x = 0.6 against twice that at x = 0.3 (Y = 0.5 V): the diode/quad predistortion, with the diode feed wires; a quarter of the 1 % that THD -40 dB allows | 0.008176 | 0.008176 | 0.06658 | ≤ 0.25 | % | 0.06658 (slow_cold) | extracted |
 | ry_link | metal links of the RY serpentine against the string | 0.09357 | 0.09357 | 0.09357 | ≤ 0.1 | % | 0.09357 (tt) | extracted |
 | rla_link | metal links of the OP-side RL serpentine against the string | 0.06 | 0.06 | 0.06 | ≤ 0.1 | % | 0.06 (tt) | extracted |
 | rlb_link | metal links of the ON-side RL serpentine against the string | 0.06 | 0.06 | 0.06 | ≤ 0.1 | % | 0.06 (tt) | extracted |
-| rl_legs | wire resistance of the OP-side load leg less the ON-side one (VDD join to the spine's centre) | 0.01283 | 0.01283 | 0.01283 | ≤ 1 | Ohm | 0.01283 (tt) | extracted |
+| ry_lead | both leads of RY, from the string's ends to the YEA and YEB spines, against the string | 0.06698 | 0.06698 | 0.06698 | ≤ 0.1 | % | 0.06698 (tt) | extracted |
+| rl_lead | the longer of the OP and ON leads, from the load string's end to its spine, against the string | 0.0544 | 0.0544 | 0.0544 | ≤ 0.1 | % | 0.0544 (tt) | extracted |
+| rl_legs | wire resistance of the OP-side load leg less the ON-side one (links and lead, VDD join to the spine) | 0.1992 | 0.1992 | 0.1992 | ≤ 1 | Ohm | 0.1992 (tt) | extracted |
 | feed_drop | current-weighted feed drop (emitter and base tracks and spines) of the OP-side quad transistors less the ON-side ones | 0.003606 | 0.003606 | 0.003606 | ≤ 50 | uV | 0.003606 (tt) | extracted |
 
 | parameter | conditions | min | typ | max | limit | unit | worst (where) | source |
 |---|---|---|---|---|---|---|---|---|
 | xgm_index | X pair's modulation index at \|X\| = 0.5 V: 2 X/(RX IX) = 0.625 less the 4 VT m loss; the window is K's +/-5 % about the typical 0.58 | 0.5691 | 0.5795 | 0.5885 | ≥ 0.55 ≤ 0.61 |  | 0.5691 (fast_hot) | extracted |
 | rx_link | metal links of the RX serpentine against the string | 0.02698 | 0.02698 | 0.02698 | ≤ 0.1 | % | 0.02698 (tt) | extracted |
+| rx_lead | both leads of RX, from the string's ends to the XEA and XEB spines, against the string | 0.02122 | 0.02122 | 0.02122 | ≤ 0.1 | % | 0.02122 (tt) | extracted |
 
 ## Input common-mode window
 
@@ -123,121 +130,127 @@ From doc/window.md (`make window` on commit 73f8bcd; source: schematic). Each en
 
 ## npn13G2 junction voltages
 
-Worst collector-emitter voltage and forward base-collector voltage of each npn13G2 group under the DUT over the 9 by 9 input grid (grid bench) and over the grid's edges at −40 °C with 3.6 V (headroom bench), from the post.log of each run of `signoff run signoff/tutquad.toml` on commit c724d6e; source: extracted tq_xgm, tq_core; schematic rest. A group is a block's devices on the same three nets; the kit's rules are VCE ≤ 1.4 V (BVCEO) and VBC ≤ +0.3 V.
+Worst collector-emitter voltage and forward base-collector voltage of each npn13G2 group under the DUT over the 9 by 9 input grid (grid bench) and over the grid's edges at −40 °C with 3.6 V (headroom bench), from the post.log of each run of `signoff run signoff/tutquad.toml` on commit 89d6467; source: extracted tq_xgm, tq_core; schematic rest. A group is a block's devices on the same three nets; the kit's rules are VCE ≤ 1.4 V (BVCEO) and VBC ≤ +0.3 V.
 
 VCE (V):
 
 | npn13G2 group | grid tt | grid slow_cold | grid fast_hot | grid fast_hot vdd=3.3 | headroom slow_cold vdd=3.6 |
 |---|---|---|---|---|---|
-| tq_core D1 (C VD, B VD, E DA) | 0.727 | 0.813 | 0.62 | 0.62 | 0.813 |
-| tq_core D2 (C VD, B VD, E DB) | 0.727 | 0.813 | 0.62 | 0.62 | 0.813 |
-| tq_core Q1 (C OP, B DA, E YCA) | 1.077 | 1.148 | 1.12 | 0.988 | 1.28 |
-| tq_core Q2 (C ON, B DB, E YCA) | 1.022 | 1.092 | 1.068 | 0.936 | 1.224 |
-| tq_core Q3 (C OP, B DB, E YCB) | 1.077 | 1.148 | 1.12 | 0.988 | 1.28 |
-| tq_core Q4 (C ON, B DA, E YCB) | 1.022 | 1.092 | 1.068 | 0.936 | 1.223 |
-| tq_core Y pair (C YCA, B Y1, E YEA) | 1.151 | 1.16 | 1.291 | 1.139 | 1.312 |
-| tq_core Y pair (C YCB, B Y2, E YEB) | 1.151 | 1.16 | 1.291 | 1.139 | 1.312 |
-| tq_core clamp (C YCA, B YCA, E DA) | -0.637 | -0.743 | -0.508 | -0.508 | -0.743 |
-| tq_core clamp (C YCA, B YCA, E DB) | -0.637 | -0.743 | -0.508 | -0.508 | -0.743 |
-| tq_core clamp (C YCB, B YCB, E DA) | -0.637 | -0.743 | -0.508 | -0.508 | -0.743 |
-| tq_core clamp (C YCB, B YCB, E DB) | -0.637 | -0.743 | -0.508 | -0.508 | -0.743 |
+| tq_bias (C NBX, B QB, E QE) | 0.928 | 1.033 | 0.82 | 0.82 | 1.034 |
+| tq_bias (C QB, B QB, E VSS) | 0.696 | 0.789 | 0.581 | 0.581 | 0.789 |
+| tq_core D1 (C VD, B VD, E DA) | 0.727 | 0.813 | 0.619 | 0.619 | 0.813 |
+| tq_core D2 (C VD, B VD, E DB) | 0.727 | 0.813 | 0.619 | 0.619 | 0.813 |
+| tq_core Q1 (C OP, B DA, E YCA) | 1.077 | 1.143 | 1.124 | 0.992 | 1.275 |
+| tq_core Q2 (C ON, B DB, E YCA) | 1.022 | 1.088 | 1.07 | 0.938 | 1.22 |
+| tq_core Q3 (C OP, B DB, E YCB) | 1.077 | 1.143 | 1.124 | 0.992 | 1.275 |
+| tq_core Q4 (C ON, B DA, E YCB) | 1.022 | 1.088 | 1.07 | 0.938 | 1.22 |
+| tq_core Y pair (C YCA, B Y1, E YEA) | 1.151 | 1.159 | 1.293 | 1.142 | 1.31 |
+| tq_core Y pair (C YCB, B Y2, E YEB) | 1.151 | 1.159 | 1.293 | 1.142 | 1.31 |
+| tq_core clamp (C YCA, B YCA, E DA) | -0.637 | -0.744 | -0.506 | -0.506 | -0.744 |
+| tq_core clamp (C YCA, B YCA, E DB) | -0.637 | -0.744 | -0.506 | -0.506 | -0.744 |
+| tq_core clamp (C YCB, B YCB, E DA) | -0.637 | -0.744 | -0.506 | -0.506 | -0.744 |
+| tq_core clamp (C YCB, B YCB, E DB) | -0.637 | -0.744 | -0.506 | -0.506 | -0.744 |
+| tq_vd (C FBN, B FBN, E QB) | -0.727 | -0.809 | -0.628 | -0.628 | -0.809 |
 | tq_vd VBE multiplier (C TM, B QB, E FBN) | 1.091 | 1.214 | 0.942 | 0.942 | 1.214 |
-| tq_xgm X pair (C XCA, B X1, E XEA) | 1.177 | 1.26 | 1.085 | 1.078 | 1.269 |
-| tq_xgm X pair (C XCB, B X2, E XEB) | 1.177 | 1.26 | 1.085 | 1.078 | 1.269 |
+| tq_xgm X pair (C XCA, B X1, E XEA) | 1.177 | 1.256 | 1.088 | 1.082 | 1.265 |
+| tq_xgm X pair (C XCB, B X2, E XEB) | 1.177 | 1.256 | 1.088 | 1.082 | 1.265 |
 
 VBC (V):
 
 | npn13G2 group | grid tt | grid slow_cold | grid fast_hot | grid fast_hot vdd=3.3 | headroom slow_cold vdd=3.6 |
 |---|---|---|---|---|---|
+| tq_bias (C NBX, B QB, E QE) | -0.269 | -0.277 | -0.281 | -0.281 | -0.277 |
+| tq_bias (C QB, B QB, E VSS) | 0 | 0 | 0 | 0 | 0 |
 | tq_core D1 (C VD, B VD, E DA) | 0 | 0 | 0 | 0 | 0 |
 | tq_core D2 (C VD, B VD, E DB) | 0 | 0 | 0 | 0 | 0 |
-| tq_core Q1 (C OP, B DA, E YCA) | 0.011 | 0.045 | -0.16 | -0.028 | -0.087 |
-| tq_core Q2 (C ON, B DB, E YCA) | -0.043 | -0.011 | -0.213 | -0.08 | -0.143 |
-| tq_core Q3 (C OP, B DB, E YCB) | 0.011 | 0.045 | -0.16 | -0.028 | -0.087 |
-| tq_core Q4 (C ON, B DA, E YCB) | -0.043 | -0.011 | -0.213 | -0.08 | -0.143 |
-| tq_core Y pair (C YCA, B Y1, E YEA) | 0.146 | 0.207 | -0.082 | 0.069 | 0.055 |
-| tq_core Y pair (C YCB, B Y2, E YEB) | 0.146 | 0.207 | -0.082 | 0.069 | 0.055 |
+| tq_core Q1 (C OP, B DA, E YCA) | 0.011 | 0.037 | -0.151 | -0.019 | -0.095 |
+| tq_core Q2 (C ON, B DB, E YCA) | -0.043 | -0.017 | -0.205 | -0.073 | -0.149 |
+| tq_core Q3 (C OP, B DB, E YCB) | 0.011 | 0.037 | -0.151 | -0.019 | -0.095 |
+| tq_core Q4 (C ON, B DA, E YCB) | -0.043 | -0.017 | -0.205 | -0.073 | -0.149 |
+| tq_core Y pair (C YCA, B Y1, E YEA) | 0.146 | 0.208 | -0.083 | 0.068 | 0.056 |
+| tq_core Y pair (C YCB, B Y2, E YEB) | 0.146 | 0.208 | -0.083 | 0.068 | 0.056 |
 | tq_core clamp (C YCA, B YCA, E DA) | 0 | 0 | 0 | 0 | 0 |
 | tq_core clamp (C YCA, B YCA, E DB) | 0 | 0 | 0 | 0 | 0 |
 | tq_core clamp (C YCB, B YCB, E DA) | 0 | 0 | 0 | 0 | 0 |
 | tq_core clamp (C YCB, B YCB, E DB) | 0 | 0 | 0 | 0 | 0 |
+| tq_vd (C FBN, B FBN, E QB) | 0 | 0 | 0 | 0 | 0 |
 | tq_vd VBE multiplier (C TM, B QB, E FBN) | -0.364 | -0.405 | -0.314 | -0.314 | -0.405 |
-| tq_xgm X pair (C XCA, B X1, E XEA) | 0.177 | 0.176 | 0.172 | 0.179 | 0.167 |
-| tq_xgm X pair (C XCB, B X2, E XEB) | 0.177 | 0.176 | 0.172 | 0.179 | 0.167 |
+| tq_xgm X pair (C XCA, B X1, E XEA) | 0.177 | 0.179 | 0.169 | 0.175 | 0.17 |
+| tq_xgm X pair (C XCB, B X2, E XEB) | 0.177 | 0.179 | 0.169 | 0.175 | 0.17 |
 
 ## Typical characteristics
 
 ![DC transfer](img/dc_transfer.png)
 
-DC transfer: OUT against X for the nine Y values of the grid bench, read at the end of each hold of the staircase walk (grid.raw at each corner, `signoff run signoff/tutquad.toml` on commit c724d6e; extracted tq_xgm, tq_core; schematic rest).
+DC transfer: OUT against X for the nine Y values of the grid bench, read at the end of each hold of the staircase walk (grid.raw at each corner, `signoff run signoff/tutquad.toml` on commit 89d6467; extracted tq_xgm, tq_core; schematic rest).
 
 ![Y response](img/y_response.png)
 
-Y small-signal response at X = +0.5 V into the fixture's load (ybw.raw, `signoff run signoff/tutquad.toml` on commit c724d6e; extracted tq_xgm, tq_core; schematic rest).
+Y small-signal response at X = +0.5 V into the fixture's load (ybw.raw, `signoff run signoff/tutquad.toml` on commit 89d6467; extracted tq_xgm, tq_core; schematic rest).
 
 ![Supply rejection](img/psr.png)
 
-Supply rejection, OUT against VDD, at X = Y = 0 and X = Y = +0.5 V; the bench samples 100 kHz to 1 MHz (psr.raw, `signoff run signoff/tutquad.toml` on commit c724d6e; extracted tq_xgm, tq_core; schematic rest).
+Supply rejection, OUT against VDD, at X = Y = 0 and X = Y = +0.5 V; the bench samples 100 kHz to 1 MHz (psr.raw, `signoff run signoff/tutquad.toml` on commit 89d6467; extracted tq_xgm, tq_core; schematic rest).
 
 ![Start-up](img/startup.png)
 
-Start-up with the inputs and VREF present before VDD (startup bench, `signoff run signoff/tutquad.toml` on commit c724d6e; extracted tq_xgm, tq_core; schematic rest).
+Start-up with the inputs and VREF present before VDD (startup bench, `signoff run signoff/tutquad.toml` on commit 89d6467; extracted tq_xgm, tq_core; schematic rest).
 
 ## Model
 
-Parameters printed by the model bench (`signoff run signoff/tutquad.toml` on commit c724d6e; source: model):
+Parameters printed by the model bench (`signoff run signoff/tutquad.toml` on commit 89d6467; source: model):
 
 | parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| beta | 780.1 | 819.6 | 951.2 |
-| circuit_err_mv | 4.622 | 35.62 | 35.85 |
-| dq | 0.003639 | 0.006717 | 0.002427 |
-| fit_rms_conv_mv | 0.0294 | 0.015 | 0.08258 |
-| fit_rms_core_mv | 0.001829 | 0.004993 | 0.0008962 |
+| beta | 780.1 | 820.7 | 950.4 |
+| circuit_err_mv | 4.18 | 4.182 | 4.182 |
+| dq | 0.003644 | 0.007211 | 0.002268 |
+| fit_rms_conv_mv | 0.02942 | 0.01585 | 0.07992 |
+| fit_rms_core_mv | 0.004029 | 0.008732 | 0.001526 |
 | fit_rms_vmid_mv | 0.01026 | 0.01579 | 0.002615 |
-| fit_rms_x_mv | 0.004579 | 0.00219 | 0.004222 |
-| fp_w_mhz | 31.84 | 40.95 | 24.66 |
-| fp_y_mhz | 59.98 | 64.15 | 58.55 |
+| fit_rms_x_mv | 0.01044 | 0.02695 | 0.004138 |
+| fp_w_mhz | 31.85 | 40.95 | 24.67 |
+| fp_y_mhz | 57.16 | 61.28 | 55.73 |
 | gconv | 3578 | 3230 | 3838 |
 | gq | 0.9974 | 0.9976 | 0.9979 |
-| ix_ua | 407.3 | 450.2 | 380.9 |
+| ix_ua | 407.5 | 466.7 | 366.6 |
 | iy_bias_ua | 1019 | 1128 | 951.9 |
 | iy_ua | 1019 | 1126 | 952.7 |
-| k_blocks_per_v | 4.018 | 4.156 | 3.874 |
+| k_blocks_per_v | 4.016 | 4.023 | 4.006 |
 | kvmid | 1.248 | 1.248 | 1.249 |
-| max_err_mv | 1.724 | 1.879 | 1.8 |
-| max_err_x_v | 0.5 | 0.375 | 0.5 |
-| max_err_y_v | -0.5 | -0.5 | -0.5 |
-| model_err_mv | 6.151 | 37.49 | 34.26 |
-| nx | 0.9327 | 0.8368 | 0.996 |
-| ny | 0.9032 | 0.7685 | 1.002 |
-| offset_mv | -1.046 | -1.095 | -0.8414 |
-| out_hi_v | 2.719 | 2.787 | 2.674 |
+| max_err_mv | 2.076 | 2.329 | 2.017 |
+| max_err_x_v | -0.5 | -0.5 | -0.5 |
+| max_err_y_v | 0.5 | 0.5 | 0.5 |
+| model_err_mv | 5.822 | 6.34 | 5.58 |
+| offset_mv | -1.046 | -1.095 | -0.8403 |
+| out_hi_v | 2.719 | 2.781 | 2.679 |
 | out_lo_v | 0.007724 | 0.00692 | 0.008785 |
-| rx_ohm | 3933 | 3560 | 4209 |
-| ry_ohm | 1980 | 1794 | 2114 |
+| rx_ohm | 3912 | 3529 | 4199 |
+| ry_ohm | 1969 | 1777 | 2110 |
+| tx | 0.004338 | 0.007476 | 0.001731 |
+| ty | 0.002367 | 0.003888 | 0.0007022 |
 | vmid_v | 1.5 | 1.5 | 1.5 |
-| vout_off_mv | -0.7976 | -0.6753 | -1.039 |
+| vout_off_mv | -0.7977 | -0.6755 | -1.038 |
 
-What the model alone gives, with each corner's fitted parameters (`make model-maps` on commit e70ab10; source: model):
+What the model alone gives, with each corner's fitted parameters (`make model-maps` on commit d433737; source: model):
 
 | figure (model alone) | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| worst error against 1.5 V + 4XY over 41 by 41 points (mV) | 6.346 | 37.53 | 34.31 |
-| THD, X 0.5 V at 10 kHz, Y = +0.5 V (dB) | -51.98 | -52.96 | -50.67 |
-| Y bandwidth at X = +0.5 V (MHz) | 26.18 | 31.83 | 21.48 |
+| worst error against 1.5 V + 4XY over 41 by 41 points (mV) | 6.063 | 6.373 | 5.887 |
+| THD, X 0.5 V at 10 kHz, Y = +0.5 V (dB) | -52.06 | -54.18 | -49.59 |
+| Y bandwidth at X = +0.5 V (MHz) | 25.83 | 31.31 | 21.25 |
 
 ![Model error maps](img/model_error_maps.png)
 
-Error of the model alone against 1.5 V + 4XY over the input square (`make model-maps` on commit e70ab10; source: model).
+Error of the model alone against 1.5 V + 4XY over the input square (`make model-maps` on commit d433737; source: model).
 
 ![Model THD](img/model_thd.png)
 
-THD of the model against X amplitude and frequency, Y = +0.5 V (`make model-maps` on commit e70ab10; source: model).
+THD of the model against X amplitude and frequency, Y = +0.5 V (`make model-maps` on commit d433737; source: model).
 
 ![Model feedthrough](img/model_feedthrough.png)
 
-X feedthrough of the model against frequency, Y = 0 (`make model-maps` on commit e70ab10; source: model). A corner's fit holds no mismatch, so this is far below the transistors' sampled figure.
+X feedthrough of the model against frequency, Y = 0 (`make model-maps` on commit d433737; source: model). A corner's fit holds no mismatch, so this is far below the transistors' sampled figure.
 
 ## Layout
 

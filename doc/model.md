@@ -185,31 +185,32 @@ On the same circuit with VT alone and tx, ty fitted (commit f975012), the bench 
 
 ## What the model alone gives
 
-These maps predate the PTAT sink in tq_bias and the pair terms above, and have not been rerun
-since. They come from `make model-maps`, outside CI: its three bench runs on commit c724d6e, then
-`model/maps.py` on e70ab10 (the same circuit and benches) with those cards. Every run is the compiled model
+These maps come from `make model-maps`, outside CI: its three model bench runs and `model/maps.py`
+on commit d433737 (the circuit of the CI run on 89d6467, with the PTAT sink in tq_bias and the pair
+terms above). Every run is the compiled model
 alone, with each corner's fitted card (build/model/card_CORNER.spice). The inputs are balanced
 about 1.5 V through 1 kΩ and OUT drives 5 pF. The numbers are in build/model/model_map_CORNER.csv
 and build/model/model_thd_feedthrough.csv.
 
 ![error maps](img/model_error_maps.png)
 
-The error map is W − (1.5 V + 4XY) over the 41 by 41 grid on ±0.5 V. The worst is 6.4 mV at tt,
-37.5 mV at slow_cold and 34.3 mV at fast_hot, at the corners of the square. It is K's departure
-from 4.0/V at each corner (+0.4 %, +3.9 %, −3.1 % four-point), as in the transistors' grid row.
+The error map is W − (1.5 V + 4XY) over the 41 by 41 grid on ±0.5 V. The worst is 6.06 mV at tt,
+6.37 mV at slow_cold and 5.89 mV at fast_hot, at the corners of the square: with K within 0.26 % of
+4.0/V at every corner the map is the cell's remaining nonlinearity, where before the sink it was
+K's departure (37.5 mV at slow_cold, 34.3 mV at fast_hot).
 
 ![THD](img/model_thd.png)
 
-THD at X = 0.5 V, 10 kHz, Y = +0.5 V (model): −52.0 dB at tt, −53.0 dB at slow_cold and −50.7 dB
-at fast_hot. The transistors' thd row gives −53.2, −54.5 and −51.6 dB. The model reads 1 to
-1.5 dB worse.
+THD at X = 0.5 V, 10 kHz, Y = +0.5 V (model): −52.1 dB at tt, −54.2 dB at slow_cold and −49.6 dB
+at fast_hot. The transistors' thd row in the CI run on 89d6467 gives −53.16, −55.53 and
+−50.38 dB. The model reads about 1 dB worse.
 
 ![X feedthrough](img/model_feedthrough.png)
 
-The model's Y bandwidth at X = +0.5 V, from an AC run of the model alone, is 26.18 MHz at tt,
-31.83 MHz at slow_cold and 21.48 MHz at fast_hot. The transistors' ybw row gives 26.16, 32.37 and
-21.98 MHz.
+The model's Y bandwidth at X = +0.5 V, from an AC run of the model alone, is 25.83 MHz at tt,
+31.31 MHz at slow_cold and 21.25 MHz at fast_hot. The transistors' ybw row gives 25.68, 31.6 and
+21.71 MHz.
 
-X feedthrough at Y = 0 stays below −159 dB at every corner. A corner's fit carries no mismatch,
+X feedthrough at Y = 0 stays below −153 dB at every corner. A corner's fit carries no mismatch,
 so this is a matched circuit's feedthrough. The transistors' row (−46 dB worst) comes from the
 mismatch samples, which the model does not hold.
