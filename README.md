@@ -130,7 +130,11 @@ feedthrough, 30 samples each) take 3255 of those CPU-s: they stay on the Sparse 
 every operating point pays about 1300 iterations of gmin stepping, while the other benches take
 KLU (design note 79: a reverse-biased npn13G2, such as the core's four power-up clamps, never
 converges by plain Newton with the kit's card in ngspice). Before, the CI run on a9402f7 took
-11227 CPU-s and loop_conv at slow_cold did not finish.
+11227 CPU-s and loop_conv at slow_cold did not finish. A second `.ci/run` on a clean clone of
+51cdfcb (documents changed only) gave every figure of the tables to the digit but took 1450 s,
+8942 CPU-s and 565 s for its longest run (the same feedthrough sample): the CPU figures move by
+about 40 % with the machine's load, so the 9000 CPU-s and 10-minute aims hold with little room
+while the mismatch benches stay on Sparse.
 
 Notes on the figures. K stays within 0.26 % of 4.0 /V at the corners and at both crossings of
 supply and temperature (3.9985 / 4.0043 / 3.9897 /V at tt / slow_cold / fast_hot, 4.0049 /V at
@@ -278,4 +282,5 @@ signoff/pending, with its reason.
 - doc/: datasheet.md and its generator mkdatasheet.py with its curves (img/), design.md (the
   blocks), model.md, design_review.rst (the review table), design-notes.md (each failure met, its
   cause and fix), crossings.md, window.md, attempts/ (the recorded attempts of an unmet row),
-  layout_core.png.
+  layout_core.png, plot_powerup.py (the start-up bench's 1 µs ramp at −40 °C with 3.6 V,
+  img/powerup.png, `make powerup`).
