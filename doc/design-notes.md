@@ -518,7 +518,8 @@ they were).
     the cascodes or the string it converges in 11 iterations). Fix, in the benches: the KLU solver,
     which takes a third to a tenth of Sparse's time over the same gmin stepping. KLU was kept out
     after it lost 3 to 6 of 30 mismatch samples (note 73), and it still does (3 of 30 offset
-    samples at tt with no operating point), so the mismatch benches (offset, feedthrough) stay on
+    samples at tt with no operating point, and 5 of 30 with gmin = 100 pS beside it, tried on
+    cc72646), so the mismatch benches (offset, feedthrough) stay on
     Sparse and the others take `.option klu`, as ybw already did. With KLU (`signoff sim ... BENCH
     --corner tt,slow_cold,fast_hot` on d44ef2d, extracted tq_xgm and tq_core, schematic rest)
     loop_conv ran at slow_cold in 132 CPU-s (pm 73.03°), the grid walk at 105 °C with 3.3 V in 70
