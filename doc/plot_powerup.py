@@ -13,10 +13,9 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from meas.netlist import node, npn_devices, read_deck, read_raw  # noqa: E402
+from meas.netlist import node, npn_devices, npn_worst_per_point, read_deck, read_raw  # noqa: E402
 from meas.tqmeas import MeasError  # noqa: E402
 
 NODES = [("VDD", "vdd"), ("SU", "xdut.xtop.xbias.su"), ("NBY", "xdut.xtop.nby"),
@@ -29,7 +28,7 @@ def worst_vce(devices, vectors, keep):
     chosen = [d for d in devices if keep(d)]
     if not chosen:
         raise MeasError("no device of that kind in the deck")
-    return np.max([node(vectors, d.c) - node(vectors, d.e) for d in chosen], axis=0)
+    return npn_worst_per_point(chosen, vectors)[0]
 
 
 def main():

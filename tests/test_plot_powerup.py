@@ -33,7 +33,7 @@ xq4 ON DA YCB VSS npn13G2 Nx=1
 .ends blk_top
 """
 NETS = ["vdd", "xdut.xtop.xbias.su", "xdut.xtop.nby", "xdut.vd", "xdut.xtop.da", "xdut.xtop.op",
-        "xdut.xtop.yca"]
+        "xdut.xtop.yca", "xdut.xtop.db"]
 
 
 def record(folder, op=2.6, on=2.4, yca=1.2, ycb=1.0, drop=None):

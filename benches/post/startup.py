@@ -54,8 +54,7 @@ def main():
         ts = settle(d, out_op, idd_op, t_level)
         print(f"settle_{name}_us = {ts * 1e6:.3f}")
         worst = max(worst, ts)
-    devices, npn = npn_report(run, ["startup_ramp1.raw", "startup_ramp100.raw",
-                                           "startup_zero.raw"])
+    devices, npn = npn_report(run, ["startup_ramp1.raw", "startup_ramp100.raw", "startup_zero.raw"])
     for grp, (vce, _, vbc, veb) in sorted(npn.items()):
         print(f"vbe_rev_{grp}_v = {veb:.3f}")
         print(f"vce_max_{grp}_v = {vce:.3f}")
