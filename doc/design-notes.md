@@ -549,3 +549,10 @@ they were).
     1 pF from FBN to QB held it to 0.82 to 0.94 V (0.06 V of margin at tt with 3.6 V) and raised
     pm_bias to 72.13 deg, but the start-up bench lost its time step at fast_hot. The clamp unit
     stays; it is one more reverse-biased npn13G2 of note 79's kind (a).
+81. The supply dip as a transient of its own, started from the live state at full supply and full
+    scale: its operating point failed at tt with 3.3 V, with Sparse and with KLU ('timestep too
+    small' in an npn13G2 of the next stage's X pair; `signoff sim ... startup --corner tt` on
+    d44ef2d). Cause: a cold operating point at X = +0.5 V, Y = −0.5 V, the kind note 73 (c) keeps
+    the benches away from. Fix: the dip follows the forced-zero start in the same transient (from
+    40 µs), whose operating point is the unpowered one, and the post script reads the two parts of
+    that record apart (benches/post/startup.py).
