@@ -127,7 +127,7 @@ layout: venv       ## the drawn blocks: build/gds/tq_xgm.gds, build/gds/tq_core.
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=build/gds/rsil_unit.gds -r layout/rsil_unit.py
 	$(PYV) layout/draw.py --out build/gds
 
-rules: venv layout ## the own rule script (LU.b, wide-metal spacing) on the drawn blocks' GDS
+rules: venv layout ## the own rule script (LU.b, wide-metal spacing, vias inside their metals) on the drawn blocks' GDS
 	$(PYV) layout/rules.py build/gds/tq_xgm.gds build/gds/tq_core.gds
 
 crossings: venv    ## each block's shortest bench at the crossings, outside CI (build/crossings/)

@@ -147,8 +147,8 @@ them (D rows). ``CI`` is the ``signoff run`` of the README's table.
    * - F5
      - LU.b and the wide-metal spacing rules need an own measurement
      - medium
-     - layout/rules.py on the drawn GDS: LU.b (N+ outside a well within 20 µm of a substrate tie), Metal1 to Metal5 and TopMetal2 wide spacing; 0 violations on tq_xgm and tq_core, farthest N+ 2.1 µm from a tie
-     - ``make rules`` in CI; tests/test_rules.py (GDS cases typed out at test time by tests/cases/gen_rules_gds.py, each rule violated, a clean case, unreadable and missing files)
+     - layout/rules.py on the drawn GDS: LU.b (N+ outside a well within 20 µm of a substrate tie), Metal1 to Metal5 and TopMetal2 wide spacing, and every via from Via1 to TopVia2 wholly inside the metals below and above it (the kit's enclosure rules V1.c to TV2.d do not see a via drawn beside its metal); 0 violations on tq_xgm and tq_core, farthest N+ 2.1 µm from a tie
+     - ``make rules`` in CI; tests/test_rules.py (GDS cases typed out at test time by tests/cases/gen_rules_gds.py, each rule violated, a clean case, each limit from just inside and 1 nm outside, unreadable and missing files)
    * - F6
      - CI time near its cap: psr at fast_hot over 20 minutes; extraction to come
      - medium

@@ -626,7 +626,8 @@ def build_core(lib, npn, rsil, ru, beta=700.0, i_quad=0.51e-3 / 320):
     # YEA: pad over the top string end, Metal5 out to its band, TopMetal1 up, Metal5 arm across
     pad_ya = (xl - PAD_W, ta[2] - 0.48, xl, y_pad)
     via_ya = stack(d, pad_ya, "M5")
-    run_ya = (x_yea + 1.0, y_pad - 20.4, pad_ya[0], y_pad)
+    # the run reaches under the band's whole width, so every TopVia1 of its array sits on Metal5
+    run_ya = (x_yea + 1.0, y_pad - 20.4, max(pad_ya[0], x_yea + BAND_W), y_pad)
     d.rect(M5, *run_ya)
     band_ya = (x_yea, run_ya[1], x_yea + BAND_W, arm_hi + 0.5)
     d.rect(TM1, *band_ya)

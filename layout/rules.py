@@ -1,4 +1,5 @@
-"""Two of the kit's layout rules measured on a drawn GDS: latch-up LU.b and the wide-metal spacings.
+"""Kit layout rules measured on a drawn GDS: latch-up LU.b, the wide-metal spacings, and each via
+wholly inside the metals below and above it.
 
 usage: rules.py FILE.gds[:TOPCELL] ...   (the top cell defaults to the file's stem)
 
@@ -41,6 +42,18 @@ for number, layer in ((2, 10), (3, 30), (4, 50), (5, 67)):
         (f"M{number}.f", f"Metal{number}", (layer, 0), 10.0, 10.0, 0.60),
     ]
 WIDE_RULES.append(("TM2.bR", "TopMetal2", (134, 0), 5.0, 50.0, 5.0))
+
+# Via cover: every via of the BEOL stack lies wholly inside both metals it joins. The kit's
+# enclosure rules (V1.c to TV2.d) measure the enclosure where a via meets its metal; a via drawn
+# partly or wholly beside a metal is read here: the part of each via outside either metal.
+VIA_COVER = [
+    ("Via1.cover", "Via1", (19, 0), ("Metal1", (8, 0)), ("Metal2", (10, 0))),
+    ("Via2.cover", "Via2", (29, 0), ("Metal2", (10, 0)), ("Metal3", (30, 0))),
+    ("Via3.cover", "Via3", (49, 0), ("Metal3", (30, 0)), ("Metal4", (50, 0))),
+    ("Via4.cover", "Via4", (66, 0), ("Metal4", (50, 0)), ("Metal5", (67, 0))),
+    ("TopVia1.cover", "TopVia1", (125, 0), ("Metal5", (67, 0)), ("TopMetal1", (126, 0))),
+    ("TopVia2.cover", "TopVia2", (133, 0), ("TopMetal1", (126, 0)), ("TopMetal2", (134, 0))),
+]
 
 GRID = 1e-3          # um, the GDS database grid
 PARALLEL = 1e-6      # tolerance on anti-parallel edge normals
@@ -189,6 +202,34 @@ def latchup(layers):
     return far, float(distance[worst]), float(points[worst][0]), float(points[worst][1])
 
 
+def via_cover(vias, metals):
+    """Vias not wholly inside each of `metals` (name, merged polygons).
+
+    Returns a list of (area outside, via area, metal name, x, y), one a via and the metal it
+    leaves most, largest area outside first."""
+    found = []
+    boxes = [via.bounding_box() for via in vias]
+    for name, metal in metals:
+        outside = subtract(vias, metal)
+        area = {}
+        for piece in outside:
+            cx, cy = piece.points.mean(axis=0)
+            for k, ((x0, y0), (x1, y1)) in enumerate(boxes):
+                if x0 - GRID <= cx <= x1 + GRID and y0 - GRID <= cy <= y1 + GRID:
+                    area[k] = area.get(k, 0.0) + piece.area()
+                    break
+            else:
+                raise RuleInputError(f"a piece outside {name} at ({cx:.3f}, {cy:.3f}) lies in no via")
+        for k, a in area.items():
+            if a > GRID * GRID:
+                (x0, y0), (x1, y1) = boxes[k]
+                found.append((a, vias[k].area(), name, (x0 + x1) / 2, (y0 + y1) / 2, k))
+    worst = {}
+    for item in sorted(found, key=lambda v: -v[0]):
+        worst.setdefault(item[5], item[:5])
+    return sorted(worst.values(), key=lambda v: (-v[0], v[3], v[4]))
+
+
 def check(path, top=None, out=sys.stdout):
     """Measures both rules on one file's top cell; returns the number of violations."""
     cell, layers = load(path, top)
@@ -217,6 +258,19 @@ def check(path, top=None, out=sys.stdout):
         else:
             where = "none"
         print(f"{cell} {rule}: {len(gaps)} violations; {where} ({limit})", file=out)
+
+    for rule, name, key, (below, below_key), (above, above_key) in VIA_COVER:
+        vias = layers.get(key, [])
+        metals = [(below, merge(layers.get(below_key, []))), (above, merge(layers.get(above_key, [])))]
+        bad = via_cover(vias, metals) if vias else []
+        total += len(bad)
+        limit = f"each of {len(vias)} {name} wholly inside {below} and {above}"
+        if bad:
+            a, whole, metal, vx, vy = bad[0]
+            where = f"worst {a:.4f} of {whole:.4f} um2 outside {metal}, via at ({vx:.3f}, {vy:.3f})"
+        else:
+            where = "none"
+        print(f"{cell} {rule}: {len(bad)} violations; {where} ({limit})", file=out)
     return total
 
 

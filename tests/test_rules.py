@@ -45,7 +45,11 @@ def run_cli(*args):
 def test_clean_passes(cases):
     count, by_rule = counts(cases["clean"])
     assert count == 0
-    assert set(by_rule) == {"LU.b"} | {rule[0] for rule in rules.WIDE_RULES}
+    assert set(by_rule) == ({"LU.b"} | {rule[0] for rule in rules.WIDE_RULES}
+                            | {rule[0] for rule in rules.VIA_COVER})
+    _, text = lines(cases["clean"])
+    assert "each of 1 Via1 wholly inside Metal1 and Metal2" in text["Via1.cover"]
+    assert "each of 1 TopVia1 wholly inside Metal5 and TopMetal1" in text["TopVia1.cover"]
     assert run_cli(cases["clean"]).returncode == 0
 
 
@@ -60,6 +64,9 @@ def test_clean_passes(cases):
     ("long_fail", "M2.f"),
     ("m1_long_fail", "M1.f"),
     ("tm2_fail", "TM2.bR"),
+    ("via_half", "Via1.cover"),
+    ("tv1_beside", "TopVia1.cover"),
+    ("tv2_no_metal", "TopVia2.cover"),
 ])
 def test_each_violation_caught(cases, case, rule):
     assert flagged(cases[case]) == {rule}
@@ -83,6 +90,7 @@ def test_each_violation_caught(cases, case, rule):
     ("tm2_space_inside", "tm2_space_outside", "TM2.bR"),
     ("tm2_run_inside", "tm2_run_outside", "TM2.bR"),
     ("tm2_width_inside", "tm2_fail", "TM2.bR"),
+    ("via_inside", "via_outside", "Via1.cover"),
 ])
 def test_limits(cases, inside, outside, rule):
     assert flagged(cases[inside]) == set()
@@ -96,6 +104,28 @@ def test_worst_space_and_place(cases):
     assert "worst 0.180 um over a 2.000 um run at (1.000, 0.590)" in by_rule["M1.e"]
     _, by_rule = lines(cases["tm2_fail"])
     assert "worst 3.000 um over a 60.000 um run at (30.000, 7.500)" in by_rule["TM2.bR"]
+
+
+def test_via_cover_known_answers(cases):
+    count, by_rule = lines(cases["via_half"])
+    assert count == 1
+    assert "worst 0.0200 of 0.0400 um2 outside Metal2, via at (1.000, 0.500)" in by_rule["Via1.cover"]
+    count, by_rule = lines(cases["tv1_beside"])
+    assert count == 2                            # two of the four vias, not four, not one
+    assert "worst 0.1764 of 0.1764 um2 outside Metal5" in by_rule["TopVia1.cover"]
+    assert "each of 4 TopVia1" in by_rule["TopVia1.cover"]
+    count, by_rule = lines(cases["tv2_no_metal"])
+    assert "worst 0.8100 of 0.8100 um2 outside TopMetal2" in by_rule["TopVia2.cover"]
+    count, by_rule = lines(cases["via_outside"])
+    assert "worst 0.0002 of 0.0400 um2 outside Metal1, via at (0.901, 0.500)" in by_rule["Via1.cover"]
+
+
+@pytest.mark.parametrize("case, place", [("via_order_a", "(1.050, 5.500)"),
+                                         ("via_order_b", "(1.050, 0.500)")])
+def test_worst_via_either_order(cases, case, place):
+    count, by_rule = lines(cases[case])
+    assert count == 2
+    assert f"worst 0.0300 of 0.0400 um2 outside Metal2, via at {place}" in by_rule["Via1.cover"]
 
 
 def test_farthest_n_plus(cases):

@@ -12,6 +12,7 @@ import gdstk
 
 ACTIV, PSD, NSD_BLOCK, NWELL, PWELL_BLOCK = (1, 0), (14, 0), (7, 21), (31, 0), (46, 21)
 METAL1, METAL2, METAL5, TOPMETAL2 = (8, 0), (10, 0), (67, 0), (134, 0)
+VIA1, TOPVIA1, TOPVIA2, TOPMETAL1 = (19, 0), (125, 0), (133, 0), (126, 0)
 KIT_GDS = "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 
 
@@ -56,6 +57,50 @@ def clean(cell):
     box(cell, METAL2, 0.0, 2.24, 20.0, 2.44)
     box(cell, TOPMETAL2, 0.0, 10.0, 60.0, 16.0)
     box(cell, TOPMETAL2, 0.0, 21.0, 60.0, 23.0)
+    box(cell, VIA1, 1.0, 0.5, 1.2, 0.7)          # Via1 inside the Metal1 and Metal2 lines
+    box(cell, METAL5, 30.0, 30.0, 32.0, 32.0)    # TopVia1 with its edges on both metals' edges
+    box(cell, TOPMETAL1, 30.0, 30.0, 32.0, 32.0)
+    box(cell, TOPVIA1, 30.0, 30.0, 30.42, 30.42)
+
+
+def via1_at(dx, dy=0.0):
+    """A 0.2 um Via1 under a Metal1 and Metal2 square (0..1 um), moved dx, dy from its centre."""
+    def draw(cell):
+        box(cell, METAL1, 0.0, 0.0, 1.0, 1.0)
+        box(cell, METAL2, 0.0, 0.0, 1.0, 1.0)
+        box(cell, VIA1, 0.4 + dx, 0.4 + dy, 0.6 + dx, 0.6 + dy)
+    return draw
+
+
+def via1_half_beside_metal2(cell):
+    """A 0.2 um Via1 inside Metal1 with half of it beside Metal2 (0.02 of 0.04 um2 outside)."""
+    box(cell, METAL1, 0.0, 0.0, 2.0, 1.0)
+    box(cell, METAL2, 0.0, 0.0, 1.0, 1.0)
+    box(cell, VIA1, 0.9, 0.4, 1.1, 0.6)
+
+
+def topvia1_beside_metal5(cell):
+    """An array of 0.42 um TopVia1 under one TopMetal1 band whose Metal5 ends short of the array."""
+    box(cell, TOPMETAL1, 0.0, 0.0, 6.0, 2.0)
+    box(cell, METAL5, 0.0, 0.0, 2.0, 2.0)
+    for x in (0.5, 1.34, 2.18, 3.02):            # the third and fourth lie wholly beside Metal5
+        box(cell, TOPVIA1, x, 0.5, x + 0.42, 0.92)
+
+
+def two_vias(first, second):
+    """Two 0.2 um Via1, drawn in the given order, beside their Metal2 by `first` and `second` um."""
+    def draw(cell):
+        for y, out in ((0.0, first), (5.0, second)):
+            box(cell, METAL1, 0.0, y, 2.0, y + 1.0)
+            box(cell, METAL2, 0.0, y, 1.0, y + 1.0)
+            box(cell, VIA1, 1.0 - 0.2 + out, y + 0.4, 1.0 + out, y + 0.6)
+    return draw
+
+
+def topvia2_no_metal(cell):
+    """A TopVia2 on TopMetal1 with no TopMetal2 drawn at all."""
+    box(cell, TOPMETAL1, 0.0, 0.0, 3.0, 3.0)
+    box(cell, TOPVIA2, 1.0, 1.0, 1.9, 1.9)
 
 
 def m1_notch(cell):
@@ -148,6 +193,13 @@ CASES = {
     "tm2_run_inside": pair(TOPMETAL2, 6.0, 3.0, 50.0, 2.0),
     "tm2_run_outside": pair(TOPMETAL2, 6.0, 3.0, 50.001, 2.0),
     "tm2_width_inside": pair(TOPMETAL2, 5.0, 3.0, 60.0, 2.0),
+    "via_inside": via1_at(0.4),                 # right edge on the metals' edge
+    "via_outside": via1_at(0.401),              # 1 nm over it
+    "via_half": via1_half_beside_metal2,
+    "tv1_beside": topvia1_beside_metal5,
+    "via_order_a": two_vias(0.05, 0.15),
+    "via_order_b": two_vias(0.15, 0.05),
+    "tv2_no_metal": topvia2_no_metal,
 }
 
 

@@ -231,7 +231,9 @@ holds RY and the two RL strings as straight units joined by short Metal1 links. 
 each string's link resistance, the difference between the RL legs and the current-weighted feed
 drop between the OP-side and ON-side quad transistors, which signoff/tq_core.toml judges as rows.
 layout/rules.py measures the specification's two own rules (LU.b, wide-metal spacing) on both
-blocks in CI.
+blocks in CI, and beside them that every via from Via1 to TopVia2 lies wholly inside both metals it
+joins (the kit's enclosure rules measure a via only where it meets its metal, so a via drawn beside
+its metal passes them).
 
 ![tq_core as drawn](doc/layout_core.png)
 
