@@ -2,6 +2,9 @@
 .include ../../ip/tq_bias.spice
 .include ../../ip/tq_conv.spice
 .include ../fixture.spice
+* KLU: every operating point with the whole bias in place falls into gmin stepping (design
+* note 79), where Sparse may not finish: at fast_hot the Y-path record did not, KLU takes 8 s.
+.option klu
 
 vdd VDD 0 {vdd}
 vref vrs 0 1.2

@@ -1,4 +1,8 @@
 * model record, the core's differential collector current against X and Y
+* KLU: every operating point with the whole bias in place falls into gmin stepping (design
+* note 79), where Sparse may not finish: at fast_hot the Y-path record did not, KLU takes 8 s.
+.option klu
+
 * The walk is benches/grid.sp's staircase, copied by model/bench.py in place of the line
 * "* walk": a DC sweep of the grid fell into gmin stepping at every point.
 .include ../../ip/tq_bias.spice

@@ -1,5 +1,8 @@
 * model record, the X V-I converter, the bias and VMID
 .include ../../ip/tq_bias.spice
+* KLU: every operating point with the whole bias in place falls into gmin stepping (design
+* note 79), where Sparse may not finish: at fast_hot the Y-path record did not, KLU takes 8 s.
+.option klu
 
 vdd VDD 0 {vdd}
 vref vrs 0 1.2
