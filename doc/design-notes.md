@@ -559,8 +559,8 @@ they were).
 82. The model bench's Y-path record at fast_hot did not finish: its first operating point sat in
     dynamic gmin stepping on Sparse for over 25 CPU-minutes (`.ci/run` on 7ce8e2a), where the same
     deck with the tq_core extraction of 6efaa9d, which differs only in a few wire capacitances of
-    the YEA lead, took 34 s. Cause: note 79's; the path Sparse's pivoting takes through gmin
-    stepping moves with the netlist's parasitic nodes, which enter the DC matrix through rshunt.
+    the YEA lead, took 34 s. Cause: note 79's; every operating point pays gmin stepping, and the
+    path Sparse takes through it moved with that small change of the netlist (not traced further).
     Fix: the four block records of the model bench (benches/model/*.sp) take KLU, as every other
     bench without mismatch samples; the same Y-path deck then runs in 8 s, and model_dc at
     fast_hot reads 2.017 mV as before (`signoff sim ... model --corner fast_hot`).
