@@ -1,9 +1,9 @@
 * model record, the Y path's pole at X = +0.5 V
 .include ../../ip/tq_bias.spice
 .include ../../ip/tq_vd.spice
-* KLU: every operating point with the whole bias in place falls into gmin stepping (design
-* note 79), where Sparse may not finish: at fast_hot the Y-path record did not, KLU takes 8 s.
-.option klu
+* Sparse with gmin = 100 pS: the operating point falls into gmin stepping (design note 79); with
+* the default gmin Sparse did not finish it at fast_hot, and KLU reached NaN at slow_cold (note 82).
+.option gmin=1e-10
 
 vdd VDD 0 {vdd}
 vref vrs 0 1.2

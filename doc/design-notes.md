@@ -561,6 +561,10 @@ they were).
     deck with the tq_core extraction of 6efaa9d, which differs only in a few wire capacitances of
     the YEA lead, took 34 s. Cause: note 79's; every operating point pays gmin stepping, and the
     path Sparse takes through it moved with that small change of the netlist (not traced further).
-    Fix: the four block records of the model bench (benches/model/*.sp) take KLU, as every other
-    bench without mismatch samples; the same Y-path deck then runs in 8 s, and model_dc at
-    fast_hot reads 2.017 mV as before (`signoff sim ... model --corner fast_hot`).
+    Fix: three block records of the model bench (benches/model/xgm.sp, core.sp, conv.sp) take
+    KLU, as every other bench without mismatch samples. The Y-path record with KLU ran in 6 s at
+    fast_hot but its operating point went to NaN at slow_cold ('timestep too small' in tq_bias's
+    xq1_01; `.ci/run` on f9b31fd), as it also did at tt with KLU and gmin = 100 pS; it stays on
+    Sparse with gmin = 100 pS, which finished at all three corners in 6 to 33 s (the extracted
+    decks of that run, by hand). model_dc read 2.076 / 2.017 mV at tt / fast_hot in that run, as
+    before.
