@@ -39,7 +39,7 @@ V-I loop), which tutquad joins and the loop benches open.
 
 ## Results
 
-From `.ci/run` on a clean clone of commit 89d6467 (2026-12-26, 1049 s wall on 8 cores), where
+From `.ci/run` on a clean clone of commit 8806210 (2026-12-27, 765 s wall on 8 cores), where
 `signoff run` judged the three configurations in signoff/. The tables were typed out by
 `python3 sim/results_table.py build/signoff/NAME NAME signoff/NAME.toml` from that run's
 spec/values.csv. In signoff/tutquad.toml the drawn tq_xgm and tq_core are simulated from their
@@ -65,7 +65,7 @@ two cells and the chain link's loop.
 | power | power.power_mw | ≤ 10 mW | 7.823 | — | — | 7.823 (tt) | 2.177 mW | extracted tq_xgm, tq_core; schematic rest |
 | pm_converter | loop_conv.pm_deg | ≥ 55 deg | 71.35 | 73.03 | 69.03 | 69.03 (fast_hot) | 14.03 deg | extracted tq_xgm, tq_core; schematic rest |
 | pm_bias | loop_bias.pm_min_deg | ≥ 55 deg | 72.67 | 73.55 | 71.41 | 71.41 (fast_hot) | 16.41 deg | extracted tq_xgm, tq_core; schematic rest |
-| startup | startup.settle_us | ≤ 50 us | 1.059 | 1.114 | 1.113 | 1.114 (slow_cold) | 48.89 us | extracted tq_xgm, tq_core; schematic rest |
+| startup | startup.settle_us | ≤ 50 us | 1.059 | 1.119 | 1.113 | 1.119 (slow_cold) | 48.88 us | extracted tq_xgm, tq_core; schematic rest |
 | function_tt | product.err_mv | ≤ 40 mV | 5.168 | — | — | 5.168 (tt) | 34.83 mV | extracted tq_xgm, tq_core; schematic rest |
 | function_corners | grid.err_mv | ≤ 80 mV | 4.183 | 4.175 | 4.197 | 4.197 (fast_hot) | 75.8 mV | extracted tq_xgm, tq_core; schematic rest |
 | model_dc | model.max_err_mv | ≤ 20 mV | 2.076 | 2.329 | 2.017 | 2.329 (slow_cold) | 17.67 mV | model against extracted tq_xgm, tq_core; schematic rest |
@@ -81,7 +81,7 @@ two cells and the chain link's loop.
 | npn_vbe_rev_cold_high_grid | headroom.vbe_rev_max_v | ≤ 1.0 V | — | 0.809 (vdd=3.6) | — | 0.809 (slow_cold vdd=3.6) | 0.191 V | extracted tq_xgm, tq_core; schematic rest |
 | npn_vce_ramp | startup.vce_max_v | ≤ 1.4 V | 2.28 | 2.492 | 2.228 | 2.492 (slow_cold) **missed** | -1.092 V | extracted tq_xgm, tq_core; schematic rest |
 | npn_vbe_rev | startup.vbe_rev_max_v | ≤ 1.0 V | 0.803 | 0.87 | 0.723 | 0.87 (slow_cold) | 0.13 V | extracted tq_xgm, tq_core; schematic rest |
-| npn_vce_ramp_cold_high | startup.vce_max_v | ≤ 1.4 V | — | 2.661 (vdd=3.6) | — | 2.661 (slow_cold vdd=3.6) **missed** | -1.261 V | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_ramp_cold_high | startup.vce_max_v | ≤ 1.4 V | — | 2.66 (vdd=3.6) | — | 2.66 (slow_cold vdd=3.6) **missed** | -1.26 V | extracted tq_xgm, tq_core; schematic rest |
 | npn_vbe_rev_cold_high | startup.vbe_rev_max_v | ≤ 1.0 V | — | 0.874 (vdd=3.6) | — | 0.874 (slow_cold vdd=3.6) | 0.126 V | extracted tq_xgm, tq_core; schematic rest |
 | npn_avalanche | avalanche.vce_01pct_v | ≥ 1.25 V | 1.458 | 1.597 | 1.294 | 1.294 (fast_hot) | 0.0443 V | one kit device, no block |
 | npn_vce_quad_hot | grid.vce_max_quad_v | ≤ 1.25 V | — | — | 1.124 | 1.124 (fast_hot) | 0.126 V | extracted tq_xgm, tq_core; schematic rest |
@@ -101,7 +101,7 @@ Source run: tutquad
 | row | figure | limit | tt | slow_cold | fast_hot | worst (where) | margin | source |
 |---|---|---|---|---|---|---|---|---|
 | core_gain | core_fs.g_fs | ≥ 1.23 ≤ 1.36 V/V | 1.32 | 1.338 | 1.304 | 1.338 (slow_cold) | 0.02222 V/V | drawn layout (extracted) |
-| core_linearity | core_fs.lin_err_pct | ≤ 0.25 % | 0.008176 | 0.06658 | 0.0395 | 0.06658 (slow_cold) | 0.1834 % | drawn layout (extracted) |
+| core_linearity | core_fs.lin_err_pct | ≤ 0.25 % | 0.008175 | 0.06658 | 0.0395 | 0.06658 (slow_cold) | 0.1834 % | drawn layout (extracted) |
 | ry_link | layout.ry_link_pct | ≤ 0.1 % | 0.09357 | 0.09357 | 0.09357 | 0.09357 (tt) | 0.006426 % | drawn layout (extracted) |
 | rla_link | layout.rla_link_pct | ≤ 0.1 % | 0.06 | 0.06 | 0.06 | 0.06 (tt) | 0.04 % | drawn layout (extracted) |
 | rlb_link | layout.rlb_link_pct | ≤ 0.1 % | 0.06 | 0.06 | 0.06 | 0.06 (tt) | 0.04 % | drawn layout (extracted) |
@@ -122,19 +122,18 @@ Source run: tq_xgm
 
 Verdicts of that run: SIGNOFF PASS tq_core: 6 passed; not applicable: lef, rebuilt, goals; SIGNOFF PASS tq_xgm: 5 passed; not applicable: lef, rebuilt, goals, faults; SIGNOFF OPEN tutquad (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals.
 
-ngspice CPU seconds of that run (each run's own process, sim/bench_times.py): feedthrough 1939, offset 1316, startup 801, model 467, loop_conv 389, loop_bias 292, grid 263, chain 202, scale 157, thd 126, psr 116, headroom 57, product 52, ybw 46, loop_link 23, power 14, vmid 6, vmid_divider_unit_missing:vmid 6, conv_rc_unit_missing:vmid 5, avalanche 1; 6277 s in all for signoff/tutquad.toml, 24 s for the two drawn blocks' configurations. The longest single run: feedthrough/tt_sample_9 (408 s).
+ngspice CPU seconds of that run (each run's own process, sim/bench_times.py): feedthrough 1341, offset 806, startup 571, model 296, loop_conv 245, loop_bias 197, grid 192, chain 151, scale 123, thd 102, psr 79, headroom 46, product 39, ybw 28, loop_link 19, power 11, vmid_divider_unit_missing:vmid 6, conv_rc_unit_missing:vmid 6, vmid 5, avalanche 1; 4262 s in all for signoff/tutquad.toml, 19 s for the two drawn blocks' configurations. The longest single run: feedthrough/tt_sample_6 (253 s).
 
-The run took 1049 s on 8 cores, inside the 30 minutes that CI aims at, with 6301 ngspice CPU-s
-(about 55 minutes on 2 cores) and no run over 10 minutes. The two mismatch benches (offset and
-feedthrough, 30 samples each) take 3255 of those CPU-s: they stay on the Sparse solver, on which
+The run took 765 s on 8 cores, inside the 30 minutes that CI aims at, with 4281 ngspice CPU-s
+(about 36 minutes on 2 cores) and no run over 10 minutes. The two mismatch benches (offset and
+feedthrough, 30 samples each) take 2147 of those CPU-s: they stay on the Sparse solver, on which
 every operating point pays about 1300 iterations of gmin stepping, while the other benches take
-KLU (design note 79: a reverse-biased npn13G2, such as the core's four power-up clamps, never
-converges by plain Newton with the kit's card in ngspice). Before, the CI run on a9402f7 took
-11227 CPU-s and loop_conv at slow_cold did not finish. A second `.ci/run` on a clean clone of
-51cdfcb (documents changed only) gave every figure of the tables to the digit but took 1450 s,
-8942 CPU-s and 565 s for its longest run (the same feedthrough sample): the CPU figures move by
-about 40 % with the machine's load, so the 9000 CPU-s and 10-minute aims hold with little room
-while the mismatch benches stay on Sparse.
+KLU, except the model bench's Y-path record, on Sparse with gmin = 100 pS (design notes 79 and 82:
+a reverse-biased npn13G2, such as the core's four power-up clamps, never converges by plain Newton
+with the kit's card in ngspice). The CPU figures move with the machine's load: clean-clone runs of
+the same benches on 89d6467 and 51cdfcb took 6301 and 8942 CPU-s with 408 and 565 s for their
+longest run, so the 9000 CPU-s and 10-minute aims hold with little room while the mismatch
+benches stay on Sparse.
 
 Notes on the figures. K stays within 0.26 % of 4.0 /V at the corners and at both crossings of
 supply and temperature (3.9985 / 4.0043 / 3.9897 /V at tt / slow_cold / fast_hot, 4.0049 /V at
@@ -150,8 +149,8 @@ about −0.05 % (against −0.55 % before the leads were redrawn, design note 40
 the operating range the worst VCE is the Y pair's at −40 °C with 3.6 V. The start-up bench reads
 every npn13G2 over both VDD ramps, the forced-zero start and a 0.5 V, 10 µs supply dip that follows
 it. During power-up the quad sees up to 2.66 V while IY is low (2.280 / 2.492 / 2.228 V at tt /
-slow_cold / fast_hot and 2.661 V at −40 °C with 3.6 V, `signoff sim ... startup` on the tree of
-34d1616; the 1 µs ramp at −40 °C with 3.6 V is plotted in doc/img/powerup.png) (design notes 25,
+slow_cold / fast_hot and 2.660 V at −40 °C with 3.6 V in the run above; the 1 µs ramp at −40 °C
+with 3.6 V is plotted in doc/img/powerup.png from the start-up bench on the tree of 34d1616) (design notes 25,
 27 and 43), and the rows stay on signoff/pending with ten recorded attempts. The pre-load hold of
 attempts 7 and 8 (pre-loads on OP and ON, bleeds on YCA and YCB, VD that follows a supply step)
 kept every npn13G2 inside its rules wherever the start-up bench finished, worst 1.363 V at −40 °C
