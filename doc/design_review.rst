@@ -240,7 +240,7 @@ committed.
    * - F14
      - the VMID fault reran the model bench, 959–1092 CPU-s at slow_cold, over the 10-minute single-run cap, and CI took 2014 s
      - medium
-     - both circuit faults aimed at benches/vmid.sp, one operating point: the VMID divider fault at row vmid_level (1.4748 / 1.4746 / 1.4752 V patched against 1.4998 / 1.4996 / 1.5002 V), the converter fault at row conv_offset, the converter's balance with equal currents in matched RL strings (46.6 / 46.7 / 59.9 mV patched against 0.79 / 0.67 / 1.01 mV, limit 2 mV, the systematic room the 16 mV σ offset budget leaves); under a CPU-second a corner against 302 CPU-s of the product bench at tt (``signoff sim ... vmid`` on a patched copy, schematic, commit 94f8e83). With the PTAT sink of F13 the CI run on a9402f7 then took 11227 CPU-s and loop_conv at slow_cold never finished: every whole-circuit operating point pays gmin stepping, because a reverse-biased npn13G2 (the core's four power-up clamps) never converges by plain Newton with the kit's card (design note 79); the benches without mismatch samples now take the KLU solver, psr, power and grid also gmin = 100 pS. CI on a clean clone of 89d6467: 1049 s wall on 8 cores, 6301 ngspice CPU-s, longest run 408 s (a feedthrough sample, Sparse); on a clean clone of 51cdfcb, the same figures, 1450 s, 8942 CPU-s, longest 565 s: the room under 9000 CPU-s depends on the machine's load while offset and feedthrough stay on Sparse
+     - both circuit faults aimed at benches/vmid.sp, one operating point: the VMID divider fault at row vmid_level (1.4748 / 1.4746 / 1.4752 V patched against 1.4998 / 1.4996 / 1.5002 V), the converter fault at row conv_offset, the converter's balance with equal currents in matched RL strings (46.6 / 46.7 / 59.9 mV patched against 0.79 / 0.67 / 1.01 mV, limit 2 mV, the systematic room the 16 mV σ offset budget leaves); under a CPU-second a corner against 302 CPU-s of the product bench at tt (``signoff sim ... vmid`` on a patched copy, schematic, commit 94f8e83). With the PTAT sink of F13 the CI run on a9402f7 then took 11227 CPU-s and loop_conv at slow_cold never finished: every whole-circuit operating point pays gmin stepping, because a reverse-biased npn13G2 (the core's four power-up clamps) never converges by plain Newton with the kit's card (design note 79); the benches without mismatch samples now take the KLU solver, psr, power and grid also gmin = 100 pS, and the model bench's Y-path record stays on Sparse with gmin = 100 pS (design note 82). CI on a clean clone of 8806210: 765 s wall on 8 cores, 4281 ngspice CPU-s, longest run 253 s; on 89d6467: 1049 s wall on 8 cores, 6301 ngspice CPU-s, longest run 408 s (a feedthrough sample, Sparse); on 51cdfcb, the same figures, 1450 s, 8942 CPU-s, longest 565 s: the room under 9000 CPU-s depends on the machine's load while offset and feedthrough stay on Sparse
      - CI: each fault's row fails on the patched copy; sim/bench_times.py prints the sum of ngspice CPU over every configuration and the longest single run
    * - F15
      - leads outside the strings added 13.4 Ω to each RL leg, 16.7 Ω to RY and 10.8 Ω to RX (about −0.55 % on K), unseen by capacitance-only extraction

@@ -1,6 +1,6 @@
 # tutquad
 
-This datasheet is typed out by doc/mkdatasheet.py (`make datasheet`) from the records of one run, `signoff run signoff/tutquad.toml` on commit 89d6467. Every figure names its bench, corner, commit and source.
+This datasheet is typed out by doc/mkdatasheet.py (`make datasheet`) from the records of one run, `signoff run signoff/tutquad.toml` on commit 8806210. Every figure names its bench, corner, commit and source.
 
 tutquad is a linearized four-quadrant analog multiplier (Gilbert's technique) on IHP SG13G2 for the nonlinear controller of a servo chip:
 
@@ -49,7 +49,7 @@ A VREF 1 % low raises K by 1 % and lowers VMID by 15 mV. The rows below run at V
 
 ## Electrical characteristics
 
-From `signoff run signoff/tutquad.toml` on commit 89d6467. Min and max are taken over the corners, the crossings of supply and temperature and the mismatch samples that each row names; typ is the tt value (the median of the 30 fixed-seed samples where a row has them). In the source column, tq_xgm and tq_core are simulated from their extracted layout (capacitance only) and every other block from its schematic.
+From `signoff run signoff/tutquad.toml` on commit 8806210. Min and max are taken over the corners, the crossings of supply and temperature and the mismatch samples that each row names; typ is the tt value (the median of the 30 fixed-seed samples where a row has them). In the source column, tq_xgm and tq_core are simulated from their extracted layout (capacitance only) and every other block from its schematic.
 
 | parameter | conditions | min | typ | max | limit | unit | worst (where) | source |
 |---|---|---|---|---|---|---|---|---|
@@ -62,7 +62,7 @@ From `signoff run signoff/tutquad.toml` on commit 89d6467. Min and max are taken
 | power | power from VDD at X = Y = 0, typical corner (tt) | 7.823 | 7.823 | 7.823 | ≤ 10 | mW | 7.823 (tt) | extracted tq_xgm, tq_core; schematic rest |
 | pm_converter | phase margin of the converter loop | 69.03 | 71.35 | 73.03 | ≥ 55 | deg | 69.03 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
 | pm_bias | phase margin, worst of the bias-generator loops | 71.41 | 72.67 | 73.55 | ≥ 55 | deg | 71.41 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
-| startup | from VDD reaching its level (1 us and 100 us ramps) until OUT and the supply current settle within 1% | 1.059 | 1.059 | 1.114 | ≤ 50 | us | 1.114 (slow_cold) | extracted tq_xgm, tq_core; schematic rest |
+| startup | from VDD reaching its level (1 us and 100 us ramps) until OUT and the supply current settle within 1% | 1.059 | 1.059 | 1.119 | ≤ 50 | us | 1.119 (slow_cold) | extracted tq_xgm, tq_core; schematic rest |
 | function_tt | four-quadrant product, X 10 kHz and Y 1 kHz full-scale sines, worst abs(OUT - 1.5 V - 4XY) over 1 ms (tt) | 5.168 | 5.168 | 5.168 | ≤ 40 | mV | 5.168 (tt) | extracted tq_xgm, tq_core; schematic rest |
 | function_corners | total error, worst abs(OUT - 1.5 V - 4XY) on a 9 by 9 DC grid over ±0.5 V | 4.175 | 4.183 | 4.197 | ≤ 80 | mV | 4.197 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
 | model_dc | Verilog-A model, fitted from the block benches at the same corner, against the transistors' DC transfer on a 9 by 9 grid | 2.017 | 2.076 | 2.329 | ≤ 20 | mV | 2.329 (slow_cold) | model against extracted tq_xgm, tq_core; schematic rest |
@@ -78,7 +78,7 @@ From `signoff run signoff/tutquad.toml` on commit 89d6467. Min and max are taken
 | npn_vbe_rev_cold_high_grid | worst reverse base-emitter voltage of any npn13G2 at the grid's extremes, -40 C, 3.6 V (slow_cold; vdd = 3.6) | 0.809 | — | 0.809 | ≤ 1 | V | 0.809 (slow_cold vdd=3.6) | extracted tq_xgm, tq_core; schematic rest |
 | npn_vce_ramp | worst collector-emitter voltage of any npn13G2 over the 1 us and 100 us VDD ramps, the forced-zero start and a 0.5 V, 10 us supply dip | 2.228 | 2.28 | 2.492 | ≤ 1.4 | V | 2.492 (slow_cold) **missed** | extracted tq_xgm, tq_core; schematic rest |
 | npn_vbe_rev | worst reverse base-emitter voltage of any npn13G2 over the VDD ramps, the forced-zero start and the dip, inputs present before VDD (BVEBO 1.0 V minimum) | 0.723 | 0.803 | 0.87 | ≤ 1 | V | 0.87 (slow_cold) | extracted tq_xgm, tq_core; schematic rest |
-| npn_vce_ramp_cold_high | worst collector-emitter voltage of any npn13G2 over the VDD ramps, the forced-zero start and the dip, -40 C, 3.6 V (slow_cold; vdd = 3.6) | 2.661 | — | 2.661 | ≤ 1.4 | V | 2.661 (slow_cold vdd=3.6) **missed** | extracted tq_xgm, tq_core; schematic rest |
+| npn_vce_ramp_cold_high | worst collector-emitter voltage of any npn13G2 over the VDD ramps, the forced-zero start and the dip, -40 C, 3.6 V (slow_cold; vdd = 3.6) | 2.66 | — | 2.66 | ≤ 1.4 | V | 2.66 (slow_cold vdd=3.6) **missed** | extracted tq_xgm, tq_core; schematic rest |
 | npn_vbe_rev_cold_high | worst reverse base-emitter voltage of any npn13G2 over the VDD ramps, the forced-zero start and the dip, -40 C, 3.6 V (slow_cold; vdd = 3.6) | 0.874 | — | 0.874 | ≤ 1 | V | 0.874 (slow_cold vdd=3.6) | extracted tq_xgm, tq_core; schematic rest |
 | npn_avalanche | VCE at which one npn13G2 unit's avalanche current reaches 0.1 % of IC, at 0.3 uA (the quad's least current, the worst) | 1.294 | 1.458 | 1.597 | ≥ 1.25 | V | 1.294 (fast_hot) | one kit device |
 | npn_vce_quad_hot | worst collector-emitter voltage of the quad over the 9 by 9 grid at 105 C, under the avalanche row's 1.25 V (fast_hot) | 1.124 | — | 1.124 | ≤ 1.25 | V | 1.124 (fast_hot) | extracted tq_xgm, tq_core; schematic rest |
@@ -98,7 +98,7 @@ From the same run (signoff/tq_core.toml, signoff/tq_xgm.toml); source: extracted
 | parameter | conditions | min | typ | max | limit | unit | worst (where) | source |
 |---|---|---|---|---|---|---|---|---|
 | core_gain | four-point differential output per (x * Y) at x = 0.6, Y = 0.5 V: 2 RL\|\|(RC+RF)/RY = 1.42 with RC = 13 Ru and RF = 39 Ru as built, less the Y pair's VT loss; the window is K's +/-5 % about 1.295 | 1.304 | 1.32 | 1.338 | ≥ 1.23 ≤ 1.36 | V/V | 1.338 (slow_cold) | extracted |
-| core_linearity | output at x = 0.6 against twice that at x = 0.3 (Y = 0.5 V): the diode/quad predistortion, with the diode feed wires; a quarter of the 1 % that THD -40 dB allows | 0.008176 | 0.008176 | 0.06658 | ≤ 0.25 | % | 0.06658 (slow_cold) | extracted |
+| core_linearity | output at x = 0.6 against twice that at x = 0.3 (Y = 0.5 V): the diode/quad predistortion, with the diode feed wires; a quarter of the 1 % that THD -40 dB allows | 0.008175 | 0.008175 | 0.06658 | ≤ 0.25 | % | 0.06658 (slow_cold) | extracted |
 | ry_link | metal links of the RY serpentine against the string | 0.09357 | 0.09357 | 0.09357 | ≤ 0.1 | % | 0.09357 (tt) | extracted |
 | rla_link | metal links of the OP-side RL serpentine against the string | 0.06 | 0.06 | 0.06 | ≤ 0.1 | % | 0.06 (tt) | extracted |
 | rlb_link | metal links of the ON-side RL serpentine against the string | 0.06 | 0.06 | 0.06 | ≤ 0.1 | % | 0.06 (tt) | extracted |
@@ -130,7 +130,7 @@ From doc/window.md (`make window` on commit 73f8bcd; source: schematic). Each en
 
 ## npn13G2 junction voltages
 
-Worst collector-emitter voltage and forward base-collector voltage of each npn13G2 group under the DUT over the 9 by 9 input grid (grid bench) and over the grid's edges at −40 °C with 3.6 V (headroom bench), from the post.log of each run of `signoff run signoff/tutquad.toml` on commit 89d6467; source: extracted tq_xgm, tq_core; schematic rest. A group is a block's devices on the same three nets; the kit's rules are VCE ≤ 1.4 V (BVCEO) and VBC ≤ +0.3 V.
+Worst collector-emitter voltage and forward base-collector voltage of each npn13G2 group under the DUT over the 9 by 9 input grid (grid bench) and over the grid's edges at −40 °C with 3.6 V (headroom bench), from the post.log of each run of `signoff run signoff/tutquad.toml` on commit 8806210; source: extracted tq_xgm, tq_core; schematic rest. A group is a block's devices on the same three nets; the kit's rules are VCE ≤ 1.4 V (BVCEO) and VBC ≤ +0.3 V.
 
 VCE (V):
 
@@ -182,23 +182,23 @@ VBC (V):
 
 ![DC transfer](img/dc_transfer.png)
 
-DC transfer: OUT against X for the nine Y values of the grid bench, read at the end of each hold of the staircase walk (grid.raw at each corner, `signoff run signoff/tutquad.toml` on commit 89d6467; extracted tq_xgm, tq_core; schematic rest).
+DC transfer: OUT against X for the nine Y values of the grid bench, read at the end of each hold of the staircase walk (grid.raw at each corner, `signoff run signoff/tutquad.toml` on commit 8806210; extracted tq_xgm, tq_core; schematic rest).
 
 ![Y response](img/y_response.png)
 
-Y small-signal response at X = +0.5 V into the fixture's load (ybw.raw, `signoff run signoff/tutquad.toml` on commit 89d6467; extracted tq_xgm, tq_core; schematic rest).
+Y small-signal response at X = +0.5 V into the fixture's load (ybw.raw, `signoff run signoff/tutquad.toml` on commit 8806210; extracted tq_xgm, tq_core; schematic rest).
 
 ![Supply rejection](img/psr.png)
 
-Supply rejection, OUT against VDD, at X = Y = 0 and X = Y = +0.5 V; the bench samples 100 kHz to 1 MHz (psr.raw, `signoff run signoff/tutquad.toml` on commit 89d6467; extracted tq_xgm, tq_core; schematic rest).
+Supply rejection, OUT against VDD, at X = Y = 0 and X = Y = +0.5 V; the bench samples 100 kHz to 1 MHz (psr.raw, `signoff run signoff/tutquad.toml` on commit 8806210; extracted tq_xgm, tq_core; schematic rest).
 
 ![Start-up](img/startup.png)
 
-Start-up with the inputs and VREF present before VDD (startup bench, `signoff run signoff/tutquad.toml` on commit 89d6467; extracted tq_xgm, tq_core; schematic rest).
+Start-up with the inputs and VREF present before VDD (startup bench, `signoff run signoff/tutquad.toml` on commit 8806210; extracted tq_xgm, tq_core; schematic rest).
 
 ## Model
 
-Parameters printed by the model bench (`signoff run signoff/tutquad.toml` on commit 89d6467; source: model):
+Parameters printed by the model bench (`signoff run signoff/tutquad.toml` on commit 8806210; source: model):
 
 | parameter | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -210,7 +210,7 @@ Parameters printed by the model bench (`signoff run signoff/tutquad.toml` on com
 | fit_rms_vmid_mv | 0.01026 | 0.01579 | 0.002615 |
 | fit_rms_x_mv | 0.01044 | 0.02695 | 0.004138 |
 | fp_w_mhz | 31.85 | 40.95 | 24.67 |
-| fp_y_mhz | 57.16 | 61.28 | 55.73 |
+| fp_y_mhz | 57.17 | 61.29 | 55.74 |
 | gconv | 3578 | 3230 | 3838 |
 | gq | 0.9974 | 0.9976 | 0.9979 |
 | ix_ua | 407.5 | 466.7 | 366.6 |
@@ -232,25 +232,25 @@ Parameters printed by the model bench (`signoff run signoff/tutquad.toml` on com
 | vmid_v | 1.5 | 1.5 | 1.5 |
 | vout_off_mv | -0.7977 | -0.6755 | -1.038 |
 
-What the model alone gives, with each corner's fitted parameters (`make model-maps` on commit d433737; source: model):
+What the model alone gives, with each corner's fitted parameters (`make model-maps` on commit 7f41c48; source: model):
 
 | figure (model alone) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | worst error against 1.5 V + 4XY over 41 by 41 points (mV) | 6.063 | 6.373 | 5.887 |
 | THD, X 0.5 V at 10 kHz, Y = +0.5 V (dB) | -52.06 | -54.18 | -49.59 |
-| Y bandwidth at X = +0.5 V (MHz) | 25.83 | 31.31 | 21.25 |
+| Y bandwidth at X = +0.5 V (MHz) | 25.83 | 31.32 | 21.25 |
 
 ![Model error maps](img/model_error_maps.png)
 
-Error of the model alone against 1.5 V + 4XY over the input square (`make model-maps` on commit d433737; source: model).
+Error of the model alone against 1.5 V + 4XY over the input square (`make model-maps` on commit 7f41c48; source: model).
 
 ![Model THD](img/model_thd.png)
 
-THD of the model against X amplitude and frequency, Y = +0.5 V (`make model-maps` on commit d433737; source: model).
+THD of the model against X amplitude and frequency, Y = +0.5 V (`make model-maps` on commit 7f41c48; source: model).
 
 ![Model feedthrough](img/model_feedthrough.png)
 
-X feedthrough of the model against frequency, Y = 0 (`make model-maps` on commit d433737; source: model). A corner's fit holds no mismatch, so this is far below the transistors' sampled figure.
+X feedthrough of the model against frequency, Y = 0 (`make model-maps` on commit 7f41c48; source: model). A corner's fit holds no mismatch, so this is far below the transistors' sampled figure.
 
 ## Layout
 

@@ -186,7 +186,7 @@ On the same circuit with VT alone and tx, ty fitted (commit f975012), the bench 
 ## What the model alone gives
 
 These maps come from `make model-maps`, outside CI: its three model bench runs and `model/maps.py`
-on commit d433737 (the circuit of the CI run on 89d6467, with the PTAT sink in tq_bias and the pair
+on commit 7f41c48 (the circuit of the CI run on 8806210, with the PTAT sink in tq_bias and the pair
 terms above). Every run is the compiled model
 alone, with each corner's fitted card (build/model/card_CORNER.spice). The inputs are balanced
 about 1.5 V through 1 kΩ and OUT drives 5 pF. The numbers are in build/model/model_map_CORNER.csv
@@ -202,13 +202,13 @@ K's departure (37.5 mV at slow_cold, 34.3 mV at fast_hot).
 ![THD](img/model_thd.png)
 
 THD at X = 0.5 V, 10 kHz, Y = +0.5 V (model): −52.1 dB at tt, −54.2 dB at slow_cold and −49.6 dB
-at fast_hot. The transistors' thd row in the CI run on 89d6467 gives −53.16, −55.53 and
+at fast_hot. The transistors' thd row in the CI run on 8806210 gives −53.16, −55.53 and
 −50.38 dB. The model reads about 1 dB worse.
 
 ![X feedthrough](img/model_feedthrough.png)
 
 The model's Y bandwidth at X = +0.5 V, from an AC run of the model alone, is 25.83 MHz at tt,
-31.31 MHz at slow_cold and 21.25 MHz at fast_hot. The transistors' ybw row gives 25.68, 31.6 and
+31.32 MHz at slow_cold and 21.25 MHz at fast_hot. The transistors' ybw row gives 25.68, 31.6 and
 21.71 MHz.
 
 X feedthrough at Y = 0 stays below −153 dB at every corner. A corner's fit carries no mismatch,
