@@ -231,7 +231,7 @@ def via_cover(vias, metals):
 
 
 def check(path, top=None, out=sys.stdout):
-    """Measures both rules on one file's top cell; returns the number of violations."""
+    """Measures every rule on one file's top cell; returns the number of violations."""
     cell, layers = load(path, top)
     total = 0
 
