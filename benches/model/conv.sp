@@ -2,8 +2,8 @@
 .include ../../ip/tq_bias.spice
 .include ../../ip/tq_conv.spice
 .include ../fixture.spice
-* KLU: every operating point with the whole bias in place falls into gmin stepping (design
-* note 79), where Sparse may not finish: at fast_hot the Y-path record did not, KLU takes 8 s.
+* KLU: every operating point with the whole bias in place falls into gmin stepping, where
+* Sparse's path is long and may not finish (design notes 79 and 82).
 .option klu
 
 vdd VDD 0 {vdd}

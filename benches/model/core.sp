@@ -1,6 +1,6 @@
 * model record, the core's differential collector current against X and Y
-* KLU: every operating point with the whole bias in place falls into gmin stepping (design
-* note 79), where Sparse may not finish: at fast_hot the Y-path record did not, KLU takes 8 s.
+* KLU: every operating point with the whole bias in place falls into gmin stepping, where
+* Sparse's path is long and may not finish (design notes 79 and 82).
 .option klu
 
 * The walk is benches/grid.sp's staircase, copied by model/bench.py in place of the line

@@ -1,7 +1,7 @@
 * model record, the X V-I converter, the bias and VMID
 .include ../../ip/tq_bias.spice
-* KLU: every operating point with the whole bias in place falls into gmin stepping (design
-* note 79), where Sparse may not finish: at fast_hot the Y-path record did not, KLU takes 8 s.
+* KLU: every operating point with the whole bias in place falls into gmin stepping, where
+* Sparse's path is long and may not finish (design notes 79 and 82).
 .option klu
 
 vdd VDD 0 {vdd}

@@ -72,13 +72,6 @@ def via1_at(dx, dy=0.0):
     return draw
 
 
-def via1_half_beside_metal2(cell):
-    """A 0.2 um Via1 inside Metal1 with half of it beside Metal2 (0.02 of 0.04 um2 outside)."""
-    box(cell, METAL1, 0.0, 0.0, 2.0, 1.0)
-    box(cell, METAL2, 0.0, 0.0, 1.0, 1.0)
-    box(cell, VIA1, 0.9, 0.4, 1.1, 0.6)
-
-
 def topvia1_beside_metal5(cell):
     """An array of 0.42 um TopVia1 under one TopMetal1 band whose Metal5 ends short of the array."""
     box(cell, TOPMETAL1, 0.0, 0.0, 6.0, 2.0)
@@ -87,10 +80,11 @@ def topvia1_beside_metal5(cell):
         box(cell, TOPVIA1, x, 0.5, x + 0.42, 0.92)
 
 
-def two_vias(first, second):
-    """Two 0.2 um Via1, drawn in the given order, beside their Metal2 by `first` and `second` um."""
+def vias_beside_metal2(*outs):
+    """0.2 um Via1, one a row 5 um apart in the given order, each inside its Metal1 and beside its
+    Metal2 (which ends at x = 1 um) by the given um: 0.1 puts half of a via outside."""
     def draw(cell):
-        for y, out in ((0.0, first), (5.0, second)):
+        for y, out in zip((0.0, 5.0, 10.0), outs):
             box(cell, METAL1, 0.0, y, 2.0, y + 1.0)
             box(cell, METAL2, 0.0, y, 1.0, y + 1.0)
             box(cell, VIA1, 1.0 - 0.2 + out, y + 0.4, 1.0 + out, y + 0.6)
@@ -195,10 +189,10 @@ CASES = {
     "tm2_width_inside": pair(TOPMETAL2, 5.0, 3.0, 60.0, 2.0),
     "via_inside": via1_at(0.4),                 # right edge on the metals' edge
     "via_outside": via1_at(0.401),              # 1 nm over it
-    "via_half": via1_half_beside_metal2,
+    "via_half": vias_beside_metal2(0.1),
     "tv1_beside": topvia1_beside_metal5,
-    "via_order_a": two_vias(0.05, 0.15),
-    "via_order_b": two_vias(0.15, 0.05),
+    "via_order_a": vias_beside_metal2(0.05, 0.15),
+    "via_order_b": vias_beside_metal2(0.15, 0.05),
     "tv2_no_metal": topvia2_no_metal,
 }
 
